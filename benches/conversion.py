@@ -1,0 +1,53 @@
+import math
+import sys
+
+import numpy as np
+
+from measure import MeasureError, main, read_log, read_table, wrap_degrees
+
+
+def if_phasor(time, values, start, stop, frequency):
+    inside = np.count_nonzero((time >= start) & (time <= stop))
+    points = max(8192, 2 * inside)
+    grid = start + (stop - start) * np.arange(points) / points
+    samples = np.interp(grid, time, values)
+    samples -= samples.mean()
+    return 2.0 / points * np.sum(samples * np.exp(-2j * math.pi * frequency * (grid - start)))
+
+
+def figures(folder):
+    log = read_log(folder, ["rf_incident_v", "if_hz", "window_start_s", "window_stop_s"])
+    time, columns = read_table(folder, "conversion.dat", ["vi", "vq"])
+    incident = log["rf_incident_v"]
+    frequency = log["if_hz"]
+    start, stop = log["window_start_s"], log["window_stop_s"]
+
+    # window checks
+    if incident <= 0 or frequency <= 0:
+        raise MeasureError("rf_incident_v and if_hz must be positive")
+    if stop <= start:
+        raise MeasureError("window_stop_s is not after window_start_s")
+    periods = (stop - start) * frequency
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-3:
+        raise MeasureError(f"the window holds {periods:.4f} IF periods, not a whole number")
+    slack = 1e-6 * (stop - start)
+    if time[0] > start + slack or time[-1] < stop - slack:
+        raise MeasureError(f"data from {time[0]:.4g} s to {time[-1]:.4g} s do not cover the window")
+
+    in_phase = if_phasor(time, columns["vi"], start, stop, frequency)
+    quadrature = if_phasor(time, columns["vq"], start, stop, frequency)
+    if abs(in_phase) == 0 or abs(quadrature) == 0:
+        raise MeasureError("no IF signal at one output")
+
+    gain_i = 20 * math.log10(abs(in_phase) / incident)
+    gain_q = 20 * math.log10(abs(quadrature) / incident)
+    return {
+        "gain_i_db": gain_i,
+        "gain_q_db": gain_q,
+        "gain_db": min(gain_i, gain_q),
+        "if_phase_deg": wrap_degrees(math.degrees(np.angle(quadrature / in_phase))),
+    }
+
+
+if __name__ == "__main__":
+    sys.exit(main(figures))

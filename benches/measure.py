@@ -1,0 +1,133 @@
+import math
+import os
+import re
+import sys
+import warnings
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+PRINTED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$")
+
+
+def run_folder(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        raise MeasureError("no run folder: set SIGNOFF_DIR or give the folder as the first argument")
+    if not os.path.isdir(folder):
+        raise MeasureError(f"run folder {folder} not found")
+    return folder
+
+
+def number(text, name):
+    token = text.split()[0] if text.split() else ""
+    try:
+        value = float(token)
+    except ValueError:
+        raise MeasureError(f"{name}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is {token}")
+    return value
+
+
+def read_log(folder, names, optional=()):
+    path = os.path.join(folder, "run.log")
+    try:
+        with open(path, errors="replace") as log:
+            lines = log.readlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+    # a name printed twice counts with its last value
+    printed = {}
+    for line in lines:
+        match = PRINTED.match(line)
+        if match:
+            printed[match.group(1).lower()] = match.group(2)
+
+    values = {}
+    for name in [*names, *optional]:
+        if name in printed:
+            values[name] = number(printed[name], name)
+        elif name not in optional:
+            raise MeasureError(f"{name} is not printed in {path}")
+    return values
+
+
+def read_table(folder, filename, names):
+    path = os.path.join(folder, filename)
+    try:
+        with open(path) as table:
+            header = [column.lower() for column in table.readline().split()]
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore")
+                rows = np.loadtxt(table, ndmin=2)
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable data ({error})") from None
+
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: the first column is not time")
+    if rows.shape[0] < 2:
+        raise MeasureError(f"{path}: no data")
+    if rows.shape[1] != len(header):
+        raise MeasureError(f"{path}: {rows.shape[1]} columns under {len(header)} names")
+
+    time = rows[:, 0]
+    columns = {}
+    for name in names:
+        found = [index for index, column in enumerate(header) if column in (name, f"v({name})")]
+        if not found:
+            raise MeasureError(f"{path}: no column {name}")
+        columns[name] = rows[:, found[0]]
+
+    for name, values in [("time", time), *columns.items()]:
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"{path}: {name} is not finite everywhere")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, columns
+
+
+def crossings(time, values, level, band=0.0):
+    # a pass counts once the signal gets beyond level +- band, so ringing near the level is ignored
+    state = np.where(values > level + band, 1, np.where(values < level - band, -1, 0))
+    known = np.flatnonzero(state)
+    rising, falling = [], []
+    for before, after in zip(known[:-1], known[1:]):
+        if state[before] == state[after]:
+            continue
+        side = (values[before:after + 1] - level) * state[after]
+        index = before + np.flatnonzero(side <= 0)[-1]
+        step = values[index + 1] - values[index]
+        instant = time[index] + (level - values[index]) / step * (time[index + 1] - time[index])
+        (rising if state[after] > 0 else falling).append(instant)
+    return np.array(rising), np.array(falling)
+
+
+def wrap_degrees(angle):
+    wrapped = math.remainder(angle, 360.0)
+    return 180.0 if wrapped == -180.0 else wrapped
+
+
+def main(figures, argv=None):
+    argv = sys.argv if argv is None else argv
+    script = os.path.basename(argv[0]) if argv else "measure"
+    try:
+        results = figures(run_folder(argv))
+        for name, value in results.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is {value}")
+    except MeasureError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+
+    # round away float dust so that an exact zero never prints as 1e-15
+    for name, value in results.items():
+        print(f"{name} = {round(value, 9) + 0.0:.6g}")
+    return 0

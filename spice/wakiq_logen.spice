@@ -1,0 +1,50 @@
+.subckt wakiq_logen CLK2X_P CLK2X_N VB_LO LO_IP LO_QP LO_IN LO_QN VDDLO VSS
+
+* clock buffers
+xclock CLK2X_P CLK2X_N CK CKB VDDLO VSS ckbuf
+
+* divide by two
+xmaster Q QB CK CKB I IB VDDLO VSS latch
+xslave IB I CKB CK Q QB VDDLO VSS latch
+
+* 25% phases
+* pin A takes the input whose fall starts the pulse and pin B the one whose rise ends it,
+* so every phase sees the same pin delays
+xnor_ip QB IB N_IP VDDLO VSS nor2
+xnor_qp I QB N_QP VDDLO VSS nor2
+xnor_in Q I N_IN VDDLO VSS nor2
+xnor_qn IB Q N_QN VDDLO VSS nor2
+
+* output buffers
+xbuf_ip N_IP D_IP VDDLO VSS lobuf
+xbuf_qp N_QP D_QP VDDLO VSS lobuf
+xbuf_in N_IN D_IN VDDLO VSS lobuf
+xbuf_qn N_QN D_QN VDDLO VSS lobuf
+
+* coupling to the switch gates
+xcouple_ip D_IP VB_LO LO_IP VSS locpl
+xcouple_qp D_QP VB_LO LO_QP VSS locpl
+xcouple_in D_IN VB_LO LO_IN VSS locpl
+xcouple_qn D_QN VB_LO LO_QN VSS locpl
+
+* wire loads
+cw_ck CK VSS 10f
+cw_ckb CKB VSS 10f
+cw_i I VSS 5f
+cw_ib IB VSS 5f
+cw_q Q VSS 5f
+cw_qb QB VSS 5f
+cw_n_ip N_IP VSS 3f
+cw_n_qp N_QP VSS 3f
+cw_n_in N_IN VSS 3f
+cw_n_qn N_QN VSS 3f
+cw_d_ip D_IP VSS 20f
+cw_d_qp D_QP VSS 20f
+cw_d_in D_IN VSS 20f
+cw_d_qn D_QN VSS 20f
+cw_lo_ip LO_IP VSS 5f
+cw_lo_qp LO_QP VSS 5f
+cw_lo_in LO_IN VSS 5f
+cw_lo_qn LO_QN VSS 5f
+
+.ends wakiq_logen
