@@ -1,9 +1,8 @@
 import math
 import sys
 
-import numpy as np
-
 from measure import MeasureError, main, read_log, read_table, wrap_degrees
+import numpy as np
 
 
 def if_phasor(time, values, start, stop, frequency):

@@ -4,6 +4,10 @@ import re
 import sys
 import warnings
 
+# one BLAS thread, because many runs share the machine and nothing here is a matrix product
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
 import numpy as np
 
 
@@ -98,10 +102,9 @@ def crossings(time, values, level, band=0.0):
     # a pass counts once the signal gets beyond level +- band, so ringing near the level is ignored
     state = np.where(values > level + band, 1, np.where(values < level - band, -1, 0))
     known = np.flatnonzero(state)
+    turns = np.flatnonzero(state[known[1:]] != state[known[:-1]])
     rising, falling = [], []
-    for before, after in zip(known[:-1], known[1:]):
-        if state[before] == state[after]:
-            continue
+    for before, after in zip(known[turns], known[turns + 1]):
         side = (values[before:after + 1] - level) * state[after]
         index = before + np.flatnonzero(side <= 0)[-1]
         step = values[index + 1] - values[index]
@@ -127,7 +130,8 @@ def main(figures, argv=None):
         print(f"{script}: {error}", file=sys.stderr)
         return 1
 
-    # round away float dust so that an exact zero never prints as 1e-15
+    # fixed decimals, so that float dust never prints as a tiny exponent such as 2e-15
     for name, value in results.items():
-        print(f"{name} = {round(value, 9) + 0.0:.6g}")
+        text = f"{round(value, 6) + 0.0:.6f}".rstrip("0").rstrip(".")
+        print(f"{name} = {text}")
     return 0

@@ -24,6 +24,7 @@ def figures(folder, temperature_c=None):
     folded = {}
     for k in HARMONICS:
         total, source = log[f"noise_total_k{k}"], log[f"noise_source_k{k}"]
+        # print keeps 7 digits, so a noiseless path can show its source a hair above its total
         if source > total * (1 + 1e-5):
             raise MeasureError(f"the source share at k = {k} exceeds its total")
         folded[k] = max(total - source, 0.0) + source * REFERENCE_KELVIN / kelvin

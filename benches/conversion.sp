@@ -1,0 +1,66 @@
+wakiq conversion gain, power and if phase, whole circuit
+
+.include "../spice/wakiq_top.spice"
+
+.param vdd=1.2
+.param flo=2.4g frf=2.42g
+.param tclk={0.5/flo} tedge=30p
+* -40 dbm available from 50 ohm, so 3.162 mv incident
+.param vinc=3.1623m
+
+* supplies
+vdd vdd 0 {vdd}
+vddlo vddlo 0 {vdd}
+
+* rf source, off-chip coupling, bondwire and pad
+vrf rfsrc 0 dc 0 sin(0 {2*vinc} {frf})
+rsrc rfsrc rfa 50
+cext rfa rfb 100p
+lbond rfb rfin 1n
+cpad rfin 0 0.2p
+
+* 2xlo clock, 50 ohm differential with real edges
+vclkp clkp_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
+vclkn clkn_src 0 pulse({vdd} 0 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
+rclkp clkp_src clk2x_p 50
+rclkn clkn_src clk2x_n 50
+
+xdut rfin clk2x_p clk2x_n ifi_p ifi_n ifq_p ifq_n vdd vddlo 0 wakiq_top
+
+* baseband loads
+cifi_p ifi_p 0 1p
+cifi_n ifi_n 0 1p
+cifq_p ifq_p 0 1p
+cifq_n ifq_n 0 1p
+
+.control
+save v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) i(vdd) i(vddlo) v(xdut.xcore.d_cg) v(xdut.xcore.d_cs) v(rfin) v(xdut.xcore.mid_ip) v(xdut.xcore.mid_in)
+tran 2p 60n 0 4p
+
+* if outputs
+let vi = v(ifi_p) - v(ifi_n)
+let vq = v(ifq_p) - v(ifq_n)
+set wr_singlescale
+set wr_vecnames
+wrdata conversion.dat vi vq
+
+* window of 10 ns settling plus one if period
+echo "rf_incident_v = 3.1623e-3"
+echo "if_hz = 20e6"
+echo "window_start_s = 10e-9"
+echo "window_stop_s = 60e-9"
+
+* supply currents, one lo period of the stack
+meas tran idd_avg_a avg i(vdd) from=10n to=60n
+meas tran iddlo_avg_a avg i(vddlo) from=10n to=60n
+meas tran dcg_min_v min v(xdut.xcore.d_cg) from=59.583n to=60n
+meas tran dcs_min_v min v(xdut.xcore.d_cs) from=59.583n to=60n
+
+* running means, compared with the frozen benches
+meas tran rfin_mean_v avg v(rfin) from=10n to=60n
+meas tran dcg_mean_v avg v(xdut.xcore.d_cg) from=10n to=60n
+meas tran dcs_mean_v avg v(xdut.xcore.d_cs) from=10n to=60n
+meas tran out_mean_v avg v(ifi_p) from=10n to=60n
+meas tran mid_mean_v avg v(xdut.xcore.mid_ip) from=10n to=60n
+.endc
+.end

@@ -1,0 +1,134 @@
+wakiq i/q gain imbalance, core frozen in one phase at a time
+
+.include "../spice/wakiq_logen.spice"
+.include "frozen.inc"
+.param vdd=1.2
+.param flo=2.4g
+
+.control
+save v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn) v(out_ip) v(out_in) v(out_qp) v(out_qn)
+tran 1p 6n 0 1p
+meas tran lo_top_v max v(lo_ip) from=5.583n to=6n
+meas tran lo_bottom_v min v(lo_ip) from=5.583n to=6n
+
+* pulse widths of the same sample, for the gain ratio they cause
+set wr_singlescale
+set wr_vecnames
+wrdata lophase.dat v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn)
+echo "lo_period_ps = 416.667"
+let vdd_v = v(vdd)[0]
+
+* phase IP held
+alter vhold_ip dc = lo_top_v
+alter vhold_qp dc = lo_bottom_v
+alter vhold_in dc = lo_bottom_v
+alter vhold_qn dc = lo_bottom_v
+alter vsupply_ip dc = vdd_v
+alter vsupply_in dc = vdd_v
+alter vsupply_qp dc = vdd_v
+alter vsupply_qn dc = vdd_v
+op
+let lift_ip = (vdd_v - v(out_ip)) / 2
+let lift_in = (vdd_v - v(out_in)) / 2
+let lift_qp = (vdd_v - v(out_qp)) / 2
+let lift_qn = (vdd_v - v(out_qn)) / 2
+alter vsupply_ip dc = vdd_v + lift_ip
+alter vsupply_in dc = vdd_v + lift_in
+alter vsupply_qp dc = vdd_v + lift_qp
+alter vsupply_qn dc = vdd_v + lift_qn
+op
+let dcg_ip_v = v(d_cg)
+let dcs_ip_v = v(d_cs)
+let out_ip_v = v(out_ip)
+let mid_ip_v = v(mid_in)
+print dcg_ip_v dcs_ip_v out_ip_v mid_ip_v
+ac lin 1 20meg 20meg
+let gain_ip = mag(v(out_ip) - v(out_in))
+print gain_ip
+
+* phase IN held
+alter vhold_ip dc = lo_bottom_v
+alter vhold_qp dc = lo_bottom_v
+alter vhold_in dc = lo_top_v
+alter vhold_qn dc = lo_bottom_v
+alter vsupply_ip dc = vdd_v
+alter vsupply_in dc = vdd_v
+alter vsupply_qp dc = vdd_v
+alter vsupply_qn dc = vdd_v
+op
+let lift_ip = (vdd_v - v(out_ip)) / 2
+let lift_in = (vdd_v - v(out_in)) / 2
+let lift_qp = (vdd_v - v(out_qp)) / 2
+let lift_qn = (vdd_v - v(out_qn)) / 2
+alter vsupply_ip dc = vdd_v + lift_ip
+alter vsupply_in dc = vdd_v + lift_in
+alter vsupply_qp dc = vdd_v + lift_qp
+alter vsupply_qn dc = vdd_v + lift_qn
+op
+let dcg_in_v = v(d_cg)
+let dcs_in_v = v(d_cs)
+let out_in_v = v(out_in)
+let mid_in_v = v(mid_ip)
+print dcg_in_v dcs_in_v out_in_v mid_in_v
+ac lin 1 20meg 20meg
+let gain_in = mag(v(out_ip) - v(out_in))
+print gain_in
+
+* phase QP held
+alter vhold_ip dc = lo_bottom_v
+alter vhold_qp dc = lo_top_v
+alter vhold_in dc = lo_bottom_v
+alter vhold_qn dc = lo_bottom_v
+alter vsupply_ip dc = vdd_v
+alter vsupply_in dc = vdd_v
+alter vsupply_qp dc = vdd_v
+alter vsupply_qn dc = vdd_v
+op
+let lift_ip = (vdd_v - v(out_ip)) / 2
+let lift_in = (vdd_v - v(out_in)) / 2
+let lift_qp = (vdd_v - v(out_qp)) / 2
+let lift_qn = (vdd_v - v(out_qn)) / 2
+alter vsupply_ip dc = vdd_v + lift_ip
+alter vsupply_in dc = vdd_v + lift_in
+alter vsupply_qp dc = vdd_v + lift_qp
+alter vsupply_qn dc = vdd_v + lift_qn
+op
+let dcg_qp_v = v(d_cg)
+let dcs_qp_v = v(d_cs)
+let out_qp_v = v(out_qp)
+let mid_qp_v = v(mid_qn)
+print dcg_qp_v dcs_qp_v out_qp_v mid_qp_v
+ac lin 1 20meg 20meg
+let gain_qp = mag(v(out_qp) - v(out_qn))
+print gain_qp
+
+* phase QN held
+alter vhold_ip dc = lo_bottom_v
+alter vhold_qp dc = lo_bottom_v
+alter vhold_in dc = lo_bottom_v
+alter vhold_qn dc = lo_top_v
+alter vsupply_ip dc = vdd_v
+alter vsupply_in dc = vdd_v
+alter vsupply_qp dc = vdd_v
+alter vsupply_qn dc = vdd_v
+op
+let lift_ip = (vdd_v - v(out_ip)) / 2
+let lift_in = (vdd_v - v(out_in)) / 2
+let lift_qp = (vdd_v - v(out_qp)) / 2
+let lift_qn = (vdd_v - v(out_qn)) / 2
+alter vsupply_ip dc = vdd_v + lift_ip
+alter vsupply_in dc = vdd_v + lift_in
+alter vsupply_qp dc = vdd_v + lift_qp
+alter vsupply_qn dc = vdd_v + lift_qn
+op
+let dcg_qn_v = v(d_cg)
+let dcs_qn_v = v(d_cs)
+let out_qn_v = v(out_qn)
+let mid_qn_v = v(mid_qp)
+print dcg_qn_v dcs_qn_v out_qn_v mid_qn_v
+ac lin 1 20meg 20meg
+let gain_qn = mag(v(out_qp) - v(out_qn))
+print gain_qn
+
+.endc
+.end

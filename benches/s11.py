@@ -1,0 +1,43 @@
+import math
+import os
+import sys
+import warnings
+
+import numpy as np
+
+from measure import MeasureError, main
+
+
+def figures(folder):
+    path = os.path.join(folder, "s11.dat")
+    try:
+        with open(path) as table:
+            header = [column.lower() for column in table.readline().split()]
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore")
+                rows = np.loadtxt(table, ndmin=2)
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable data ({error})") from None
+
+    # wrdata writes a complex vector as its real and imaginary columns under one name
+    if header != ["frequency", "vport", "vport"] or rows.shape[1] != 3:
+        raise MeasureError(f"{path}: expected columns frequency, vport (real, imaginary)")
+    if rows.shape[0] < 2 or not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: no usable data")
+    frequency = rows[:, 0]
+    if frequency[0] > 0.4e9 * 1.001 or frequency[-1] < 2.5e9 * 0.999:
+        raise MeasureError(f"{path}: the sweep does not cover 0.4 to 2.5 GHz")
+
+    # a 1 v source behind 50 ohm puts 0.5 v incident on the port, so s11 = 2 v - 1
+    reflection = np.abs(2 * (rows[:, 1] + 1j * rows[:, 2]) - 1)
+    worst = int(np.argmax(reflection))
+    return {
+        "s11_max_db": 20 * math.log10(max(reflection[worst], 1e-10)),
+        "s11_worst_ghz": frequency[worst] / 1e9,
+    }
+
+
+if __name__ == "__main__":
+    sys.exit(main(figures))

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, and again later by reading the plan against the specification. Each finding below was shown with a failing case worked by hand. The plan was changed as the Fix column says, and no limit of the specification was eased.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At slow_cold a rail-to-rail switch gate leaves the CG about 0.12 V of VDS against a VDsat of 0.14 V, and non-overlapping phases pull the switch sources down for about 30 ps at every crossover. Widening the switches instead breaks the power row.
+     - high
+     - The switch gates are AC-coupled from the last LO inverter and biased from VB_LO, a switch replica, so the pulse top sits near VDDLO + 0.2 V. Adjacent phases overlap.
+     - The conversion bench prints the lowest D_CG and D_CS over one LO period (dcg_min_v, dcs_min_v) at every corner. The crossings run comes with the corner work.
+   * - R2
+     - A noise formula without the source's own folded noise reads 6.5 dB for a core at 7.6 dB, and 0 for a noiseless core.
+     - high
+     - F_DSB is the sum of N_k/(k^2 N_src) plus (pi^2/4) N_load/N_src, with the source inside every N_k and N_src referred to 290 K.
+     - Unit tests of the noise arithmetic: a noiseless core reads 0.69 dB, doubled noise reads 3.01 dB more, a missing harmonic fails.
+   * - R3
+     - Frozen-phase noise at 20 MHz counts baseband noise of the CS gate bias resistors, which operation moves to the LO harmonics.
+     - high
+     - RF-side noise is taken at f_LO, 3, 5 and 7 f_LO through 0 V probes between the switch outputs and the loads. The loads alone are taken at 20 MHz.
+     - nf_dsb at every corner.
+   * - R4
+     - Frozen in one phase, each load drops twice its running voltage, so the switches and the CG lose their headroom.
+     - medium
+     - The noise and s11 benches hold two adjacent phases on, which restores the running mean currents.
+     - The frozen benches print their DC node voltages beside the running means that the conversion bench prints.
+   * - R5
+     - Rise and fall delays 4 ps apart read 1.7 degrees of I/Q error from adjacent pulse spacings although the I/Q error is zero.
+     - medium
+     - The I and Q phases come from pair-averaged pulse centres. Duty skew is printed apart.
+     - Unit tests of the phase measurement: 4 ps of rise-fall skew reads 0, a 3.47 ps Q delay reads 3.0 degrees in both orders.
+   * - R6
+     - Switches at 0.1 V overdrive need 0.5 pF of gate per phase, and the LO generator then takes the total past 32 mW.
+     - medium
+     - With the gate boost the switches run at 0.2 V overdrive with at most 0.25 pF per phase.
+     - The power row at typical. The conversion bench prints the VDDLO current apart.
+   * - R7
+     - Latches of 1 um2 gate area take 86 to 98 ps at slow_hot against a 91 ps half period at 5.5 GHz.
+     - medium
+     - The latches are sized for 70 ps at slow_hot.
+     - A divider toggle run at 5.5 GHz at slow_hot among the crossings, which come with the corner work. The LO pulses of lophase at every corner.
+   * - R8
+     - Twelve 15-minute conversion transients fill two waves of eight cores before the other benches run.
+     - medium
+     - The conversion window is 10 ns of settling plus one IF period. Faults use short benches only.
+     - The CI wall time, recorded in the README.
+   * - R9
+     - At fast_hot the bias settles before VDD reaches 1.08 V, so the figure goes negative, and a clamp at zero lets a dead reference pass.
+     - medium
+     - Start-up time runs from the 1.08 V crossing to the last exit of any bias line from 2% of its end value, 0 if none. A dead reference prints a figure above the limit.
+     - startup at every corner. Unit tests with a settled, a late and a dead reference.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With clocked-inverter latches a power-up state with I = IB and Q = QB repeats on every clock, so all four phases stay low.
+     - high
+     - Keepers cross-coupled between I and IB and between Q and QB break equal states.
+     - The divstart bench starts the divider from equal states and must reach correct division.
+   * - S2
+     - The phase error is signed against a lone upper limit, so a sample with Q at 82 degrees reads -8 and passes, and so does a swapped I/Q order.
+     - medium
+     - The phase error and the gain imbalance are printed as magnitudes, with the phase wrapped to within 180 degrees.
+     - Unit tests of both signs.
+   * - S3
+     - Equal Q latch delays on both edges move both pulse centres alike, so the centre spacing reads zero while the pulse widths differ by 16 ps and the I and Q gains by about 1 dB.
+     - medium
+     - The phase error is the larger of the centre error and the deviation of successive phase crossovers from 90 degrees. The gain ratio due to pulse width is added to the gain imbalance.
+     - Unit tests of the phase and imbalance measurements.
+   * - S4
+     - With two phases held on, each output carries half of each RF current, so a formula that scales only the source share reads 5.4 dB for a true 11 dB.
+     - high
+     - The probe currents of the two held phases are added before weighting by one path's transimpedance, for the core and the source alike, and no share is rescaled.
+     - The noise bench forms the weighted sum in the circuit. Unit tests of the noise arithmetic.
+   * - S5
+     - Holding one phase on puts the whole current through one load, so the outputs sit 300 mV below their running mean and the switches enter triode.
+     - medium
+     - In the imbalance bench the load cells' VDD pins are fed 0.30 V above the supply, so the conducting outputs sit at their running mean.
+     - The imbalance bench prints its DC node voltages.
