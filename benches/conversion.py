@@ -15,7 +15,8 @@ def if_phasor(time, values, start, stop, frequency):
 
 
 def figures(folder):
-    log = read_log(folder, ["rf_incident_v", "if_hz", "window_start_s", "window_stop_s"])
+    log = read_log(folder, ["rf_incident_v", "if_hz", "window_start_s", "window_stop_s",
+                            "supply_v", "idd_avg_a", "iddlo_avg_a"])
     time, columns = read_table(folder, "conversion.dat", ["vi", "vq"])
     incident = log["rf_incident_v"]
     frequency = log["if_hz"]
@@ -38,6 +39,14 @@ def figures(folder):
     if abs(in_phase) == 0 or abs(quadrature) == 0:
         raise MeasureError("no IF signal at one output")
 
+    # ngspice counts a supply's delivered current as negative
+    if log["supply_v"] <= 0:
+        raise MeasureError("supply_v must be positive")
+    if log["idd_avg_a"] > 0 or log["iddlo_avg_a"] > 0:
+        raise MeasureError("a supply absorbs current, so its probe or sign is wrong")
+    power_core = -log["idd_avg_a"] * log["supply_v"] * 1e3
+    power_lo = -log["iddlo_avg_a"] * log["supply_v"] * 1e3
+
     gain_i = 20 * math.log10(abs(in_phase) / incident)
     gain_q = 20 * math.log10(abs(quadrature) / incident)
     return {
@@ -45,6 +54,9 @@ def figures(folder):
         "gain_q_db": gain_q,
         "gain_db": min(gain_i, gain_q),
         "if_phase_deg": wrap_degrees(math.degrees(np.angle(quadrature / in_phase))),
+        "power_mw": power_core + power_lo,
+        "power_vdd_mw": power_core,
+        "power_vddlo_mw": power_lo,
     }
 
 

@@ -50,7 +50,8 @@ echo "if_hz = 20e6"
 echo "window_start_s = 10e-9"
 echo "window_stop_s = 60e-9"
 
-* supply currents, one lo period of the stack
+* supply currents, and the lowest switch sources over one lo period
+meas tran supply_v avg v(vdd) from=10n to=60n
 meas tran idd_avg_a avg i(vdd) from=10n to=60n
 meas tran iddlo_avg_a avg i(vddlo) from=10n to=60n
 meas tran dcg_min_v min v(xdut.xcore.d_cg) from=59.583n to=60n

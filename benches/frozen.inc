@@ -5,7 +5,8 @@ vdd vdd 0 {vdd}
 vddlo vddlo 0 {vdd}
 
 * bias
-BIAS_LINES
+xref pbias nbias vdd 0 cgm_ref
+xbias vb_cg vb_sink vb_csn vb_csp vb_lo pbias nbias vdd 0 biasnet
 
 * running lo into a dummy quad, for the pulse top and bottom
 vclkp clkp_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})

@@ -1,7 +1,8 @@
 import sys
 
-from measure import MeasureError, crossings, main, read_log, read_table
 import numpy as np
+
+from measure import MeasureError, main, read_log, read_table
 
 LINES = ("vb_cg", "vb_sink", "vb_csn", "vb_csp_drop", "vb_lo")
 SUPPLY_THRESHOLD = 1.08
@@ -28,10 +29,16 @@ def figures(folder):
         raise MeasureError("startup_nominal_iref must be positive")
     time, columns = read_table(folder, "startup.dat", ["vdd", *LINES, "iref"])
 
-    rising, _ = crossings(time, columns["vdd"], SUPPLY_THRESHOLD)
-    if rising.size == 0:
-        raise MeasureError(f"VDD never rises through {SUPPLY_THRESHOLD} V")
-    crossing = rising[0]
+    # at the low-supply corners the ramp ends exactly on the threshold, so reaching it counts
+    supply = columns["vdd"]
+    reached = np.flatnonzero(supply >= SUPPLY_THRESHOLD * (1 - 1e-6))
+    if reached.size == 0:
+        raise MeasureError(f"VDD never reaches {SUPPLY_THRESHOLD} V")
+    index = reached[0]
+    crossing = time[index]
+    if index > 0 and supply[index] > supply[index - 1]:
+        fraction = (SUPPLY_THRESHOLD - supply[index - 1]) / (supply[index] - supply[index - 1])
+        crossing = time[index - 1] + min(fraction, 1.0) * (time[index] - time[index - 1])
     if time[-1] - crossing < SHORTEST_TAIL:
         raise MeasureError(f"the run ends {(time[-1] - crossing) * 1e6:.3g} us after VDD reaches "
                            f"{SUPPLY_THRESHOLD} V, short of {SHORTEST_TAIL * 1e6:g} us")

@@ -4,16 +4,16 @@
 xclock CLK2X_P CLK2X_N CK CKB VDDLO VSS ckbuf
 
 * divide by two
-xmaster Q QB CK CKB I IB VDDLO VSS latch
-xslave IB I CKB CK Q QB VDDLO VSS latch
+xmaster Q QB CK CKB I IB IB_BUF I_BUF VDDLO VSS latch
+xslave IB I CKB CK Q QB QB_BUF Q_BUF VDDLO VSS latch
 
 * 25% phases
 * pin A takes the input whose fall starts the pulse and pin B the one whose rise ends it,
 * so every phase sees the same pin delays
-xnor_ip QB IB N_IP VDDLO VSS nor2
-xnor_qp I QB N_QP VDDLO VSS nor2
-xnor_in Q I N_IN VDDLO VSS nor2
-xnor_qn IB Q N_QN VDDLO VSS nor2
+xnor_ip QB_BUF IB_BUF N_IP VDDLO VSS nor2
+xnor_qp I_BUF QB_BUF N_QP VDDLO VSS nor2
+xnor_in Q_BUF I_BUF N_IN VDDLO VSS nor2
+xnor_qn IB_BUF Q_BUF N_QN VDDLO VSS nor2
 
 * output buffers
 xbuf_ip N_IP D_IP VDDLO VSS lobuf
@@ -34,6 +34,10 @@ cw_i I VSS 5f
 cw_ib IB VSS 5f
 cw_q Q VSS 5f
 cw_qb QB VSS 5f
+cw_i_buf I_BUF VSS 5f
+cw_ib_buf IB_BUF VSS 5f
+cw_q_buf Q_BUF VSS 5f
+cw_qb_buf QB_BUF VSS 5f
 cw_n_ip N_IP VSS 3f
 cw_n_qp N_QP VSS 3f
 cw_n_in N_IN VSS 3f

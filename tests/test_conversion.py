@@ -11,7 +11,8 @@ START, STOP = 10e-9, 60e-9
 INCIDENT = 0.25
 
 
-def write_run(run, amplitude_i, amplitude_q, phase_i=30.0, phase_q=-60.0, ripple=0.0, stop=STOP):
+def write_run(run, amplitude_i, amplitude_q, phase_i=30.0, phase_q=-60.0, ripple=0.0, stop=STOP,
+              idd=-8e-3, iddlo=-4e-3):
     time = run.uneven_time(STOP, 2.5e-12)
     columns = {}
     for name, amplitude, phase in (("vi", amplitude_i, phase_i), ("vq", amplitude_q, phase_q)):
@@ -20,7 +21,8 @@ def write_run(run, amplitude_i, amplitude_q, phase_i=30.0, phase_q=-60.0, ripple
         values += np.where(time < START, 1.0, 0.0)
         columns[name] = values
     run.table("conversion.dat", time, columns)
-    run.log(rf_incident_v=INCIDENT, if_hz="20e6", window_start_s=START, window_stop_s=stop)
+    run.log(rf_incident_v=INCIDENT, if_hz="20e6", window_start_s=START, window_stop_s=stop,
+            supply_v=1.2, idd_avg_a=idd, iddlo_avg_a=iddlo)
 
 
 @pytest.mark.parametrize("amplitude_i, amplitude_q", [(2.0, 1.5), (1.5, 2.0)])
@@ -96,3 +98,18 @@ def test_script_fails_without_log(run):
     (run.path / "run.log").unlink()
     result, figures = run.script("conversion")
     assert result.returncode != 0 and not figures and "run.log" in result.stderr
+
+
+@pytest.mark.parametrize("idd, iddlo", [(-8e-3, -4e-3), (-4e-3, -8e-3)])
+def test_power_of_both_supplies(run, idd, iddlo):
+    write_run(run, 2.0, 1.5, idd=idd, iddlo=iddlo)
+    result = conversion.figures(str(run.path))
+    assert result["power_mw"] == pytest.approx(14.4, abs=1e-6)
+    assert result["power_vdd_mw"] == pytest.approx(-idd * 1.2e3, abs=1e-6)
+    assert result["power_vddlo_mw"] == pytest.approx(-iddlo * 1.2e3, abs=1e-6)
+
+
+def test_power_with_a_reversed_supply_probe_fails(run):
+    write_run(run, 2.0, 1.5, idd=8e-3)
+    with pytest.raises(MeasureError):
+        conversion.figures(str(run.path))

@@ -122,3 +122,11 @@ def test_script_takes_the_folder_from_the_environment(run):
 def test_script_without_a_folder_fails(run):
     result, figures = run.script("startup", argument=False)
     assert result.returncode != 0 and not figures and "SIGNOFF_DIR" in result.stderr
+
+
+def test_supply_ending_on_the_threshold(run):
+    # the slow corners ramp to exactly 1.08 V at 10 us
+    write_run(run, supply=1.08, settle={"vb_lo": 9.8 * US}, stop=13.5 * US)
+    assert startup.figures(str(run.path))["startup_us"] == 0
+    write_run(run, supply=1.08, settle={"vb_lo": 11.0 * US}, stop=13.5 * US)
+    assert startup.figures(str(run.path))["startup_us"] == pytest.approx(1.0, abs=0.01)

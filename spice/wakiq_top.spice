@@ -1,0 +1,20 @@
+.include "wakiq_core.spice"
+.include "wakiq_logen.spice"
+
+.subckt wakiq_top RFIN CLK2X_P CLK2X_N IFI_P IFI_N IFQ_P IFQ_N VDD VDDLO VSS
+xcore RFIN VB_CG VB_SINK VB_CSN VB_CSP LO_IP LO_QP LO_IN LO_QN IFI_P IFI_N IFQ_P IFQ_N VDD VSS wakiq_core
+xlogen CLK2X_P CLK2X_N VB_LO LO_IP LO_QP LO_IN LO_QN VDDLO VSS wakiq_logen
+xref PBIAS NBIAS VDD VSS cgm_ref
+xbias VB_CG VB_SINK VB_CSN VB_CSP VB_LO PBIAS NBIAS VDD VSS biasnet
+
+* estimated wire loads, lo routes to the quad and bias lines
+cw_lo_ip LO_IP VSS 30f
+cw_lo_qp LO_QP VSS 30f
+cw_lo_in LO_IN VSS 30f
+cw_lo_qn LO_QN VSS 30f
+cw_vb_cg VB_CG VSS 10f
+cw_vb_sink VB_SINK VSS 10f
+cw_vb_csn VB_CSN VSS 10f
+cw_vb_csp VB_CSP VSS 10f
+cw_vb_lo VB_LO VSS 20f
+.ends wakiq_top
