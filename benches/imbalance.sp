@@ -6,7 +6,7 @@ wakiq i/q gain imbalance, core frozen in one phase at a time
 .param flo=2.4g
 
 .control
-save v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn) v(out_ip) v(out_in) v(out_qp) v(out_qn)
+save v(vdd) v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(mid_ip) v(mid_in) v(mid_qp) v(mid_qn) v(d_cg) v(d_cs)
 tran 1p 6n 0 1p
 meas tran lo_top_v max v(lo_ip) from=5.583n to=6n
 meas tran lo_bottom_v min v(lo_ip) from=5.583n to=6n
@@ -16,26 +16,31 @@ set wr_singlescale
 set wr_vecnames
 wrdata lophase.dat v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn)
 echo "lo_period_ps = 416.667"
+
+* levels kept as variables, because vectors stay behind in the plot that made them
 let vdd_v = v(vdd)[0]
+set supply = $&vdd_v
+set top = $&lo_top_v
+set bottom = $&lo_bottom_v
 
 * phase IP held
-alter vhold_ip dc = lo_top_v
-alter vhold_qp dc = lo_bottom_v
-alter vhold_in dc = lo_bottom_v
-alter vhold_qn dc = lo_bottom_v
-alter vsupply_ip dc = vdd_v
-alter vsupply_in dc = vdd_v
-alter vsupply_qp dc = vdd_v
-alter vsupply_qn dc = vdd_v
+alter vhold_ip dc = $top
+alter vhold_qp dc = $bottom
+alter vhold_in dc = $bottom
+alter vhold_qn dc = $bottom
+alter vsupply_ip dc = $supply
+alter vsupply_in dc = $supply
+alter vsupply_qp dc = $supply
+alter vsupply_qn dc = $supply
 op
-let lift_ip = (vdd_v - v(out_ip)) / 2
-let lift_in = (vdd_v - v(out_in)) / 2
-let lift_qp = (vdd_v - v(out_qp)) / 2
-let lift_qn = (vdd_v - v(out_qn)) / 2
-alter vsupply_ip dc = vdd_v + lift_ip
-alter vsupply_in dc = vdd_v + lift_in
-alter vsupply_qp dc = vdd_v + lift_qp
-alter vsupply_qn dc = vdd_v + lift_qn
+let lift_ip = ($supply - v(out_ip)) / 2
+let lift_in = ($supply - v(out_in)) / 2
+let lift_qp = ($supply - v(out_qp)) / 2
+let lift_qn = ($supply - v(out_qn)) / 2
+alter vsupply_ip dc = $supply + lift_ip
+alter vsupply_in dc = $supply + lift_in
+alter vsupply_qp dc = $supply + lift_qp
+alter vsupply_qn dc = $supply + lift_qn
 op
 let dcg_ip_v = v(d_cg)
 let dcs_ip_v = v(d_cs)
@@ -47,23 +52,23 @@ let gain_ip = mag(v(out_ip) - v(out_in))
 print gain_ip
 
 * phase IN held
-alter vhold_ip dc = lo_bottom_v
-alter vhold_qp dc = lo_bottom_v
-alter vhold_in dc = lo_top_v
-alter vhold_qn dc = lo_bottom_v
-alter vsupply_ip dc = vdd_v
-alter vsupply_in dc = vdd_v
-alter vsupply_qp dc = vdd_v
-alter vsupply_qn dc = vdd_v
+alter vhold_ip dc = $bottom
+alter vhold_qp dc = $bottom
+alter vhold_in dc = $top
+alter vhold_qn dc = $bottom
+alter vsupply_ip dc = $supply
+alter vsupply_in dc = $supply
+alter vsupply_qp dc = $supply
+alter vsupply_qn dc = $supply
 op
-let lift_ip = (vdd_v - v(out_ip)) / 2
-let lift_in = (vdd_v - v(out_in)) / 2
-let lift_qp = (vdd_v - v(out_qp)) / 2
-let lift_qn = (vdd_v - v(out_qn)) / 2
-alter vsupply_ip dc = vdd_v + lift_ip
-alter vsupply_in dc = vdd_v + lift_in
-alter vsupply_qp dc = vdd_v + lift_qp
-alter vsupply_qn dc = vdd_v + lift_qn
+let lift_ip = ($supply - v(out_ip)) / 2
+let lift_in = ($supply - v(out_in)) / 2
+let lift_qp = ($supply - v(out_qp)) / 2
+let lift_qn = ($supply - v(out_qn)) / 2
+alter vsupply_ip dc = $supply + lift_ip
+alter vsupply_in dc = $supply + lift_in
+alter vsupply_qp dc = $supply + lift_qp
+alter vsupply_qn dc = $supply + lift_qn
 op
 let dcg_in_v = v(d_cg)
 let dcs_in_v = v(d_cs)
@@ -75,23 +80,23 @@ let gain_in = mag(v(out_ip) - v(out_in))
 print gain_in
 
 * phase QP held
-alter vhold_ip dc = lo_bottom_v
-alter vhold_qp dc = lo_top_v
-alter vhold_in dc = lo_bottom_v
-alter vhold_qn dc = lo_bottom_v
-alter vsupply_ip dc = vdd_v
-alter vsupply_in dc = vdd_v
-alter vsupply_qp dc = vdd_v
-alter vsupply_qn dc = vdd_v
+alter vhold_ip dc = $bottom
+alter vhold_qp dc = $top
+alter vhold_in dc = $bottom
+alter vhold_qn dc = $bottom
+alter vsupply_ip dc = $supply
+alter vsupply_in dc = $supply
+alter vsupply_qp dc = $supply
+alter vsupply_qn dc = $supply
 op
-let lift_ip = (vdd_v - v(out_ip)) / 2
-let lift_in = (vdd_v - v(out_in)) / 2
-let lift_qp = (vdd_v - v(out_qp)) / 2
-let lift_qn = (vdd_v - v(out_qn)) / 2
-alter vsupply_ip dc = vdd_v + lift_ip
-alter vsupply_in dc = vdd_v + lift_in
-alter vsupply_qp dc = vdd_v + lift_qp
-alter vsupply_qn dc = vdd_v + lift_qn
+let lift_ip = ($supply - v(out_ip)) / 2
+let lift_in = ($supply - v(out_in)) / 2
+let lift_qp = ($supply - v(out_qp)) / 2
+let lift_qn = ($supply - v(out_qn)) / 2
+alter vsupply_ip dc = $supply + lift_ip
+alter vsupply_in dc = $supply + lift_in
+alter vsupply_qp dc = $supply + lift_qp
+alter vsupply_qn dc = $supply + lift_qn
 op
 let dcg_qp_v = v(d_cg)
 let dcs_qp_v = v(d_cs)
@@ -103,23 +108,23 @@ let gain_qp = mag(v(out_qp) - v(out_qn))
 print gain_qp
 
 * phase QN held
-alter vhold_ip dc = lo_bottom_v
-alter vhold_qp dc = lo_bottom_v
-alter vhold_in dc = lo_bottom_v
-alter vhold_qn dc = lo_top_v
-alter vsupply_ip dc = vdd_v
-alter vsupply_in dc = vdd_v
-alter vsupply_qp dc = vdd_v
-alter vsupply_qn dc = vdd_v
+alter vhold_ip dc = $bottom
+alter vhold_qp dc = $bottom
+alter vhold_in dc = $bottom
+alter vhold_qn dc = $top
+alter vsupply_ip dc = $supply
+alter vsupply_in dc = $supply
+alter vsupply_qp dc = $supply
+alter vsupply_qn dc = $supply
 op
-let lift_ip = (vdd_v - v(out_ip)) / 2
-let lift_in = (vdd_v - v(out_in)) / 2
-let lift_qp = (vdd_v - v(out_qp)) / 2
-let lift_qn = (vdd_v - v(out_qn)) / 2
-alter vsupply_ip dc = vdd_v + lift_ip
-alter vsupply_in dc = vdd_v + lift_in
-alter vsupply_qp dc = vdd_v + lift_qp
-alter vsupply_qn dc = vdd_v + lift_qn
+let lift_ip = ($supply - v(out_ip)) / 2
+let lift_in = ($supply - v(out_in)) / 2
+let lift_qp = ($supply - v(out_qp)) / 2
+let lift_qn = ($supply - v(out_qn)) / 2
+alter vsupply_ip dc = $supply + lift_ip
+alter vsupply_in dc = $supply + lift_in
+alter vsupply_qp dc = $supply + lift_qp
+alter vsupply_qn dc = $supply + lift_qn
 op
 let dcg_qn_v = v(d_cg)
 let dcs_qn_v = v(d_cs)

@@ -7,14 +7,15 @@ lophase: LO generator into the switch gates, LO 2.40 GHz
 .param vdd=1.2
 .param fclk=4.8g
 .param tclk={1/fclk}
-.param tedge=30p
 .param tlo={2*tclk}
+.param tedge=30p
 .param tsettle=3n
-.param tstop={tsettle+4*tlo}
+.param tstop={tsettle+5*tlo}
+.param vblo=0.62
 
-* supplies
+* supplies and VB_LO stand-in for the bias network
 vddlo vddlo 0 {vdd}
-vbias vb_src 0 0.62
+vbias vb_src 0 {vblo}
 rbias vb_src vb_lo 1k
 cbias vb_lo 0 10p
 
@@ -38,16 +39,28 @@ xcs_in drain lo_in source 0 sg13_lv_nmos w=64u l=0.13u ng=16 as=3.44p ad=3.44p p
 xcg_qn drain lo_qn source 0 sg13_lv_nmos w=16u l=0.13u ng=8 as=0.856p ad=0.856p ps=20.56u pd=20.56u
 xcs_qn drain lo_qn source 0 sg13_lv_nmos w=64u l=0.13u ng=16 as=3.44p ad=3.44p ps=79.72u pd=79.72u
 
-.ic v(xlogen.i)={vdd} v(xlogen.ib)=0
+* start in state I = Q = 1, so LO_IP is the phase that is high
+* the coupled gates start near their running levels, because the rppd and cap_cmim take about 30 ns to settle
+.param swing={0.89*vdd}
+.param lo_low={vblo-0.3*swing}
+.ic v(xlogen.i)={vdd} v(xlogen.ib)=0 v(xlogen.q)={vdd} v(xlogen.qb)=0
+.ic v(lo_ip)={lo_low+swing} v(lo_qp)={lo_low} v(lo_in)={lo_low} v(lo_qn)={lo_low}
 
-.meas tran lo_period_ps param='1e12*tlo'
-.meas tran ilo avg i(vddlo) from={tsettle} to={tstop}
-.meas tran power_lo_mw param='-1000*vdd*ilo'
-.meas tran lo_top_v max v(lo_ip) from={tsettle} to={tstop}
-.meas tran lo_bottom_v min v(lo_ip) from={tsettle} to={tstop}
+.meas tran lo_period_ps avg par('1e12*tlo') from={tstop-4*tlo} to={tstop}
+.meas tran power_lo_mw avg par('-1000*v(vddlo)*i(vddlo)') from={tstop-4*tlo} to={tstop}
+.meas tran lo_top_v max v(lo_ip) from={tstop-4*tlo} to={tstop}
+.meas tran lo_bottom_v min v(lo_ip) from={tstop-4*tlo} to={tstop}
+
+.tran 1p {tstop} {tsettle} 1p
 
 .control
-save v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn) i(vddlo)
-tran 1p 4.6667n 0 1p
+run
+let lo_ip = v(lo_ip)
+let lo_qp = v(lo_qp)
+let lo_in = v(lo_in)
+let lo_qn = v(lo_qn)
+set wr_singlescale
+set wr_vecnames
+wrdata lophase.dat lo_ip lo_qp lo_in lo_qn
 .endc
 .end

@@ -26,7 +26,7 @@ cln_p ln_p 0 1p
 cln_n ln_n 0 1p
 
 .control
-save v(lo_ip) v(y)
+save v(lo_ip) v(y) v(rfin) v(d_cg) v(d_cs) v(out_ip) v(mid_in) v(zt_out) v(zt_out2) v(ln_p) v(ln_n)
 tran 1p 8n 0 2p
 meas tran lo_top_v max v(lo_ip) from=7n to=8n
 meas tran lo_bottom_v min v(lo_ip) from=7n to=8n
@@ -45,35 +45,35 @@ let mid_frozen_v = v(mid_in)
 print rfin_frozen_v dcg_frozen_v dcs_frozen_v out_frozen_v mid_frozen_v
 
 ac lin 1 20meg 20meg
-let zout = mag(v(zt_out))
-let zmid = mag(v(zt_out2))
-let zout_ohm = zout[0]
-let zmid_ohm = zmid[0]
+let zout_ohm = mag(v(zt_out))
+let zmid_ohm = mag(v(zt_out2))
 print zout_ohm zmid_ohm
 alter hy_ip gain = zout_ohm
 alter hy_qp gain = zout_ohm
 alter hy_in gain = -zmid_ohm
 alter hy_qn gain = -zmid_ohm
 
+* noise keeps nothing under a selective save
+save all
 noise v(y) vrf lin 1 1g 1g 1
-let noise_total_k1 = onoise_spectrum[0]*onoise_spectrum[0]
-let noise_source_k1 = onoise_rsrc[0]*onoise_rsrc[0]
+let noise_total_k1 = onoise_spectrum*onoise_spectrum
+let noise_source_k1 = onoise_rsrc*onoise_rsrc
 print noise_total_k1 noise_source_k1
 noise v(y) vrf lin 1 3g 3g 1
-let noise_total_k3 = onoise_spectrum[0]*onoise_spectrum[0]
-let noise_source_k3 = onoise_rsrc[0]*onoise_rsrc[0]
+let noise_total_k3 = onoise_spectrum*onoise_spectrum
+let noise_source_k3 = onoise_rsrc*onoise_rsrc
 print noise_total_k3 noise_source_k3
 noise v(y) vrf lin 1 5g 5g 1
-let noise_total_k5 = onoise_spectrum[0]*onoise_spectrum[0]
-let noise_source_k5 = onoise_rsrc[0]*onoise_rsrc[0]
+let noise_total_k5 = onoise_spectrum*onoise_spectrum
+let noise_source_k5 = onoise_rsrc*onoise_rsrc
 print noise_total_k5 noise_source_k5
 noise v(y) vrf lin 1 7g 7g 1
-let noise_total_k7 = onoise_spectrum[0]*onoise_spectrum[0]
-let noise_source_k7 = onoise_rsrc[0]*onoise_rsrc[0]
+let noise_total_k7 = onoise_spectrum*onoise_spectrum
+let noise_source_k7 = onoise_rsrc*onoise_rsrc
 print noise_total_k7 noise_source_k7
 
 noise v(ln_p,ln_n) vrf lin 1 20meg 20meg
-let noise_load = onoise_spectrum[0]*onoise_spectrum[0]
+let noise_load = onoise_spectrum*onoise_spectrum
 print noise_load
 .endc
 .end

@@ -6,7 +6,7 @@ wakiq s11 at the 50 ohm source, core frozen in two adjacent phases
 .param flo=2.4g
 
 .control
-save v(lo_ip) v(rfa)
+save v(lo_ip) v(rfa) v(rfin) v(d_cg) v(d_cs) v(out_ip) v(mid_in)
 tran 1p 6n 0 2p
 meas tran lo_top_v max v(lo_ip) from=5.583n to=6n
 meas tran lo_bottom_v min v(lo_ip) from=5.583n to=6n
