@@ -7,7 +7,7 @@ E {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=A}
-T {80 percent of swing} 60 40 0 0 0.2 0.2 {}
+T {0.9 of swing reaches gate} 60 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R1 w=0.5u l=24u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -30 0 1 {name=l3 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l4 sig_type=std_logic lab=G}
