@@ -34,8 +34,8 @@ cifq_p ifq_p 0 1p
 cifq_n ifq_n 0 1p
 
 .control
-save v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) i(vdd) i(vddlo) v(xdut.xcore.d_cg) v(xdut.xcore.d_cs) v(rfin) v(xdut.xcore.mid_ip) v(xdut.xcore.mid_in)
-tran 2p 60n 0 4p
+save v(vdd) v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) i(vdd) i(vddlo) v(xdut.xcore.d_cg) v(xdut.xcore.d_cs) v(rfin) v(xdut.xcore.mid_ip) v(xdut.xcore.mid_in)
+tran 2p 90n 0 4p
 
 * if outputs
 let vi = v(ifi_p) - v(ifi_n)
@@ -44,24 +44,24 @@ set wr_singlescale
 set wr_vecnames
 wrdata conversion.dat vi vq
 
-* window of 10 ns settling plus one if period
+* window of one if period after 40 ns, because the lo coupling networks settle with a 7 ns time constant
 echo "rf_incident_v = 3.1623e-3"
 echo "if_hz = 20e6"
-echo "window_start_s = 10e-9"
-echo "window_stop_s = 60e-9"
+echo "window_start_s = 40e-9"
+echo "window_stop_s = 90e-9"
 
 * supply currents, and the lowest switch sources over one lo period
-meas tran supply_v avg v(vdd) from=10n to=60n
-meas tran idd_avg_a avg i(vdd) from=10n to=60n
-meas tran iddlo_avg_a avg i(vddlo) from=10n to=60n
-meas tran dcg_min_v min v(xdut.xcore.d_cg) from=59.583n to=60n
-meas tran dcs_min_v min v(xdut.xcore.d_cs) from=59.583n to=60n
+meas tran supply_v avg v(vdd) from=40n to=90n
+meas tran idd_avg_a avg i(vdd) from=40n to=90n
+meas tran iddlo_avg_a avg i(vddlo) from=40n to=90n
+meas tran dcg_min_v min v(xdut.xcore.d_cg) from=89.583n to=90n
+meas tran dcs_min_v min v(xdut.xcore.d_cs) from=89.583n to=90n
 
 * running means, compared with the frozen benches
-meas tran rfin_mean_v avg v(rfin) from=10n to=60n
-meas tran dcg_mean_v avg v(xdut.xcore.d_cg) from=10n to=60n
-meas tran dcs_mean_v avg v(xdut.xcore.d_cs) from=10n to=60n
-meas tran out_mean_v avg v(ifi_p) from=10n to=60n
-meas tran mid_mean_v avg v(xdut.xcore.mid_ip) from=10n to=60n
+meas tran rfin_mean_v avg v(rfin) from=40n to=90n
+meas tran dcg_mean_v avg v(xdut.xcore.d_cg) from=40n to=90n
+meas tran dcs_mean_v avg v(xdut.xcore.d_cs) from=40n to=90n
+meas tran out_mean_v avg v(ifi_p) from=40n to=90n
+meas tran mid_mean_v avg v(xdut.xcore.mid_ip) from=40n to=90n
 .endc
 .end

@@ -1,7 +1,4 @@
-divstart: LO generator start-up from equal latch outputs
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
+wakiq divider start-up from equal latch outputs
 .include "../spice/wakiq_logen.spice"
 
 .param vdd=1.2

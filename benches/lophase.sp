@@ -1,7 +1,4 @@
-lophase: LO generator into the switch gates, LO 2.40 GHz
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
+wakiq lo phase error, lo generator into the switch quad's gates, lo 2.40 ghz
 .include "../spice/wakiq_logen.spice"
 
 .param vdd=1.2
@@ -27,17 +24,10 @@ rclkn clk_src_n clk2x_n 50
 
 xlogen clk2x_p clk2x_n vb_lo lo_ip lo_qp lo_in lo_qn vddlo 0 wakiq_logen
 
-* switch-gate load, one CG-side and one CS-side switch per phase
+* switch quad as the gate load, its stack held near the running levels
 vdrain drain 0 0.9
 vsource source 0 0.5
-xcg_ip drain lo_ip source 0 sg13_lv_nmos w=16u l=0.13u ng=8 as=0.856p ad=0.856p ps=20.56u pd=20.56u
-xcs_ip drain lo_ip source 0 sg13_lv_nmos w=64u l=0.13u ng=16 as=3.44p ad=3.44p ps=79.72u pd=79.72u
-xcg_qp drain lo_qp source 0 sg13_lv_nmos w=16u l=0.13u ng=8 as=0.856p ad=0.856p ps=20.56u pd=20.56u
-xcs_qp drain lo_qp source 0 sg13_lv_nmos w=64u l=0.13u ng=16 as=3.44p ad=3.44p ps=79.72u pd=79.72u
-xcg_in drain lo_in source 0 sg13_lv_nmos w=16u l=0.13u ng=8 as=0.856p ad=0.856p ps=20.56u pd=20.56u
-xcs_in drain lo_in source 0 sg13_lv_nmos w=64u l=0.13u ng=16 as=3.44p ad=3.44p ps=79.72u pd=79.72u
-xcg_qn drain lo_qn source 0 sg13_lv_nmos w=16u l=0.13u ng=8 as=0.856p ad=0.856p ps=20.56u pd=20.56u
-xcs_qn drain lo_qn source 0 sg13_lv_nmos w=64u l=0.13u ng=16 as=3.44p ad=3.44p ps=79.72u pd=79.72u
+xquad source source lo_ip lo_qp lo_in lo_qn drain drain drain drain drain drain drain drain 0 quad
 
 * start in state I = Q = 1, so LO_IP is the phase that is high
 * the coupled gates start near their running levels, because the rppd and cap_cmim take about 30 ns to settle

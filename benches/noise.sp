@@ -27,9 +27,9 @@ cln_n ln_n 0 1p
 
 .control
 save v(lo_ip) v(y) v(rfin) v(d_cg) v(d_cs) v(out_ip) v(mid_in) v(zt_out) v(zt_out2) v(ln_p) v(ln_n)
-tran 1p 8n 0 2p
-meas tran lo_top_v max v(lo_ip) from=7n to=8n
-meas tran lo_bottom_v min v(lo_ip) from=7n to=8n
+tran 1p 40n 0 2p
+meas tran lo_top_v max v(lo_ip) from=39n to=40n
+meas tran lo_bottom_v min v(lo_ip) from=39n to=40n
 alter vhold_ip dc = lo_top_v
 alter vhold_qp dc = lo_top_v
 alter vhold_in dc = lo_bottom_v

@@ -7,9 +7,9 @@ wakiq s11 at the 50 ohm source, core frozen in two adjacent phases
 
 .control
 save v(lo_ip) v(rfa) v(rfin) v(d_cg) v(d_cs) v(out_ip) v(mid_in)
-tran 1p 6n 0 2p
-meas tran lo_top_v max v(lo_ip) from=5.583n to=6n
-meas tran lo_bottom_v min v(lo_ip) from=5.583n to=6n
+tran 1p 40n 0 2p
+meas tran lo_top_v max v(lo_ip) from=39.583n to=40n
+meas tran lo_bottom_v min v(lo_ip) from=39.583n to=40n
 alter vhold_ip dc = lo_top_v
 alter vhold_qp dc = lo_top_v
 alter vhold_in dc = lo_bottom_v

@@ -120,7 +120,7 @@ C {devices/lab_pin.sym} 780 1200 0 0 {name=l56 sig_type=std_logic lab=NLO}
 C {devices/lab_pin.sym} 820 1230 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 1200 0 1 {name=l58 sig_type=std_logic lab=VSS}
 T {switch finger at phase density} 860 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=R6 w=0.5u l=52u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=R6 w=0.5u l=18u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 1170 0 1 {name=l59 sig_type=std_logic lab=NLO}
 C {devices/lab_pin.sym} 1200 1230 0 1 {name=l60 sig_type=std_logic lab=VB_LO}
 T {level shift and filter} 1260 1240 0 0 0.2 0.2 {}

@@ -44,14 +44,14 @@ C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=C2 model=cap_cmim w=26u l=26u m=1 s
 C {devices/lab_pin.sym} 400 270 0 1 {name=l19 sig_type=std_logic lab=RFIN}
 C {devices/lab_pin.sym} 400 330 0 1 {name=l20 sig_type=std_logic lab=GP}
 T {1 pF, 10x cs pmos gate} 460 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R1 w=0.5u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R1 w=0.5u l=5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 270 0 1 {name=l21 sig_type=std_logic lab=VB_CSN}
 C {devices/lab_pin.sym} 800 330 0 1 {name=l22 sig_type=std_logic lab=GN}
-T {10 kohm gate feed} 860 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=R2 w=0.5u l=20u model=rppd body=VDD spiceprefix=X b=0 m=1}
+T {gate feed, tau near 8 ns} 860 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=R2 w=0.5u l=10u model=rppd body=VDD spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 270 0 1 {name=l23 sig_type=std_logic lab=VB_CSP}
 C {devices/lab_pin.sym} 1200 330 0 1 {name=l24 sig_type=std_logic lab=GP}
-T {10 kohm gate feed} 1260 340 0 0 0.2 0.2 {}
+T {gate feed, tau near 8 ns} 1260 340 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=RFIN}
 C {devices/iopin.sym} -300 30 0 0 {name=p2 lab=D_CG}
 C {devices/iopin.sym} -300 60 0 0 {name=p3 lab=D_CS}

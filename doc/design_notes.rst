@@ -1,0 +1,67 @@
+Design notes
+============
+
+Each note records a design failure met while building the first cut, its cause and its fix. Figures are from schematic runs at typical unless a corner is named.
+
+Transconductor and core
+-----------------------
+
+CS current high at the start of a transient
+   A 60 ns conversion run with ideal LO pulses drew 13.4 mA from VDD against 7.7 mA settled. The operating point was taken with every switch off, so RFIN sat near 0 V, and the step to 0.22 V at start-up coupled into the CS NMOS gate through 3 pF behind 10 kohm (30 ns). The benches now start from a driven LO state and the conversion window opens after 40 ns.
+
+Switch sources low in the whole circuit
+   In the first whole-circuit run the switch sources sat at 0.15 to 0.19 V and RFIN at 0.14 V, so the CG and the sink were in triode, although the LO bench with an ideal VB_LO of 0.62 V gave a pulse top of 1.36 V. The biasnet replica put VB_LO at 0.50 V, and with the switches in triode their gate load grew and the swing at the gates fell to 0.78 V, so the pulse top was only 1.07 V. The level-shift resistor of the VB_LO replica (R6) was shortened from 52 um to 18 um, which lifts VB_LO by about 0.15 V.
+
+LO coupling settles slowly
+   The coupling stage (0.5 pF into the gates, 12.6 kohm to VB_LO) settles with about 7 ns, so a 10 ns settling time left the gate levels drifting through the IF window. The resistor cannot be made much smaller, because the pulse would droop at a 0.4 GHz LO. The conversion window opens at 40 ns, which keeps the run well inside its 10 minute budget, and the LO bench starts its gate nodes near their running levels with .ic.
+
+Bias
+----
+
+Reference current spread (open)
+   A constant-gm reference's current follows roughly T^1.5/(mu R^2), and the slow corners pair cold with high resistance while the fast corner pairs hot with low resistance. The sink current spans 0.67 mA at slow_cold to 2.08 mA at fast_hot, and the CG gm 13 to 24 mS. A resistor across the reference diode made the spread worse, and weak-inversion devices only narrowed it from 2.5 to 2.1 times. The choice between a constant-gm and a constant-current reference stays open for the corner work.
+
+VB_LO replica node above the supply
+   A switch replica with its source held at 0.45 V puts its gate near 1.28 V at slow_cold, which a diode-connected device cannot reach from a 1.08 V supply. The replica source now sits at VSS, and VB_LO is shifted down through R6 by a current that follows VDD, so VB_LO follows the supply-proportional LO swing.
+
+Shift current of the wrong sign
+   MP6 sources current into VB_LO, so enlarging it raised VB_LO instead of lowering it. MP6 was cut to 10 uA and R6 and R7 resized.
+
+Sink mirror low
+   The 1:24 sink mirror gave 1.0 mA, because the diode runs at VDS = VGS and the sink at 0.22 V. The diode was narrowed to 1:28.
+
+CS NMOS current high
+   The CS NMOS ran at 7.0 mA, a net CS current of 5.7 mA, from the threshold shift at its drain voltage. The mirror diode was widened to 2.25 um.
+
+VB_CG filter slow
+   The VB_CG filter settled with 148 ns at typical and 179 ns at slow_cold, near the 0.2 us limit. R2 was shortened to 24 um and C1 set to 4 pF.
+
+One-phase headroom check misleading
+   With one phase frozen at the pulse top, the switch source read 0.30 V at slow_hot, because a single held phase doubles the load drop. Headroom is read with OUT and MID held at their two-phase means.
+
+LO generator
+------------
+
+Clock buffer latched up at slow_hot
+   Cross-coupled clock inverters of half the driver strength held CK near 0.4 to 0.7 V. The buffer is now one large inverter per side with a weak cross-coupled pair.
+
+Slow latch output edges
+   Latches that drove the NOR inputs directly gave edges of about 100 ps. Each latch now has its own output inverters, which also keep the NOR load off the divider loop.
+
+Divider too slow at the slow corners (open)
+   At slow_cold and slow_hot the divider does not divide a 4.8 GHz clock. The clocked-inverter latch takes about 50 ps from the clock crossing to mid-swing at slow_hot and about 97 ps to 90% of swing, almost independent of size, against a half period of 104 ps. The loop then settles into a quasi-equal state. Wider clock devices, smaller PMOS, clocked keepers and a sharper clock did not close the gap. A latch with NMOS data inputs and cross-coupled PMOS loads is the next candidate, which changes the latch architecture and so goes through review first.
+
+Divider stuck in an equal state
+   With unclocked or clocked cross-coupled keepers alone, a start with I = IB and Q = QB stayed stuck, because the circuit is symmetric under the swap of I with IB and Q with QB and a latch fed equal saturated inputs has almost no differential gain. Two weak series stacks in each latch now pull XB down only when both outputs are high and X up only when both are low. At 1.5 um they start the divider in 1.6 ns at typical. They add about 0.9 degrees of duty skew.
+
+Benches and measurements
+------------------------
+
+Frozen-phase benches lost their vectors
+   ngspice keeps a vector in the plot that made it, and a selective save drops every node not named, so the first frozen runs found no DC node voltages and ran no noise analysis. The benches now save the nodes each step uses, keep levels as control variables, and save everything before .noise.
+
+Start-up crossing at the low-supply corners
+   At slow_cold and slow_hot the supply ramp ends exactly on 1.08 V, so a crossing that needs VDD to pass the level was never found. The start-up measurement now takes the first instant VDD reaches 1.08 V.
+
+Measures with param= in batch mode
+   A measure written with param= printed its value and then "failed" on the second measure pass. The LO bench uses avg of par() instead.
