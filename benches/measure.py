@@ -62,8 +62,7 @@ def read_log(folder, names, optional=()):
     return values
 
 
-def read_table(folder, filename, names):
-    path = os.path.join(folder, filename)
+def read_rows(path):
     try:
         with open(path) as table:
             header = [column.lower() for column in table.readline().split()]
@@ -74,6 +73,12 @@ def read_table(folder, filename, names):
         raise MeasureError(f"cannot read {path}: {error.strerror}") from None
     except ValueError as error:
         raise MeasureError(f"{path}: unreadable data ({error})") from None
+    return header, rows
+
+
+def read_table(folder, filename, names):
+    path = os.path.join(folder, filename)
+    header, rows = read_rows(path)
 
     if not header or header[0] != "time":
         raise MeasureError(f"{path}: the first column is not time")

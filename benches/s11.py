@@ -1,25 +1,15 @@
 import math
 import os
 import sys
-import warnings
 
 import numpy as np
 
-from measure import MeasureError, main
+from measure import MeasureError, main, read_rows
 
 
 def figures(folder):
     path = os.path.join(folder, "s11.dat")
-    try:
-        with open(path) as table:
-            header = [column.lower() for column in table.readline().split()]
-            with warnings.catch_warnings():
-                warnings.simplefilter("ignore")
-                rows = np.loadtxt(table, ndmin=2)
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable data ({error})") from None
+    header, rows = read_rows(path)
 
     # wrdata writes a complex vector as its real and imaginary columns under one name
     if header != ["frequency", "vport", "vport"] or rows.shape[1] != 3:
