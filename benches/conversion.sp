@@ -27,6 +27,13 @@ rclkn clkn_src clk2x_n 50
 
 xdut rfin clk2x_p clk2x_n ifi_p ifi_n ifq_p ifq_n vdd vddlo 0 wakiq_top
 
+* start the divider and the coupled gates near their running levels, because an operating point with
+* a static lo leaves every switch half on and the cs gate feed then needs about 60 ns to recover
+.param swing={0.89*vdd} vblo=0.67
+.param lo_low={vblo-0.3*swing}
+.ic v(xdut.xlogen.i)={vdd} v(xdut.xlogen.ib)=0 v(xdut.xlogen.q)={vdd} v(xdut.xlogen.qb)=0
+.ic v(xdut.lo_ip)={lo_low+swing} v(xdut.lo_qp)={lo_low} v(xdut.lo_in)={lo_low} v(xdut.lo_qn)={lo_low}
+
 * baseband loads
 cifi_p ifi_p 0 1p
 cifi_n ifi_n 0 1p
@@ -63,5 +70,6 @@ meas tran dcg_mean_v avg v(xdut.xcore.d_cg) from=40n to=90n
 meas tran dcs_mean_v avg v(xdut.xcore.d_cs) from=40n to=90n
 meas tran out_mean_v avg v(ifi_p) from=40n to=90n
 meas tran mid_mean_v avg v(xdut.xcore.mid_ip) from=40n to=90n
+rusage totaltime
 .endc
 .end

@@ -6,8 +6,8 @@ Each note records a design failure met while building the first cut, its cause a
 Transconductor and core
 -----------------------
 
-CS current high at the start of a transient
-   A 60 ns conversion run with ideal LO pulses drew 13.4 mA from VDD against 7.7 mA settled. The operating point was taken with every switch off, so RFIN sat near 0 V, and the step to 0.22 V at start-up coupled into the CS NMOS gate through 3 pF behind 10 kohm (30 ns). The benches now start from a driven LO state and the conversion window opens after 40 ns.
+CS current high after the operating point
+   A 60 ns conversion run with ideal LO pulses drew 13.4 mA from VDD against 7.7 mA settled, and the whole circuit later read 16.24 dB and 19.4 mW at typical with a VB_CSN 46 mV above its DC value. The operating point is taken with a static LO, so every coupled switch gate sits at VB_LO, all eight switches are half on, and RFIN falls to about 0.1 V. When the LO starts, RFIN steps to 0.25 V and the step reaches the CS NMOS gate through 3 pF, whose charge then drains through the gate feed and the VB_CSN filter with about 60 ns. The conversion bench now starts the divider and the coupled gates near their running levels with .ic, so RFIN starts at 0.25 V and VB_CSN stays within 3 mV of its DC value. The same run then reads 15.33 dB and 15.5 mW. The CS gate feeds were also shortened from about 10 kohm to 2.7 kohm (NMOS) and 5.3 kohm (PMOS).
 
 Switch sources low in the whole circuit
    In the first whole-circuit run the switch sources sat at 0.15 to 0.19 V and RFIN at 0.14 V, so the CG and the sink were in triode, although the LO bench with an ideal VB_LO of 0.62 V gave a pulse top of 1.36 V. The biasnet replica put VB_LO at 0.50 V, and with the switches in triode their gate load grew and the swing at the gates fell to 0.78 V, so the pulse top was only 1.07 V. The level-shift resistor of the VB_LO replica (R6) was shortened from 52 um to 18 um, which lifts VB_LO by about 0.15 V.

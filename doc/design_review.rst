@@ -29,12 +29,12 @@ First review
      - Frozen-phase noise at 20 MHz counts baseband noise of the CS gate bias resistors, which operation moves to the LO harmonics.
      - high
      - RF-side noise is taken at f_LO, 3, 5 and 7 f_LO through 0 V probes between the switch outputs and the loads. The loads alone are taken at 20 MHz.
-     - nf_dsb at every corner.
+     - nf_dsb at every corner. The noise bench does not yet print its largest contributors at f_LO.
    * - R4
      - Frozen in one phase, each load drops twice its running voltage, so the switches and the CG lose their headroom.
      - medium
      - The noise and s11 benches hold two adjacent phases on, which restores the running mean currents.
-     - The frozen benches print their DC node voltages beside the running means that the conversion bench prints.
+     - The frozen benches print their DC node voltages beside the running means that the conversion bench prints. At typical the frozen OUT and RFIN lie within 21 mV of the running means. The frozen MID node carries half the CS current continuously and so drops twice its running mean, and the frozen D_CG and D_CS are the pulse-top values, not means.
    * - R5
      - Rise and fall delays 4 ps apart read 1.7 degrees of I/Q error from adjacent pulse spacings although the I/Q error is zero.
      - medium
