@@ -4,8 +4,8 @@
 xclock CLK2X_P CLK2X_N CK CKB VDDLO VSS ckbuf
 
 * divide by two
-xmaster Q QB CK CKB I IB IB_BUF I_BUF VDDLO VSS latch
-xslave IB I CKB CK Q QB QB_BUF Q_BUF VDDLO VSS latch
+xmaster Q QB CK CKB I IB I_BUF IB_BUF VDDLO VSS latch
+xslave IB I CKB CK Q QB Q_BUF QB_BUF VDDLO VSS latch
 
 * 25% phases
 * pin A takes the input whose fall starts the pulse and pin B the one whose rise ends it,
