@@ -5,6 +5,7 @@ import sys
 from measure import MeasureError, main, number, read_log
 
 HARMONICS = (1, 3, 5, 7)
+DEVICES = ("sink", "cg", "cs_nmos", "cs_pmos", "gate_feeds", "switches")
 REFERENCE_KELVIN = 290.0
 
 
@@ -16,7 +17,8 @@ def figures(folder, temperature_c=None):
         raise MeasureError(f"temperature {temperature_c} C is below absolute zero")
 
     names = [f"noise_{part}_k{k}" for k in HARMONICS for part in ("total", "source")]
-    log = read_log(folder, [*names, "noise_load"])
+    devices = [f"noise_device_{name}_k1" for name in DEVICES]
+    log = read_log(folder, [*names, "noise_load"], optional=devices)
     if any(value < 0 for value in log.values()):
         raise MeasureError("a noise density is negative")
 
@@ -35,7 +37,19 @@ def figures(folder, temperature_c=None):
     results = {f"nf_term_k{k}": folded[k] / (k * k * source_reference) for k in HARMONICS}
     results["nf_load_term"] = math.pi**2 / 4 * log["noise_load"] / source_reference
     factor = sum(results.values())
-    return {"nf_dsb_db": 10 * math.log10(factor), **results}
+
+    # shares of the noise at f_LO, largest first
+    shares = {}
+    if any(name in log for name in devices):
+        if not all(name in log for name in devices):
+            raise MeasureError("some device shares at f_LO are printed and some are not")
+        total = log["noise_total_k1"]
+        shares = {f"noise_share_{name}": log[f"noise_device_{name}_k1"] / total for name in DEVICES}
+        shares["noise_share_source"] = log["noise_source_k1"] / total
+        if sum(shares.values()) > 1 + 1e-5:
+            raise MeasureError("the device shares at f_LO add up to more than the total")
+        shares = dict(sorted(shares.items(), key=lambda item: -item[1]))
+    return {"nf_dsb_db": 10 * math.log10(factor), **results, **shares}
 
 
 if __name__ == "__main__":

@@ -59,6 +59,15 @@ noise v(y) vrf lin 1 1g 1g 1
 let noise_total_k1 = onoise_spectrum*onoise_spectrum
 let noise_source_k1 = onoise_rsrc*onoise_rsrc
 print noise_total_k1 noise_source_k1
+
+* largest contributors at f_lo
+let noise_device_sink_k1 = onoise_n.xgm.xm2.nsg13_lv_nmos^2
+let noise_device_cg_k1 = onoise_n.xgm.xm1.nsg13_lv_nmos^2
+let noise_device_cs_nmos_k1 = onoise_n.xgm.xm3.nsg13_lv_nmos^2
+let noise_device_cs_pmos_k1 = onoise_n.xgm.xm4.nsg13_lv_pmos^2
+let noise_device_gate_feeds_k1 = onoise_n.xgm.xr1.nr1^2 + onoise_n.xgm.xr2.nr1^2
+let noise_device_switches_k1 = onoise_n.xquad.xm1.nsg13_lv_nmos^2 + onoise_n.xquad.xm2.nsg13_lv_nmos^2 + onoise_n.xquad.xm5.nsg13_lv_nmos^2 + onoise_n.xquad.xm6.nsg13_lv_nmos^2
+print noise_device_sink_k1 noise_device_cg_k1 noise_device_cs_nmos_k1 noise_device_cs_pmos_k1 noise_device_gate_feeds_k1 noise_device_switches_k1
 noise v(y) vrf lin 1 3g 3g 1
 let noise_total_k3 = onoise_spectrum*onoise_spectrum
 let noise_source_k3 = onoise_rsrc*onoise_rsrc

@@ -48,11 +48,20 @@ Clock buffer latched up at slow_hot
 Slow latch output edges
    Latches that drove the NOR inputs directly gave edges of about 100 ps. Each latch now has its own output inverters, which also keep the NOR load off the divider loop.
 
-Divider too slow at the slow corners (open)
-   At slow_cold and slow_hot the divider does not divide a 4.8 GHz clock. The clocked-inverter latch takes about 50 ps from the clock crossing to mid-swing at slow_hot and about 97 ps to 90% of swing, almost independent of size, against a half period of 104 ps. The loop then settles into a quasi-equal state. Wider clock devices, smaller PMOS, clocked keepers and a sharper clock did not close the gap. A latch with NMOS data inputs and cross-coupled PMOS loads is the next candidate, which changes the latch architecture and so goes through review first.
+Divider too slow at the slow corners
+   At slow_cold and slow_hot the clocked-inverter divider did not divide the 4.8 GHz clock, so no LO reached the switches and the conversion gain read -52 and -27 dB. Each latch drives the next latch's 24 um data gate through a stacked 16 um PMOS, so its delay tracks about one FO4 (100 to 115 ps at the slow corners) whatever its size, against a 104 ps half period. Wider clock devices, smaller PMOS, clocked keepers and a sharper clock did not close the gap. The latch is now a differential ratioed latch (NMOS sense pair over a clock NMOS, cross-coupled NMOS hold pair over a CKB NMOS, always-on PMOS loads) with a two-inverter output buffer outside the loop. It divides up to 10 GHz at both slow corners and takes about 55 ps from the clock crossing at slow_hot, at about 0.5 mA of static current per latch.
+
+Cross-coupled PMOS loads did not write
+   A first ratioed latch with cross-coupled 1.5 um PMOS loads gave only about 150 uA at slow_hot, so the rising side took over 150 ps. The loads are always-on PMOS.
+
+Ratioed output duty distorted
+   A single inverter saw the 0.25 to 1.05 V latch swing off-centre and drove two NOR inputs slowly. The output buffer has a light first stage and a stronger second stage.
 
 Divider stuck in an equal state
-   With unclocked or clocked cross-coupled keepers alone, a start with I = IB and Q = QB stayed stuck, because the circuit is symmetric under the swap of I with IB and Q with QB and a latch fed equal saturated inputs has almost no differential gain. Two weak series stacks in each latch now pull XB down only when both outputs are high and X up only when both are low. At 1.5 um they start the divider in 1.6 ns at typical. They add about 0.9 degrees of duty skew.
+   With unclocked or clocked cross-coupled keepers alone, the clocked-inverter divider started with I = IB and Q = QB stayed stuck, because the circuit is symmetric under the swap of I with IB and Q with QB and a latch fed equal saturated inputs has almost no differential gain. In the ratioed latch the equal state is unstable but broke up only through round-off, in 2.4 to 2.8 ns. A minimum series NMOS stack with gates X and XB pulls XB low only when both outputs are high, which starts the divider in 1.3 to 1.6 ns at a cost of about 0.25 degrees of duty skew. Longer or wider breakers cost up to 2.7 degrees of phase error through their gate-capacitance asymmetry.
+
+Pulse chain fails at the slow corners (open)
+   With the ratioed divider running at the slow corners, the NOR makes a pulse only about 80 ps wide that peaks at 0.87 V at slow_hot, and the first inverter of the LO buffer never switches fully, so no pulse reaches the switch gates. Widening the NOR pull-up and skewing the buffer brought pulses to both slow corners but raised the crossover error to 7 to 8 degrees there and 3.8 degrees at typical.
 
 Benches and measurements
 ------------------------

@@ -29,7 +29,7 @@ First review
      - Frozen-phase noise at 20 MHz counts baseband noise of the CS gate bias resistors, which operation moves to the LO harmonics.
      - high
      - RF-side noise is taken at f_LO, 3, 5 and 7 f_LO through 0 V probes between the switch outputs and the loads. The loads alone are taken at 20 MHz.
-     - nf_dsb at every corner. The noise bench does not yet print its largest contributors at f_LO.
+     - nf_dsb at every corner. The noise bench prints the shares of the source and the main devices in the noise at f_LO, largest first.
    * - R4
      - Frozen in one phase, each load drops twice its running voltage, so the switches and the CG lose their headroom.
      - medium

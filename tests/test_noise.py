@@ -94,3 +94,28 @@ def test_script_fails_without_temperature(run):
     shutil.copy(CASES / "noise_noiseless.log", run.path / "run.log")
     result, figures = run.script("noise")
     assert result.returncode != 0 and not figures and "SIGNOFF_TEMP" in result.stderr
+
+
+SHARES = {"sink": 1.0e-17, "cg": 0.5e-17, "cs_nmos": 2.0e-17, "cs_pmos": 0.2e-17,
+          "gate_feeds": 0.1e-17, "switches": 0.1e-17}
+
+
+def test_device_shares_are_ordered_fractions(run):
+    devices = {f"noise_device_{name}_k1": value for name, value in SHARES.items()}
+    write_run(run, [8e-17] * 4, [4e-17] * 4, 1e-17, **devices)
+    result = noise.figures(str(run.path), temperature_c=27.0)
+    shares = [name for name in result if name.startswith("noise_share_")]
+    assert shares[:3] == ["noise_share_source", "noise_share_cs_nmos", "noise_share_sink"]
+    assert result["noise_share_source"] == pytest.approx(0.5)
+    assert result["noise_share_cs_nmos"] == pytest.approx(0.25)
+    assert result["noise_share_cs_pmos"] == pytest.approx(0.025)
+
+
+def test_partial_or_excess_device_shares_fail(run):
+    write_run(run, [8e-17] * 4, [4e-17] * 4, 1e-17, noise_device_sink_k1=1e-17)
+    with pytest.raises(MeasureError):
+        noise.figures(str(run.path), temperature_c=27.0)
+    devices = {f"noise_device_{name}_k1": 2 * value for name, value in SHARES.items()}
+    write_run(run, [8e-17] * 4, [4e-17] * 4, 1e-17, **devices)
+    with pytest.raises(MeasureError):
+        noise.figures(str(run.path), temperature_c=27.0)
