@@ -41,7 +41,7 @@ cifq_p ifq_p 0 1p
 cifq_n ifq_n 0 1p
 
 .control
-save v(vdd) v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) i(vdd) i(vddlo) v(xdut.xcore.d_cg) v(xdut.xcore.d_cs) v(rfin) v(xdut.xcore.mid_ip) v(xdut.xcore.mid_in)
+save v(vdd) v(xdut.lo_ip) v(xdut.vb_lo) v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) i(vdd) i(vddlo) v(xdut.xcore.d_cg) v(xdut.xcore.d_cs) v(rfin) v(xdut.xcore.mid_ip) v(xdut.xcore.mid_in)
 tran 2p 90n 0 4p
 
 * if outputs
@@ -63,6 +63,11 @@ meas tran idd_avg_a avg i(vdd) from=40n to=90n
 meas tran iddlo_avg_a avg i(vddlo) from=40n to=90n
 meas tran dcg_min_v min v(xdut.xcore.d_cg) from=89.583n to=90n
 meas tran dcs_min_v min v(xdut.xcore.d_cs) from=89.583n to=90n
+
+* switch-gate pulse, whose top must stay under the thin-oxide limit
+meas tran lo_top_v max v(xdut.lo_ip) from=89.583n to=90n
+meas tran lo_bottom_v min v(xdut.lo_ip) from=89.583n to=90n
+meas tran vb_lo_v avg v(xdut.vb_lo) from=40n to=90n
 
 * running means, compared with the frozen benches
 meas tran rfin_mean_v avg v(rfin) from=40n to=90n
