@@ -98,3 +98,35 @@ Second review
      - medium
      - In the imbalance bench the load cells' VDD pins are fed 0.30 V above the supply, so the conducting outputs sit at their running mean.
      - The imbalance bench prints its DC node voltages.
+
+Ratioed divider latch
+---------------------
+
+The clocked-inverter latch of the plan could not divide the 4.8 GHz clock at slow_cold or slow_hot, because its delay tracks one FO4 (100 to 115 ps there) against a 104 ps half period. It was replaced by a differential ratioed latch (NMOS sense and hold pairs on clock NMOS, always-on PMOS loads, a minimum equal-state breaker, a two-inverter output buffer). This change was reviewed by one pass that had no part in it, working schematic runs of the clock buffer, the divider, the NOR gates and the LO buffers into 0.5 pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The output buffer takes Z from X alone, so it inherits the latch's unequal rise (69 ps) and fall (44 ps) at slow_cold. CK to Z takes 194 ps rising and 225 ps falling against a 208 ps half period, Z is high 57.8% of the time, and each NOR phase loses 32 ps of its 104 ps, so adjacent phases no longer overlap and no pulse reaches the switch gates.
+     - high
+     - Switch Z at the crossing of X and XB, for example with a weak cross-coupled pair between the first-stage outputs, and size the buffer for the final NOR load.
+     - lophase at every corner. Z duty and CK-to-Z at 4.8, 5.0 and 5.5 GHz come with the crossings.
+   * - V2
+     - In 30 mismatch samples at slow_cold the divider alone gives an I/Q error sigma of 1.31 degrees (span -2.65 to +2.58) against 0.6 degrees for the whole chain. The output buffer gives 1.20 degrees of it and the latch core 0.76. Its first NMOS has 0.195 um2 of gate.
+     - high
+     - Every device in the timing path gets at least 1 um2 of gate, the output buffer's first stage first.
+     - lophase at slow_cold with 30 samples.
+   * - V3
+     - The latch-delay budget of 70 ps is met at X (51 to 62 ps at the slow corners), but the delay now lies in the output buffer (140 to 160 ps at slow_hot). At a 5.5 GHz clock at slow_hot X toggles while Z never falls below 0.27 V and no phase leaves the rail, so a toggle run that watches X passes with a dead LO.
+     - medium
+     - Budget CK to Z and the Z duty cycle instead of the X delay, and judge the 5.5 GHz run at the NOR outputs.
+     - The 5.5 GHz toggle run among the crossings, judged at the NOR outputs.
+
+The same pass found that the divider starts correctly from six power-up states at every corner, including equal and mid-rail states, that the latches hold and write with a 0.8 GHz clock, that CK and CKB never leave both tails off, and that the divider and clock take 4.8 mW at typical. A 20 mV ripple on VDDLO at 4.8 GHz moves the I/Q error by up to 3.8 degrees, which no limit bounds yet. Supply ramps with a running clock, clock skew, ff at -40 C, jitter and extracted parasitics were not checked.
