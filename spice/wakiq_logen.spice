@@ -7,19 +7,19 @@ xclock CLK2X_P CLK2X_N CK CKB VDDLO VSS ckbuf
 xmaster Q QB CK CKB I IB I_BUF IB_BUF VDDLO VSS latch
 xslave IB I CKB CK Q QB Q_BUF QB_BUF VDDLO VSS latch
 
-* 25% phases
-* pin A takes the input whose fall starts the pulse and pin B the one whose rise ends it,
-* so every phase sees the same pin delays
-xnor_ip QB_BUF IB_BUF N_IP VDDLO VSS nor2
-xnor_qp I_BUF QB_BUF N_QP VDDLO VSS nor2
-xnor_in Q_BUF I_BUF N_IN VDDLO VSS nor2
-xnor_qn IB_BUF Q_BUF N_QN VDDLO VSS nor2
+* nor drivers
+xbuf_i I_BUF IB_DRV VDDLO VSS lobuf
+xbuf_ib IB_BUF I_DRV VDDLO VSS lobuf
+xbuf_q Q_BUF QB_DRV VDDLO VSS lobuf
+xbuf_qb QB_BUF Q_DRV VDDLO VSS lobuf
 
-* output buffers
-xbuf_ip N_IP D_IP VDDLO VSS lobuf
-xbuf_qp N_QP D_QP VDDLO VSS lobuf
-xbuf_in N_IN D_IN VDDLO VSS lobuf
-xbuf_qn N_QN D_QN VDDLO VSS lobuf
+* 25% phases
+* the pulses are formed only at the coupling capacitor, because a narrow pulse does not survive a chain of slow-corner stages
+* pin A takes the input whose fall starts the pulse and pin B the one whose rise ends it, so every phase sees the same pin delays
+xnor_ip QB_DRV IB_DRV D_IP VDDLO VSS nor2
+xnor_qp I_DRV QB_DRV D_QP VDDLO VSS nor2
+xnor_in Q_DRV I_DRV D_IN VDDLO VSS nor2
+xnor_qn IB_DRV Q_DRV D_QN VDDLO VSS nor2
 
 * coupling to the switch gates
 xcouple_ip D_IP VB_LO LO_IP VSS locpl
@@ -38,10 +38,10 @@ cw_i_buf I_BUF VSS 5f
 cw_ib_buf IB_BUF VSS 5f
 cw_q_buf Q_BUF VSS 5f
 cw_qb_buf QB_BUF VSS 5f
-cw_n_ip N_IP VSS 3f
-cw_n_qp N_QP VSS 3f
-cw_n_in N_IN VSS 3f
-cw_n_qn N_QN VSS 3f
+cw_i_drv I_DRV VSS 10f
+cw_ib_drv IB_DRV VSS 10f
+cw_q_drv Q_DRV VSS 10f
+cw_qb_drv QB_DRV VSS 10f
 cw_d_ip D_IP VSS 20f
 cw_d_qp D_QP VSS 20f
 cw_d_in D_IN VSS 20f

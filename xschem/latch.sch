@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 820 870 0 1 {name=l57 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l58 sig_type=std_logic lab=U}
 C {devices/lab_pin.sym} 820 930 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 900 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {drives two nor inputs} 860 940 0 0 0.2 0.2 {}
+T {drives one lobuf} 860 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=M16 l=0.13u w=10u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.15p ad=2.15p ps=14.25u pd=14.25u}
@@ -131,7 +131,7 @@ C {devices/lab_pin.sym} 1220 870 0 1 {name=l61 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l62 sig_type=std_logic lab=U}
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l63 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 1220 900 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {drives two nor inputs} 1260 940 0 0 0.2 0.2 {}
+T {drives one lobuf} 1260 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M17 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.06p ad=1.06p ps=7.06u pd=7.06u}
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 20 1170 0 1 {name=l65 sig_type=std_logic lab=ZB}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l66 sig_type=std_logic lab=UB}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {drives two nor inputs} 60 1240 0 0 0.2 0.2 {}
+T {drives one lobuf} 60 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=M18 l=0.13u w=10u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.15p ad=2.15p ps=14.25u pd=14.25u}
@@ -147,7 +147,39 @@ C {devices/lab_pin.sym} 420 1170 0 1 {name=l69 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l70 sig_type=std_logic lab=UB}
 C {devices/lab_pin.sym} 420 1230 0 1 {name=l71 sig_type=std_logic lab=ZB}
 C {devices/lab_pin.sym} 420 1200 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {drives two nor inputs} 460 1240 0 0 0.2 0.2 {}
+T {drives one lobuf} 460 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l73 sig_type=std_logic lab=ZB}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l74 sig_type=std_logic lab=Z}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1500 0 1 {name=l76 sig_type=std_logic lab=VSS}
+T {weak, aligns z and zb edges} 60 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=M20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 420 1470 0 1 {name=l77 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 380 1500 0 0 {name=l78 sig_type=std_logic lab=Z}
+C {devices/lab_pin.sym} 420 1530 0 1 {name=l79 sig_type=std_logic lab=ZB}
+C {devices/lab_pin.sym} 420 1500 0 1 {name=l80 sig_type=std_logic lab=VDD}
+T {weak, aligns z and zb edges} 460 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {devices/lab_pin.sym} 820 1470 0 1 {name=l81 sig_type=std_logic lab=Z}
+C {devices/lab_pin.sym} 780 1500 0 0 {name=l82 sig_type=std_logic lab=ZB}
+C {devices/lab_pin.sym} 820 1530 0 1 {name=l83 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 1500 0 1 {name=l84 sig_type=std_logic lab=VSS}
+T {weak, aligns z and zb edges} 860 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=M22 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 1220 1470 0 1 {name=l85 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=l86 sig_type=std_logic lab=ZB}
+C {devices/lab_pin.sym} 1220 1530 0 1 {name=l87 sig_type=std_logic lab=Z}
+C {devices/lab_pin.sym} 1220 1500 0 1 {name=l88 sig_type=std_logic lab=VDD}
+T {weak, aligns z and zb edges} 1260 1540 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=D}
 C {devices/ipin.sym} -300 30 0 0 {name=p2 lab=DB}
 C {devices/ipin.sym} -300 60 0 0 {name=p3 lab=CK}
