@@ -6,9 +6,9 @@ wakiq lo phase error, lo generator into the switch quad's gates, lo 2.40 ghz
 .param tclk={1/fclk}
 .param tlo={2*tclk}
 .param tedge=30p
-.param tsettle=3n
+.param tsettle=15n
 .param tstop={tsettle+5*tlo}
-.param vblo=0.62
+.param vblo=0.66
 
 * supplies and VB_LO stand-in for the bias network
 vddlo vddlo 0 {vdd}

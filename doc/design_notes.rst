@@ -60,8 +60,11 @@ Ratioed output duty distorted
 Divider stuck in an equal state
    With unclocked or clocked cross-coupled keepers alone, the clocked-inverter divider started with I = IB and Q = QB stayed stuck, because the circuit is symmetric under the swap of I with IB and Q with QB and a latch fed equal saturated inputs has almost no differential gain. In the ratioed latch the equal state is unstable but broke up only through round-off, in 2.4 to 2.8 ns. A minimum series NMOS stack with gates X and XB pulls XB low only when both outputs are high, which starts the divider in 1.3 to 1.6 ns at a cost of about 0.25 degrees of duty skew. Longer or wider breakers cost up to 2.7 degrees of phase error through their gate-capacitance asymmetry.
 
-Pulse chain fails at the slow corners (open)
-   With the ratioed divider running at the slow corners, the NOR makes a pulse only about 80 ps wide that peaks at 0.87 V at slow_hot, and the first inverter of the LO buffer never switches fully, so no pulse reaches the switch gates. Widening the NOR pull-up and skewing the buffer brought pulses to both slow corners but raised the crossover error to 7 to 8 degrees there and 3.8 degrees at typical.
+Narrow pulse lost after the NOR
+   With the ratioed divider running at the slow corners, the NOR made a 25% pulse only about 80 ps wide that peaked at 0.87 V at slow_hot, and the LO buffer's first inverter never switched fully, so no pulse reached the switch gates. Each stage at the slow corners takes about one FO4 against a 104 ps pulse. The pulse is now formed at the coupling capacitor: a single inverter buffers each latch output, and each NOR drives its locpl directly. The stages before it carry only 50% square waves, which survive slow edges. A weaker NOR pull-down makes the falling edge late, which gives the overlap.
+
+Pulse too wide at slow_cold
+   With the NOR as the last stage and no other change, the slow_cold pulse was 233 ps wide, the phases crossed at 92% of the swing and the phase error read 3.6 degrees. The buffer's PMOS sees the latch's 0.2 V low level and rises slowly, so Z stayed high for 241 ps instead of 208 ps. A weak cross-coupled pair between Z and ZB keeps the complementary edges together, and the buffer PMOS was widened to 33 um. The pulse is then 153 ps wide and the phase error 0.87 degrees at slow_cold. A halved clock buffer saved 0.4 mW but raised the slow_cold error to 2.7 degrees and was not kept.
 
 Benches and measurements
 ------------------------
