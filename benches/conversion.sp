@@ -75,6 +75,5 @@ meas tran dcg_mean_v avg v(xdut.xcore.d_cg) from=40n to=90n
 meas tran dcs_mean_v avg v(xdut.xcore.d_cs) from=40n to=90n
 meas tran out_mean_v avg v(ifi_p) from=40n to=90n
 meas tran mid_mean_v avg v(xdut.xcore.mid_ip) from=40n to=90n
-rusage totaltime
 .endc
 .end

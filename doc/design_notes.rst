@@ -66,6 +66,9 @@ Narrow pulse lost after the NOR
 Pulse too wide at slow_cold
    With the NOR as the last stage and no other change, the slow_cold pulse was 233 ps wide, the phases crossed at 92% of the swing and the phase error read 3.6 degrees. The buffer's PMOS sees the latch's 0.2 V low level and rises slowly, so Z stayed high for 241 ps instead of 208 ps. A weak cross-coupled pair between Z and ZB keeps the complementary edges together, and the buffer PMOS was widened to 33 um. The pulse is then 153 ps wide and the phase error 0.87 degrees at slow_cold. A halved clock buffer saved 0.4 mW but raised the slow_cold error to 2.7 degrees and was not kept.
 
+Divider mismatch at slow_cold (open)
+   With the kit's mismatch models, every one of 30 samples at slow_cold reads an I/Q phase error of 7.5 to 97 degrees, against 0.83 degrees without mismatch. Sample 13 (97 degrees) was rerun with mismatch switched off cell by cell (mm_ok=0 on the other devices). Mismatch in the latch alone gives 18.6 degrees, in the NOR gates 1.2, in the LO buffers 2.1 and in the clock buffer 1.1. Within the latch, its core (sense, hold, loads and breaker) alone gives 18.7 degrees, its output buffer 7.6 and the Z/ZB cross pair 1.8. The ratioed outputs move slowly through a threshold that mismatch shifts, so the latch needs outputs switched at the crossing of X and XB and far more gate area in the timing path.
+
 Benches and measurements
 ------------------------
 

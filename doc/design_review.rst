@@ -117,12 +117,12 @@ The clocked-inverter latch of the plan could not divide the 4.8 GHz clock at slo
      - The output buffer takes Z from X alone, so it inherits the latch's unequal rise (69 ps) and fall (44 ps) at slow_cold. CK to Z takes 194 ps rising and 225 ps falling against a 208 ps half period, Z is high 57.8% of the time, and each NOR phase loses 32 ps of its 104 ps, so adjacent phases no longer overlap and no pulse reaches the switch gates.
      - high
      - Switch Z at the crossing of X and XB, for example with a weak cross-coupled pair between the first-stage outputs, and size the buffer for the final NOR load.
-     - lophase at every corner. Z duty and CK-to-Z at 4.8, 5.0 and 5.5 GHz come with the crossings.
+     - lophase at every corner. A weak cross-coupled pair between Z and ZB now keeps the complementary edges together, and the pulse reaches the switch gates at every corner without mismatch. Z duty and CK-to-Z at 4.8, 5.0 and 5.5 GHz come with the crossings.
    * - V2
      - In 30 mismatch samples at slow_cold the divider alone gives an I/Q error sigma of 1.31 degrees (span -2.65 to +2.58) against 0.6 degrees for the whole chain. The output buffer gives 1.20 degrees of it and the latch core 0.76. Its first NMOS has 0.195 um2 of gate.
      - high
      - Every device in the timing path gets at least 1 um2 of gate, the output buffer's first stage first.
-     - lophase at slow_cold with 30 samples.
+     - lophase at slow_cold with 30 samples. Every sample misses the 3 degree row so far (7.5 to 97 degrees), and the row is on the pending list.
    * - V3
      - The latch-delay budget of 70 ps is met at X (51 to 62 ps at the slow corners), but the delay now lies in the output buffer (140 to 160 ps at slow_hot). At a 5.5 GHz clock at slow_hot X toggles while Z never falls below 0.27 V and no phase leaves the rail, so a toggle run that watches X passes with a dead LO.
      - medium

@@ -35,7 +35,23 @@ Wakiq is an inductorless I/Q receive front end for sub-3 GHz IoT radios on IHP S
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), made by `bash .ci/run` on a clean clone of commit ec839b0, whose `signoff run signoff/wakiq.toml` wrote them to build/signoff/wakiq/spec/values.csv. Rows marked pending are on signoff/pending with their reason.
+
+| Row | Limit | typical | slow_cold | slow_hot | fast_hot | Status |
+|---|---|---|---|---|---|---|
+| conversion_gain_typical (dB) | at least 12 | 15.09 | | | | met |
+| conversion_gain (dB) | at least 12 | 15.09 | 14.31 | 13.75 | 15.39 | met on the schematic, extracted core pending |
+| nf_dsb (dB, estimate) | at most 6.5 | 4.89 | 4.39 | 5.34 | 5.53 | met |
+| s11 (dB) | at most -7 | -13.22 | -10.88 | -12.82 | -12.27 | met on the schematic, extracted core pending |
+| power (mW) | at most 32 | 18.63 | | | | met |
+| startup (us) | at most 2 | 0.49 | 0 | 0 | 1.32 | met |
+| iq_phase_error (deg, 30 samples) | at most 3 | | 7.5 to 97.3 | | | missed, pending |
+| gain_imbalance (dB, 30 samples) | at most 0.5 | | 0.002 to 0.93 | | | missed in 3 samples, pending |
+| divider_start (ns) | at most 5 | 1.42 | 1.54 | 1.54 | 1.35 | met |
+| gate_pulse_top (V) | at most 1.55 | 1.35 | 1.18 | 1.16 | 1.43 | met |
+| model_agreement, iip3, iip2 | | | | | | model not built, pending |
+
+The same conversion runs give the I/Q phase at IF as 89.8, 90.0, 90.1 and 90.0 degrees, and the VDDLO share of the power at typical as 10.67 mW. Each conversion run took 150 to 184 s of wall time on one thread. The whole `.ci/run` of that commit took 17 min 43 s of wall time and 136 min of CPU on eight cores.
 
 ## Set-up
 
