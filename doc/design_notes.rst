@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a design failure met while building the first cut, its cause and its fix. Figures are from schematic runs at typical unless a corner is named.
+Each note records a design failure met while building the first cut, its cause and its fix. Figures are from the schematic, at typical unless a corner is named, and come from single-bench `signoff sim` runs and scratch decks made while each cell was designed. The divider mismatch figures come from the CI run of commit ec839b0 and reruns of its sample 13.
 
 Transconductor and core
 -----------------------

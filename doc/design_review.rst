@@ -96,7 +96,7 @@ Second review
    * - S5
      - Holding one phase on puts the whole current through one load, so the outputs sit 300 mV below their running mean and the switches enter triode.
      - medium
-     - In the imbalance bench the load cells' VDD pins are fed 0.30 V above the supply, so the conducting outputs sit at their running mean.
+     - In the imbalance bench each load cell's VDD pin is lifted by half the drop it shows with the phase held, which is 0.30 V in this case, so the conducting outputs sit at their running mean at every corner.
      - The imbalance bench prints its DC node voltages.
 
 Ratioed divider latch
