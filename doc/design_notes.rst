@@ -80,3 +80,30 @@ Start-up crossing at the low-supply corners
 
 Measures with param= in batch mode
    A measure written with param= printed its value and then "failed" on the second measure pass. The LO bench uses avg of par() instead.
+
+Attempts on rows still missed
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Attempt
+     - What changed
+     - Figure (schematic, slow_cold, 30 samples)
+   * - iq_phase_error
+     - 1
+     - Clocked-inverter divider with tie-break stacks (CI-equivalent run of commit 07c8497)
+     - no figure, no LO pulses at slow_cold
+   * - iq_phase_error
+     - 2
+     - Ratioed divider latch, NOR driving the coupling capacitor, Z/ZB cross pair (CI run of commit ec839b0)
+     - 7.5 to 97.3 degrees, every sample over 3
+   * - gain_imbalance
+     - 1
+     - Clocked-inverter divider (commit 07c8497)
+     - no figure, no LO pulses at slow_cold
+   * - gain_imbalance
+     - 2
+     - Ratioed divider latch and pulse chain (CI run of commit ec839b0)
+     - 0.002 to 0.93 dB, 3 samples over 0.5
