@@ -93,7 +93,7 @@ Attempts on rows still missed
      - Figure (schematic, slow_cold, 30 samples)
    * - iq_phase_error
      - 1
-     - Clocked-inverter divider with tie-break stacks (CI-equivalent run of commit 07c8497)
+     - Clocked-inverter divider with tie-break stacks (signoff run on the work tree at commit 0fdac2c)
      - no figure, no LO pulses at slow_cold
    * - iq_phase_error
      - 2
@@ -101,7 +101,7 @@ Attempts on rows still missed
      - 7.5 to 97.3 degrees, every sample over 3
    * - gain_imbalance
      - 1
-     - Clocked-inverter divider (commit 07c8497)
+     - Clocked-inverter divider (signoff run on the work tree at commit 0fdac2c)
      - no figure, no LO pulses at slow_cold
    * - gain_imbalance
      - 2
