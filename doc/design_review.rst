@@ -34,7 +34,7 @@ First review
      - Frozen in one phase, each load drops twice its running voltage, so the switches and the CG lose their headroom.
      - medium
      - The noise and s11 benches hold two adjacent phases on, which restores the running mean currents.
-     - The frozen benches print their DC node voltages beside the running means that the conversion bench prints. At typical the frozen OUT and RFIN lie within 21 mV of the running means. The frozen MID node carries half the CS current continuously and so drops twice its running mean, and the frozen D_CG and D_CS are the pulse-top values, not means.
+     - The frozen benches print their DC node voltages beside the running means that the conversion bench prints. In the CI run of commit b22b9de at typical (schematic), the frozen OUT and RFIN lie within 30 mV and 26 mV of the running means (0.886 V against 0.916 V, 0.266 V against 0.240 V). The frozen MID node carries half the CS current continuously and so drops twice its running mean, and the frozen D_CG and D_CS are the pulse-top values, not means.
    * - R5
      - Rise and fall delays 4 ps apart read 1.7 degrees of I/Q error from adjacent pulse spacings although the I/Q error is zero.
      - medium
@@ -102,7 +102,7 @@ Second review
 Ratioed divider latch
 ---------------------
 
-The clocked-inverter latch of the plan could not divide the 4.8 GHz clock at slow_cold or slow_hot, because its delay tracks one FO4 (100 to 115 ps there) against a 104 ps half period. It was replaced by a differential ratioed latch (NMOS sense and hold pairs on clock NMOS, always-on PMOS loads, a minimum equal-state breaker, a two-inverter output buffer). This change was reviewed by one pass that had no part in it, working schematic runs of the clock buffer, the divider, the NOR gates and the LO buffers into 0.5 pF.
+The clocked-inverter latch of the plan could not divide the 4.8 GHz clock at slow_cold or slow_hot, because its delay tracks one FO4 (100 to 115 ps there) against a 104 ps half period. It was replaced by a differential ratioed latch (NMOS sense and hold pairs on clock NMOS, always-on PMOS loads, a minimum equal-state breaker, a two-inverter output buffer). This change was reviewed by one pass that had no part in it, working its own schematic runs of the clock buffer, the divider, the NOR gates and the LO buffers into 0.5 pF on the cells of commit e864dfd.
 
 .. list-table::
    :header-rows: 1
