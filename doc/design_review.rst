@@ -130,3 +130,53 @@ The clocked-inverter latch of the plan could not divide the 4.8 GHz clock at slo
      - The 5.5 GHz toggle run among the crossings, judged at the NOR outputs.
 
 The same pass found that the divider starts correctly from six power-up states at every corner, including equal and mid-rail states, that the latches hold and write with a 0.8 GHz clock, that CK and CKB never leave both tails off, and that the divider and clock take 4.8 mW at typical. A 20 mV ripple on VDDLO at 4.8 GHz moves the I/Q error by up to 3.8 degrees, which no limit bounds yet. Supply ramps with a running clock, clock skew, ff at -40 C, jitter and extracted parasitics were not checked.
+
+First-cut review
+----------------
+
+The first cut (commit e22852d) was reviewed by reading its netlists and the waveforms of a CI run on a clean clone, schematic at every corner. Every figure in the failing cases below comes from that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At slow_cold the phase error misses in all 30 mismatch samples. The pulse-centre error alone spans -40 to +29 degrees and the duty skew reaches 48 degrees. The pulses at the switch gates are triangular, with edges of 100 to 150 ps in a 417 ps period, their widths differ, and each AC-coupled gate's baseline follows its own duty cycle (0.15 to 0.48 V between phases in sample 13). The kit's length draw moves a minimum-length NMOS near threshold by about 2.5% per sigma whatever its width, and one fan-out-4 inverter at the slow corners takes longer than the 104 ps pulse.
+     - high
+     - The LO generator is rebuilt so that the phase edges at the switch gates no longer depend on the mismatch of a long chain of slow stages. The new generator is reviewed before it is built (see below).
+     - iq_phase_error and gain_imbalance, 30 samples at slow_cold.
+   * - W2
+     - At slow_hot the pulse top at the switch gates is 1.16 V, only 0.08 V above VDD, with a swing of 0.65 V. The running D_CG mean is 0.238 V against an RFIN mean of 0.193 V, so the CG has 45 mV across it and works in triode. It has 135 mV at typical, 149 mV at slow_cold and 108 mV at fast_hot.
+     - high
+     - The LO swing at the switch gates is restored at the slow corners.
+     - Own row cg_vds (running D_CG mean less running RFIN mean) at every corner, printed by the conversion bench.
+   * - W3
+     - The frozen-phase s11 and noise benches hold D_CG at 0.448 V and 0.591 V at slow_hot, 210 to 350 mV above the running mean, and RFIN about 65 mV above it, so S11 and the noise estimate are judged at an operating point that the running receiver does not reach.
+     - high
+     - Each frozen bench runs a short transient of the whole circuit in the same deck and sets its held levels from the running means of RFIN, D_CG, D_CS and OUT.
+     - Own rows noise_dc_error and s11_dc_error, at most 50 mV at every corner.
+   * - W4
+     - The lophase bench feeds VB_LO from a bench source, so its pulse levels follow that source and not the bias network.
+     - medium
+     - The lophase bench takes VB_LO from cgm_ref and biasnet.
+     - lophase at every corner and in the 30 samples at slow_cold.
+   * - W5
+     - A 20 mV ripple at 4.8 GHz on VDDLO moves the I/Q error by up to 3.8 degrees, and nothing on the chip decouples VDDLO.
+     - medium
+     - VDDLO is decoupled on chip in wakiq_top.
+     - The ripple case among the crossings.
+   * - W6
+     - The reference spreads the sink current from 0.67 mA at slow_cold to 2.08 mA at fast_hot, and the whole circuit takes 30.5 mW at fast_hot against the 32 mW that the specification allows at typical. No row bounds power away from typical.
+     - medium
+     - The reference is chosen again with the corner work, and the power at every corner is printed by the conversion bench and recorded in the README.
+     - The README's results table.
+   * - W7
+     - Gain is claimed from 0.4 to 2.5 GHz, but only an LO of 2.40 GHz is simulated, and the LO coupling time constant was chosen against pulse droop at a 0.4 GHz LO.
+     - medium
+     - The conversion bench is run with LO 0.4 and 2.5 GHz at slow_cold and fast_hot.
+     - The crossings record, then the band sweep.
