@@ -18,8 +18,8 @@ LO coupling settles slowly
 Bias
 ----
 
-Reference current spread (open)
-   A constant-gm reference's current follows roughly T^1.5/(mu R^2), and the slow corners pair cold with high resistance while the fast corner pairs hot with low resistance. The sink current spans 0.67 mA at slow_cold to 2.08 mA at fast_hot, and the CG gm 13 to 24 mS. A resistor across the reference diode made the spread worse, and weak-inversion devices only narrowed it from 2.5 to 2.1 times. The choice between a constant-gm and a constant-current reference stays open for the corner work.
+Reference current spread
+   The reference current rises with temperature and falls with the resistor, and the slow corners pair cold with high resistance while the fast corner pairs hot with low resistance, so the sink current spans 0.67 mA at slow_cold to 2.08 mA at fast_hot. A resistor across the reference diode made the spread worse, and weak-inversion devices only narrowed it from 2.5 to 2.1 times. A reference that held the current instead was weighed with a scratch operating point of the CG device alone (128 um, drain at 0.45 V, schematic). At a fixed 1.2 mA its gm + gmb reads 17.7 mS at typical, 19.3 mS at slow_cold, 16.8 mS at slow_hot and 16.0 mS at ff and 85 C, against 13.0 mS at 0.67 mA (slow_cold) and 23.4 mS at 2.08 mA (ff, 85 C) on the present reference. A fixed current would therefore hold the input match better, but it would nearly double the slow_cold current and with it every load drop at 1.08 V, where the bottom stack has the least headroom. The present reference is kept. Every binding row is met at every corner with it, and the power at every corner is printed by the conversion bench and listed in the README, because no row bounds the power away from typical.
 
 VB_LO replica node above the supply
    A switch replica with its source held at 0.45 V puts its gate near 1.28 V at slow_cold, which a diode-connected device cannot reach from a 1.08 V supply. The replica source now sits at VSS, and VB_LO is shifted down through R6 by a current that follows VDD, so VB_LO follows the supply-proportional LO swing.
