@@ -1,5 +1,3 @@
-.param tedge=30p tclk={0.5/flo}
-
 * supplies
 vdd vdd 0 {vdd}
 vddlo vddlo 0 {vdd}
@@ -8,17 +6,7 @@ vddlo vddlo 0 {vdd}
 xref pbias nbias vdd 0 cgm_ref
 xbias vb_cg vb_sink vb_csn vb_csp vb_lo pbias nbias vdd 0 biasnet
 
-* running lo into a dummy quad, for the pulse top and bottom
-vclkp clkp_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
-vclkn clkn_src 0 pulse({vdd} 0 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
-rclkp clkp_src clk2x_p 50
-rclkn clkn_src clk2x_n 50
-xlogen clk2x_p clk2x_n vb_lo lo_ip lo_qp lo_in lo_qn vddlo 0 wakiq_logen
-xlodummy lod_cg lod_cs lo_ip lo_qp lo_in lo_qn vdd vdd vdd vdd vdd vdd vdd vdd 0 quad
-vlod_cg lod_cg 0 0.55
-vlod_cs lod_cs 0 0.55
-
-* held phases, set from the running pulse levels before each analysis
+* held phases, set by each bench before its analyses
 vhold_ip hold_ip 0 dc 0
 vhold_qp hold_qp 0 dc 0
 vhold_in hold_in 0 dc 0

@@ -4,6 +4,17 @@ wakiq i/q gain imbalance, core frozen in one phase at a time
 .include "frozen.inc"
 .param vdd=1.2
 .param flo=2.4g
+.param tclk={0.5/flo} tedge=30p
+
+* running lo into a dummy quad, for the pulse top and bottom
+vclkp clkp_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
+vclkn clkn_src 0 pulse({vdd} 0 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
+rclkp clkp_src clk2x_p 50
+rclkn clkn_src clk2x_n 50
+xlogen clk2x_p clk2x_n vb_lo lo_ip lo_qp lo_in lo_qn vddlo 0 wakiq_logen
+xlodummy lod_cg lod_cs lo_ip lo_qp lo_in lo_qn vdd vdd vdd vdd vdd vdd vdd vdd 0 quad
+vlod_cg lod_cg 0 0.55
+vlod_cs lod_cs 0 0.55
 
 .control
 save v(vdd) v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(mid_ip) v(mid_in) v(mid_qp) v(mid_qn) v(d_cg) v(d_cs)

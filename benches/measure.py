@@ -62,6 +62,16 @@ def read_log(folder, names, optional=()):
     return values
 
 
+DC_NODES = ("rfin", "dcg", "dcs", "out")
+
+
+def dc_errors(folder):
+    names = [f"{node}_{state}_v" for node in DC_NODES for state in ("running", "frozen")]
+    log = read_log(folder, names)
+    differences = {f"dc_error_{node}_v": log[f"{node}_frozen_v"] - log[f"{node}_running_v"] for node in DC_NODES}
+    return {"dc_error_v": max(abs(value) for value in differences.values()), **differences}
+
+
 def read_rows(path):
     try:
         with open(path) as table:

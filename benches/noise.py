@@ -2,7 +2,7 @@ import math
 import os
 import sys
 
-from measure import MeasureError, main, number, read_log
+from measure import MeasureError, dc_errors, main, number, read_log
 
 HARMONICS = (1, 3, 5, 7)
 DEVICES = ("sink", "cg", "cs_nmos", "cs_pmos", "gate_feeds", "switches")
@@ -49,7 +49,7 @@ def figures(folder, temperature_c=None):
         if sum(shares.values()) > 1 + 1e-5:
             raise MeasureError("the device shares at f_LO add up to more than the total")
         shares = dict(sorted(shares.items(), key=lambda item: -item[1]))
-    return {"nf_dsb_db": 10 * math.log10(factor), **results, **shares}
+    return {"nf_dsb_db": 10 * math.log10(factor), **results, **shares, **dc_errors(folder)}
 
 
 if __name__ == "__main__":

@@ -1,9 +1,31 @@
-wakiq estimated dsb noise figure, core frozen in two adjacent phases, 1 ghz lo
+wakiq estimated dsb noise figure, core frozen in two adjacent phases at the running operating point, 1 ghz lo
 
-.include "../spice/wakiq_logen.spice"
+.include "../spice/wakiq_top.spice"
 .include "frozen.inc"
 .param vdd=1.2
 .param flo=1g
+.param tclk={0.5/flo} tedge=30p
+
+* running circuit, lines shared with the conversion bench
+vclkp clkp_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
+vclkn clkn_src 0 pulse({vdd} 0 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
+rclkp clkp_src clk2x_p 50
+rclkn clkn_src clk2x_n 50
+xdut rfin_run clk2x_p clk2x_n ifi_p ifi_n ifq_p ifq_n vdd vddlo 0 wakiq_top
+.param swing={0.89*vdd} vblo=0.67
+.param lo_low={vblo-0.3*swing}
+.ic v(xdut.xlogen.i)={vdd} v(xdut.xlogen.ib)=0 v(xdut.xlogen.q)={vdd} v(xdut.xlogen.qb)=0
+.ic v(xdut.lo_ip)={lo_low+swing} v(xdut.lo_qp)={lo_low} v(xdut.lo_in)={lo_low} v(xdut.lo_qn)={lo_low}
+
+* running circuit's source side and baseband loads, no rf
+rsrc_run 0 rfa_run 50
+cext_run rfa_run rfb_run 100p
+lbond_run rfb_run rfin_run 1n
+cpad_run rfin_run 0 0.2p
+cifi_p ifi_p 0 1p
+cifi_n ifi_n 0 1p
+cifq_p ifq_p 0 1p
+cifq_n ifq_n 0 1p
 
 * output y: probe currents of both held phases added, then weighted by one path's if transimpedance
 hy_ip y1 0 vprobe_ip 1
@@ -26,23 +48,92 @@ cln_p ln_p 0 1p
 cln_n ln_n 0 1p
 
 .control
-save v(lo_ip) v(y) v(rfin) v(d_cg) v(d_cs) v(out_ip) v(mid_in) v(zt_out) v(zt_out2) v(ln_p) v(ln_n)
-tran 1p 40n 0 2p
-meas tran lo_top_v max v(lo_ip) from=39n to=40n
-meas tran lo_bottom_v min v(lo_ip) from=39n to=40n
-alter vhold_ip dc = lo_top_v
-alter vhold_qp dc = lo_top_v
-alter vhold_in dc = lo_bottom_v
-alter vhold_qn dc = lo_bottom_v
+save v(vdd) v(rfin_run) v(xdut.xcore.d_cg) v(xdut.xcore.d_cs) v(ifi_p) v(xdut.lo_ip) v(hold_ip) v(hold_in) v(vload_ip) v(rfin) v(d_cg) v(d_cs) v(out_ip) v(mid_in) v(y) v(zt_out) v(zt_out2) v(ln_p) v(ln_n)
+tran 2p 70n 0 4p
+
+* running means, from the conversion bench's settling time to the end of the run
+meas tran rfin_running_v avg v(rfin_run) from=40n to=70n
+meas tran dcg_running_v avg v(xdut.xcore.d_cg) from=40n to=70n
+meas tran dcs_running_v avg v(xdut.xcore.d_cs) from=40n to=70n
+meas tran out_running_v avg v(ifi_p) from=40n to=70n
+meas tran lo_top_v max v(xdut.lo_ip) from=69n to=70n
+meas tran lo_bottom_v min v(xdut.lo_ip) from=69n to=70n
+set rfin_target = $&rfin_running_v
+set dcg_target = $&dcg_running_v
+set dcs_target = $&dcs_running_v
+set out_target = $&out_running_v
+let vdd_v = v(vdd)[0]
+set load = $&vdd_v
+set top = $&lo_top_v
+set bottom = $&lo_bottom_v
+alter vhold_in dc = $bottom
+alter vhold_qn dc = $bottom
+
+* held top level and load supply lift
+* rfin, d_cg and d_cs rise with the top level and out falls, so the largest error is smallest where the
+* largest of the rising errors equals the largest of the falling ones; secant steps find that level,
+* while the load supplies move out onto its running mean
+set slope = 1.2
+set top_before = 0
+set balance_before = 0
+set pass = 0
+repeat 8
+  alter vhold_ip dc = $top
+  alter vhold_qp dc = $top
+  alter vsupply_ip dc = $load
+  alter vsupply_in dc = $load
+  alter vsupply_qp dc = $load
+  alter vsupply_qn dc = $load
+  op
+  let error_rfin = v(rfin) - $rfin_target
+  let error_dcg = v(d_cg) - $dcg_target
+  let error_dcs = v(d_cs) - $dcs_target
+  let error_out = v(out_ip) - $out_target
+  let high = (error_rfin + error_dcg + abs(error_rfin - error_dcg)) / 2
+  let high = (high + error_dcs + abs(high - error_dcs)) / 2
+  let low = (error_rfin + error_dcg - abs(error_rfin - error_dcg)) / 2
+  let low = (low + error_dcs - abs(low - error_dcs)) / 2
+  let rising = (high - error_out + abs(high + error_out)) / 2
+  let falling = (error_out - low + abs(error_out + low)) / 2
+  let balance = rising - falling
+  if abs(balance) < 2e-4 and abs(error_out) < 2e-4
+    break
+  end
+  let moved = $top - $top_before
+  if $pass > 0 and abs(moved) > 1e-4
+    let secant = (balance - $balance_before) / moved
+    let secant = (secant + 0.4 + abs(secant - 0.4)) / 2
+    let secant = (secant + 2.5 - abs(secant - 2.5)) / 2
+    set slope = $&secant
+  end
+  let top_next = $top - balance / $slope
+  let load_next = $load - error_out
+  set top_before = $top
+  set balance_before = $&balance
+  set top = $&top_next
+  set load = $&load_next
+  let pass_next = $pass + 1
+  set pass = $&pass_next
+end
+alter vhold_ip dc = $top
+alter vhold_qp dc = $top
+alter vsupply_ip dc = $load
+alter vsupply_in dc = $load
+alter vsupply_qp dc = $load
+alter vsupply_qn dc = $load
 
 * dc nodes of the frozen core
 op
+let hold_top_v = v(hold_ip)
+let hold_bottom_v = v(hold_in)
+let load_supply_v = v(vload_ip)
 let rfin_frozen_v = v(rfin)
 let dcg_frozen_v = v(d_cg)
 let dcs_frozen_v = v(d_cs)
 let out_frozen_v = v(out_ip)
 let mid_frozen_v = v(mid_in)
-print rfin_frozen_v dcg_frozen_v dcs_frozen_v out_frozen_v mid_frozen_v
+print hold_top_v hold_bottom_v load_supply_v rfin_frozen_v dcg_frozen_v dcs_frozen_v out_frozen_v mid_frozen_v
+echo "hold_passes = $pass"
 
 ac lin 1 20meg 20meg
 let zout_ohm = mag(v(zt_out))

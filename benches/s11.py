@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, main, read_rows
+from measure import MeasureError, dc_errors, main, read_rows
 
 
 def figures(folder):
@@ -26,6 +26,7 @@ def figures(folder):
     return {
         "s11_max_db": 20 * math.log10(max(reflection[worst], 1e-10)),
         "s11_worst_ghz": frequency[worst] / 1e9,
+        **dc_errors(folder),
     }
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import MeasureError, crossings, main, read_log, read_table, wrap_degrees
+from measure import MeasureError, crossings, dc_errors, main, read_log, read_table, wrap_degrees
 
 
 def test_log_keeps_the_last_value_and_skips_chatter(run):
@@ -70,3 +70,50 @@ def test_failed_measure_printed_last_fails(run):
                                       "lo_period_ps        =   failed\n")
     with pytest.raises(MeasureError, match="lo_period_ps"):
         read_log(str(run.path), ["lo_period_ps"])
+
+
+RUNNING = {"rfin": 0.240, "dcg": 0.375, "dcs": 0.419, "out": 0.916}
+
+
+def write_levels(run, frozen, running=RUNNING):
+    # meas lines as ngspice prints them for the running means, print lines for the frozen nodes
+    lines = [f"{node}_running_v      =  {value:e} from=  4.000000e-08 to=  7.000000e-08"
+             for node, value in running.items()]
+    lines += [f"{node}_frozen_v = {value:e}" for node, value in frozen.items()]
+    (run.path / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_dc_errors_are_signed_differences(run):
+    write_levels(run, {"rfin": 0.250, "dcg": 0.345, "dcs": 0.439, "out": 0.911})
+    errors = dc_errors(str(run.path))
+    assert errors["dc_error_rfin_v"] == pytest.approx(0.010)
+    assert errors["dc_error_dcg_v"] == pytest.approx(-0.030)
+    assert errors["dc_error_dcs_v"] == pytest.approx(0.020)
+    assert errors["dc_error_out_v"] == pytest.approx(-0.005)
+    assert errors["dc_error_v"] == pytest.approx(0.030)
+
+
+@pytest.mark.parametrize("dcg, out, worst", [(0.415, 0.856, 0.060), (0.395, 0.856, 0.060), (0.435, 0.896, 0.060)])
+def test_dc_error_takes_the_largest_in_either_order(run, dcg, out, worst):
+    # the 60 mV node is out below its mean, then dcg above it
+    write_levels(run, {"rfin": 0.240, "dcg": dcg, "dcs": 0.419, "out": out})
+    assert dc_errors(str(run.path))["dc_error_v"] == pytest.approx(worst)
+
+
+def test_dc_error_of_matched_nodes_is_zero(run):
+    write_levels(run, RUNNING)
+    assert dc_errors(str(run.path))["dc_error_v"] == 0
+
+
+def test_dc_error_with_a_node_missing_fails(run):
+    write_levels(run, {"rfin": 0.250, "dcg": 0.345, "dcs": 0.439})
+    with pytest.raises(MeasureError, match="out_frozen_v"):
+        dc_errors(str(run.path))
+
+
+def test_dc_error_with_a_failed_mean_fails(run):
+    write_levels(run, {"rfin": 0.250, "dcg": 0.345, "dcs": 0.439, "out": 0.911})
+    with open(run.path / "run.log", "a") as log:
+        log.write("dcs_running_v       =   failed\n")
+    with pytest.raises(MeasureError, match="dcs_running_v"):
+        dc_errors(str(run.path))

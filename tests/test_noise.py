@@ -10,6 +10,8 @@ from measure import MeasureError
 CASES = Path(__file__).parent / "cases"
 SOURCE = 1.6e-16
 FOLDING_DB = 10 * math.log10(1 + 1 / 9 + 1 / 25 + 1 / 49)
+LEVELS = {"rfin_running_v": 0.244, "rfin_frozen_v": 0.250, "dcg_running_v": 0.384, "dcg_frozen_v": 0.383,
+          "dcs_running_v": 0.417, "dcs_frozen_v": 0.412, "out_running_v": 0.756, "out_frozen_v": 0.756}
 
 
 def write_run(run, totals, sources, load, **changes):
@@ -18,6 +20,7 @@ def write_run(run, totals, sources, load, **changes):
         values[f"noise_total_k{k}"] = total
         values[f"noise_source_k{k}"] = source
     values["noise_load"] = load
+    values.update(LEVELS)
     values.update(changes)
     run.log(**{name: value for name, value in values.items() if value is not None})
 
@@ -56,7 +59,7 @@ def test_terms_and_doubling(run):
     assert doubled["nf_dsb_db"] - figures["nf_dsb_db"] == pytest.approx(3.0103, abs=1e-3)
 
 
-@pytest.mark.parametrize("missing", ["noise_total_k5", "noise_source_k7", "noise_load"])
+@pytest.mark.parametrize("missing", ["noise_total_k5", "noise_source_k7", "noise_load", "dcs_frozen_v"])
 def test_missing_value_fails(run, missing):
     write_run(run, [SOURCE] * 4, [SOURCE] * 4, 0.0, **{missing: None})
     with pytest.raises(MeasureError, match=missing):
@@ -88,6 +91,15 @@ def test_script_reads_an_ngspice_log(run):
     result, figures = run.script("noise", SIGNOFF_TEMP="27")
     assert result.returncode == 0, result.stderr
     assert figures["nf_dsb_db"] == pytest.approx(FOLDING_DB, abs=1e-3)
+    assert figures["dc_error_v"] == pytest.approx(0.006, abs=1e-6)
+    assert figures["dc_error_dcs_v"] == pytest.approx(-0.005, abs=1e-6)
+
+
+def test_dc_error_beside_the_noise_figure(run):
+    write_run(run, [SOURCE] * 4, [SOURCE] * 4, 0.0, out_frozen_v=0.716)
+    figures = noise.figures(str(run.path), 27.0)
+    assert figures["dc_error_v"] == pytest.approx(0.040)
+    assert figures["dc_error_out_v"] == pytest.approx(-0.040)
 
 
 def test_script_fails_without_temperature(run):

@@ -5,12 +5,17 @@ import s11
 from measure import MeasureError
 
 
+LEVELS = {"rfin_running_v": 0.190, "rfin_frozen_v": 0.187, "dcg_running_v": 0.232, "dcg_frozen_v": 0.225,
+          "dcs_running_v": 0.308, "dcs_frozen_v": 0.263, "out_running_v": 0.820, "out_frozen_v": 0.775}
+
+
 def write_port(run, impedances, frequencies=None):
     frequencies = np.linspace(0.4e9, 2.5e9, len(impedances)) if frequencies is None else frequencies
     port = np.array(impedances, dtype=complex) / (np.array(impedances, dtype=complex) + 50)
     rows = np.column_stack([frequencies, port.real, port.imag])
     header = " frequency       vport           vport          "
     np.savetxt(run.path / "s11.dat", rows, fmt="% .8e", header=header, comments="")
+    run.log(**LEVELS)
 
 
 def test_matched_port_reads_very_low(run):
@@ -42,6 +47,21 @@ def test_reactive_port(run):
     # 50 - j50 ohm: |s11| = |-j50 / (100 - j50)| = 0.447, -6.99 dB
     write_port(run, [50 - 50j, 50, 50])
     assert s11.figures(run.path)["s11_max_db"] == pytest.approx(-6.990, abs=0.01)
+
+
+def test_dc_error_beside_s11(run):
+    write_port(run, [100, 50, 50])
+    figures = s11.figures(run.path)
+    assert figures["dc_error_v"] == pytest.approx(0.045)
+    assert figures["dc_error_dcs_v"] == pytest.approx(-0.045)
+    assert figures["dc_error_rfin_v"] == pytest.approx(-0.003)
+
+
+def test_missing_dc_levels_fail(run):
+    write_port(run, [100, 50, 50])
+    (run.path / "run.log").unlink()
+    with pytest.raises(MeasureError, match="run.log"):
+        s11.figures(run.path)
 
 
 def test_short_sweep_fails(run):
