@@ -69,10 +69,10 @@ set bottom = $&lo_bottom_v
 alter vhold_in dc = $bottom
 alter vhold_qn dc = $bottom
 
-* held top level and load supply lift
-* rfin, d_cg and d_cs rise with the top level and out falls, so the largest error is smallest where the
-* largest of the rising errors equals the largest of the falling ones; secant steps find that level,
-* while the load supplies move out onto its running mean
+* held level of the two on phases, and load supplies
+* rfin, d_cg and d_cs rise with the held level and out falls, so the largest error is smallest where the
+* largest rising error equals the largest falling one. secant steps find that level, while every load
+* supply moves by the out error.
 set slope = 1.2
 set top_before = 0
 set balance_before = 0

@@ -70,9 +70,9 @@ set bottom = $&lo_bottom_v
 alter vhold_in dc = $bottom
 alter vhold_qn dc = $bottom
 
-* held top level
-* rfin, d_cg and d_cs rise with it and out falls, so the largest error is smallest where the
-* largest of the rising errors equals the largest of the falling ones; secant steps find that level
+* held level of the two on phases
+* rfin, d_cg and d_cs rise with it and out falls, so the largest error is smallest where the largest
+* rising error equals the largest falling one. secant steps find that level.
 set slope = 1.2
 set top_before = 0
 set balance_before = 0

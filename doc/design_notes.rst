@@ -81,6 +81,90 @@ Start-up crossing at the low-supply corners
 Measures with param= in batch mode
    A measure written with param= printed its value and then "failed" on the second measure pass. The LO bench uses avg of par() instead.
 
+Frozen core held at the pulse top
+   The noise and s11 benches held LO_IP and LO_QP at the top of the pulse from a stand-in LO generator, and at slow_hot put D_CG at 0.59 V (noise) and 0.45 V (s11) against a running mean of 0.24 V. In the running circuit at slow_hot and a 2.4 GHz LO, the gate pulse runs from 0.49 to 1.14 V, while D_CG only moves between 0.21 and 0.26 V and RFIN sits 30 to 60 mV below it, so the CG stays at the edge of triode for the whole period. D_CG is the joint source of the switches, and its mean settles where the switch current averaged over the pulse equals the CG current, which is an effective gate level about 0.2 V below the top of a 104 ps pulse. Each bench now runs the whole circuit (wakiq_top, the conversion bench's clock and start lines, no RF) for 70 ns in the same deck and takes the means of RFIN, D_CG, D_CS and OUT_IP from 40 to 70 ns. A few op passes then move the held level of the two on phases by secant steps until the largest rising error equals the largest falling one, since RFIN, D_CG and D_CS rise with the level and OUT falls. The noise bench also moves its four load supplies by the OUT error, as the imbalance bench lifts its loads. The off phases stay at the running pulse bottom. Each bench prints dc_error_v, the largest of the four differences, which is held to 50 mV. At slow_hot the s11 bench's held level is 0.94 V against a pulse top of 1.15 V, and S11 moves from -12.8 dB to -8.9 dB, because the CG's gm falls with its drain-source voltage. nf_dsb moves from 5.34 to 5.44 dB.
+
+   The table gives the single-bench runs of both benches (schematic, work tree at commit 3a58b8f).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - s11 held level (V)
+        - s11 dc_error_v (V)
+        - s11_max_db (dB)
+        - noise held level (V)
+        - noise dc_error_v (V)
+        - nf_dsb_db (dB)
+      * - typical
+        - 1.073
+        - 0.026
+        - -12.20
+        - 1.198
+        - 0.004
+        - 4.93
+      * - slow_cold
+        - 1.028
+        - 0.014
+        - -10.78
+        - 1.154
+        - 0.004
+        - 4.40
+      * - slow_hot
+        - 0.941
+        - 0.045
+        - -8.93
+        - 1.139
+        - 0.006
+        - 5.44
+      * - fast_hot
+        - 1.149
+        - 0.009
+        - -12.07
+        - 1.201
+        - 0.011
+        - 5.59
+
+   The noise bench runs its own circuit at the 1 GHz LO of its row, where the pulse is wider and the running D_CG lies 0.38 to 0.48 V, so its operating point differs from the s11 bench's at 2.4 GHz.
+
+S11 bench at slow_hot close to the limit
+   The s11 bench instantiates wakiq_core, whose loads share the core's VDD with the CS PMOS, so OUT cannot be lifted apart and only the held level trades D_CS against OUT. At slow_hot the two meet at 45 mV (D_CS and OUT both 45 mV below their running means). From the load drops, the running circuit carries about 3.0 mA of net CS current in the window against 3.7 mA in the frozen core, because it is still settling (next note). The same estimate gives 4.2 mA once it has settled. A scratch run of the whole circuit for 250 ns at slow_hot settled D_CG at 0.28 V, D_CS at 0.32 V and OUT at 0.78 V, and the frozen core's DC sweep meets all four of those levels within 15 mV at a held level of 1.0 V.
+
+Running circuit not settled in the window at slow_hot
+   The conversion bench's start lines put the coupled gates at a mean of 0.62 V, from vblo = 0.67 V, and the operating point then pulls VB_LO down with them. The DC value of VB_LO is 0.676 V at typical, 0.679 V at slow_cold, 0.688 V at fast_hot and 0.765 V at slow_hot. VB_LO, its filter capacitor and the four coupling networks recover with a time constant of about 70 ns, and at slow_hot RFIN moves with the gate level and drags the CS gate bias through its 2 pF coupling capacitor. In the 250 ns scratch run at slow_hot, the means over the conversion window (40 to 90 ns) differ from those over 230 to 250 ns by +35 mV on OUT, -44 mV on D_CG and -26 mV on RFIN, VB_CSN is still 20 mV low in the window, and VB_LO is still rising at 250 ns (0.761 V). At typical and fast_hot VB_LO rises 6 to 7 mV between the first and second halves of the window. The frozen benches copy the conversion bench's start lines, so they inherit the same state, and they end their window at 70 ns rather than 90 ns to stay within about 2.5 minutes of CPU (see below). At slow_cold the s11 bench's means lie within 2 mV of the conversion run's (conversion, slow_cold, work tree at commit 3a58b8f). Start lines that put the gates and VB_LO at the corner's own VB_LO would remove this drift, and they belong with the LO generator's start lines.
+
+CPU of the frozen benches
+   The frozen core and its bias are simulated through the whole transient too, which costs about 25% more than the running circuit alone (107 s against 86 s of analysis time for 90 ns at slow_hot). A 90 ns run of the s11 bench took 168 s of CPU at fast_hot. With the run ending at 70 ns, the s11 bench takes 86 to 116 s and the noise bench, with its 2 GHz clock, 59 to 80 s of CPU per corner, measured with two runs sharing the machine.
+
+Imbalance bench against the running circuit at slow_cold
+   The imbalance bench keeps its own LO stand-in (the LO generator into a dummy quad for 40 ns, without start lines), holds one phase at that stand-in's pulse top and lifts each load by half its drop. With mismatch off at slow_cold it held the phase at 1.046 V, with a pulse bottom of 0.096 V against 0.368 V in the running circuit. Its DC nodes are compared below with the running means of the conversion run at slow_cold (40 to 90 ns, work tree at commit 3a58b8f, schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Node
+        - imbalance, phase held (V)
+        - conversion, running mean (V)
+        - difference (mV)
+      * - D_CG
+        - 0.263
+        - 0.312
+        - -49
+      * - D_CS
+        - 0.289
+        - 0.344
+        - -55
+      * - OUT
+        - 0.901
+        - 0.913
+        - -12
+      * - MID, CS-side load
+        - 0.917
+        - 0.981
+        - -64
+
+   The switch sources lie about 50 mV below their running means, because one switch carries the whole CG and CS current at a held level that the stand-in sets, not one found from the running means. The bench compares the I and Q paths in the same state, so the shift moves both paths alike, but D_CS sits 5 mV beyond the 50 mV that the frozen noise and s11 benches are held to. RFIN is not printed by that bench.
+
 Attempts on rows still missed
 -----------------------------
 
