@@ -3,11 +3,24 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists test conversion signoff clean
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-all: netlists
+.PHONY: all netlists layout plot test conversion signoff clean
 
-netlists: $(NETLISTS)
+all: netlists layout
+
+netlists: $(NETLISTS) build/netlist/wakiq_core.spice
+
+# the drawn core's schematic for lvs: its leaves and the level above them
+build/netlist/wakiq_core.spice: build/netlist/gm.spice build/netlist/quad.spice build/netlist/load.spice spice/wakiq_core.spice
+	cat $^ >$@
+
+layout: build/gds/wakiq_core.gds
+
+build/gds/wakiq_core.gds: layout/wakiq_core.py
+	@mkdir -p build/gds
+	klayout -zz -rd gds=$@ -r layout/wakiq_core.py
 
 # xschem comments out the top cell's .subckt, so restore it for decks run by hand
 build/netlist/%.spice: xschem/%.sch

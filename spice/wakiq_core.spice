@@ -7,17 +7,4 @@ xload_ip VDD MID_IP IFI_P load
 xload_in VDD MID_IN IFI_N load
 xload_qp VDD MID_QP IFQ_P load
 xload_qn VDD MID_QN IFQ_N load
-
-* estimated wire loads
-cw_rfin RFIN VSS 25f
-cw_d_cg D_CG VSS 20f
-cw_d_cs D_CS VSS 40f
-cw_mid_ip MID_IP VSS 10f
-cw_mid_in MID_IN VSS 10f
-cw_mid_qp MID_QP VSS 10f
-cw_mid_qn MID_QN VSS 10f
-cw_ifi_p IFI_P VSS 10f
-cw_ifi_n IFI_N VSS 10f
-cw_ifq_p IFQ_P VSS 10f
-cw_ifq_n IFQ_N VSS 10f
 .ends wakiq_core
