@@ -2,6 +2,7 @@ CELLS := gm quad load ckbuf latch nor2 lobuf locpl cgm_ref biasnet
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -21,6 +22,11 @@ layout: build/gds/wakiq_core.gds
 build/gds/wakiq_core.gds: layout/wakiq_core.py
 	@mkdir -p build/gds
 	klayout -zz -rd gds=$@ -r layout/wakiq_core.py
+
+plot: doc/wakiq_core_layout.png
+
+doc/wakiq_core_layout.png: build/gds/wakiq_core.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@
 
 # xschem comments out the top cell's .subckt, so restore it for decks run by hand
 build/netlist/%.spice: xschem/%.sch

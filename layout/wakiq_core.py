@@ -136,9 +136,11 @@ QUAD_Y = 38.0
 TAP_Y = 28.5
 VSS_Y = (17.0, 18.6)
 SPINE_Y = (26.0, 27.0)
-TRACK_Y0, TRACK_PITCH = 48.0, 1.2
-TRACKS = ["LO_IP", "LO_QP", "LO_IN", "LO_QN", "OUT_IP", "OUT_IN", "OUT_QP", "OUT_QN",
-          "MID_IP", "MID_IN", "MID_QP", "MID_QN"]
+TRACK_Y0, TRACK_PITCH = 48.0, 1.0
+# each lo bus between two grounded shields, so that the four phases see equal loads
+TRACKS = ["SHIELD_0", "LO_IP", "SHIELD_1", "LO_QP", "SHIELD_2", "LO_IN", "SHIELD_3", "LO_QN", "SHIELD_4",
+          "OUT_IP", "OUT_IN", "OUT_QP", "OUT_QN", "MID_IP", "MID_IN", "MID_QP", "MID_QN"]
+SHIELD_END = 125.0
 bus_span = {name: [1e9, -1e9] for name in TRACKS}
 
 
@@ -149,7 +151,9 @@ def track(name):
 def riser(x, y_from, net):
     # metal3 line from a metal2 bar up to the net's bus
     y_to = track(net)
-    rect("m3", x - 0.13, y_from - 0.25, x + 0.13, y_to + 0.25)
+    # every lo riser runs to the top lo bus, whichever bus it lands on
+    top = track("LO_QN") if net.startswith("LO_") else y_to
+    rect("m3", x - 0.13, y_from - 0.25, x + 0.13, top + 0.25)
     rect("via2", x - 0.095, y_from - 0.095, x + 0.095, y_from + 0.095)
     rect("via3", x - 0.095, y_to - 0.095, x + 0.095, y_to + 0.095)
     bus_span[net][0] = min(bus_span[net][0], x - 0.5)
@@ -199,21 +203,22 @@ def switch_group(x0, seg, drain_of):
                         rect("m1", c - 0.15, strip[3] - 0.1, c + 0.15, pad_y + 0.2)
                     rect("via1", c - 0.095, pad_y - 0.095, c + 0.095, pad_y + 0.095)
             rect("m2", device.strips[0][0] - 0.07, pad_y - 0.15, device.strips[-1][2] + 0.07, pad_y + 0.15)
-            # four risers per column: own drain, own gate; row 0 takes the left pair
+            # four risers per column, gates outermost so that no two lo risers run side by side
             lane = [x + 0.42, x + 0.92, x + seg_w - 0.92, x + seg_w - 0.42] if seg_w < 3 else \
                    [x + 0.6, x + 1.6, x + seg_w - 1.6, x + seg_w - 0.6]
             if row == 0:
-                riser(lane[0], pad_y, drain_of(phase))
-                riser(lane[1], strap_y, "LO_" + phase)
+                riser(lane[0], strap_y, "LO_" + phase)
+                riser(lane[1], pad_y, drain_of(phase))
             else:
-                riser(lane[3], pad_y, drain_of(phase))
-                riser(lane[2], strap_y, "LO_" + phase)
+                riser(lane[3], strap_y, "LO_" + phase)
+                riser(lane[2], pad_y, drain_of(phase))
     left, right = positions[1] - 0.5, positions[4] + seg_w + 0.5
     rect("m1", left, comb[0], right, comb[1])
     rect("m2", left - 3.0, comb[0], right + 3.0, comb[1])
     cut_array("via1", left, comb[0], right, comb[1])
     # end taps: dummies on metal1, vss down on metal4
-    for xt in (x0 - 1.0 - 0.78, positions[5] + seg_w + 1.0):
+    taps = (x0 - 1.0 - 0.78, positions[5] + seg_w + 1.0)
+    for xt in taps:
         tap(xt, TAP_Y, 0.78, y_row0 + width + 1.2 - TAP_Y)
         stack(xt + 0.14, TAP_Y + 0.1, xt + 0.64, TAP_Y + 1.5, "m1", "m4")
         rect("m4", xt + 0.14, VSS_Y[0], xt + 0.64, TAP_Y + 1.5)
@@ -221,7 +226,7 @@ def switch_group(x0, seg, drain_of):
     for xr in (left - 2.7, right + 2.7):
         rect("m3", xr - 0.15, SPINE_Y[0], xr + 0.15, comb[1])
         cut_array("via2", xr - 0.15, comb[0], xr + 0.15, comb[1])
-    return left - 3.0, right + 3.0
+    return taps
 
 
 def tap(x, y, w, l):
@@ -354,7 +359,7 @@ def transconductor():
 
 
 # ---------------------------------------------------------------- loads
-LOAD_Y = 66.0
+LOAD_Y = 68.0
 RAIL_Y = (LOAD_Y + 80.0, LOAD_Y + 85.0)
 
 
@@ -421,22 +426,33 @@ def cs_drain(phase):
 
 transconductor()
 switch_group(57.2, CS_SEG, cs_drain)
-switch_group(103.0, CG_SEG, cg_drain)
+cg_taps = switch_group(103.0, CG_SEG, cg_drain)
 load(0.0, 1, "OUT_IP", "MID_IP", "IFI_P")
 load(50.0, 1, "OUT_IN", "MID_IN", "IFI_N")
 load(150.0, -1, "OUT_QN", "MID_QN", "IFQ_N")
 load(200.0, -1, "OUT_QP", "MID_QP", "IFQ_P")
 
+lo_end = max(bus_span[name][1] for name in TRACKS if name.startswith("LO_"))
 for name in TRACKS:
-    if name.startswith("LO_"):
-        bus_span[name][0] = 52.0
     y = track(name)
-    rect("m4", bus_span[name][0], y - 0.25, bus_span[name][1], y + 0.25)
-    if name.startswith("LO_"):
+    if name.startswith("SHIELD"):
+        rect("m4", 52.0, y - 0.15, SHIELD_END, y + 0.15)
+        rect("via3", SHIELD_END - 0.545, y - 0.095, SHIELD_END - 0.355, y + 0.095)
+    elif name.startswith("LO_"):
+        rect("m4", 52.0, y - 0.15, lo_end, y + 0.15)
         label("m4", 52.5, y, name)
+    else:
+        rect("m4", bus_span[name][0], y - 0.25, bus_span[name][1], y + 0.25)
+
+# shields to the substrate tie at the right end of the cg group
+rect("m3", SHIELD_END - 0.6, track("SHIELD_0") - 0.25, SHIELD_END - 0.3, track("SHIELD_4") + 0.25)
+rect("m4", cg_taps[1] + 0.14, TAP_Y + 1.0, cg_taps[1] + 0.64, track("SHIELD_0"))
 
 rect("tm2", 0.0, RAIL_Y[0], 200.0, RAIL_Y[1])
-rect("tm2", 139.6, 16.5, 142.4, RAIL_Y[1])
+# vdd down to the pmos between the q loads, clear of every second capacitor's top plate
+rect("tm2", 149.0, 36.0, 151.4, RAIL_Y[1])
+rect("tm2", 139.6, 36.0, 151.4, 40.0)
+rect("tm2", 139.6, 16.5, 142.4, 40.0)
 label("tm2", 100.0, sum(RAIL_Y) / 2, "VDD")
 label("m4", 60.0, sum(VSS_Y) / 2, "VSS")
 

@@ -28,3 +28,19 @@ Estimated wire loads sit in the SPICE level above the leaves (wakiq_core, wakiq_
 ## Running a bench
 
 `signoff sim signoff/wakiq.toml BENCH --corner typical` runs one bench at one corner with the corner's models. Decks print figures as `name = number`. A Python measurement beside a deck (benches/BENCH.py) runs as the bench's post step, reads the deck's files from $SIGNOFF_DIR and the raw numbers the deck printed in run.log, and prints more figures. Decks run with one thread and fixed seeds.
+
+## Core layout
+
+The core (gm, quad and the four loads) is drawn by layout/wakiq_core.py with the KLayout Python API and the kit's PCells of SG13_dev (nmos, pmos, rppd, cmim, ptap1, ntap1). Every coordinate is placed by hand, in um, with a few helpers for rectangles, via stacks, PCell placement and pin labels. `make layout` runs the script in `klayout -zz` and writes build/gds/wakiq_core.gds, and `make plot` draws doc/wakiq_core_layout.png from that GDS.
+
+| Region | Contents |
+|---|---|
+| Bottom | RFIN rail on TopMetal1, the CS input capacitors (GN on the left, GP on the right), the five transconductor devices in one row over a substrate tie |
+| Middle | The CS switch group over the CS NMOS and the CG switch group over the CG and sink devices, with the LO, IF and MID buses on Metal4 above them |
+| Top | The four loads in the order IFI_P, IFI_N, IFQ_N, IFQ_P, the Q pair mirrored from the I pair, under the VDD rail on TopMetal2 |
+
+Each switch group has two rows of six segments with a dummy at each end, tied to the end substrate taps. Each switch is split into two segments (CG 8 um in 4 fingers, CS 32 um in 8 fingers), placed in the order IP QP IN QN in the upper row and QN IN QP IP in the lower row, so that every phase has its centroid at the centre of its group and every segment has a neighbour on each side. The sources share a comb between the rows, and each segment takes its drain and its gate up on Metal3 to its bus. The resistors of the loads and the GP bias resistor sit in an n-well tied to VDD, as their schematic body terminal is VDD.
+
+Device sizes must equal the schematic's, because LVS compares them within 1%. `make` writes build/netlist/wakiq_core.spice from the gm, quad and load netlists and spice/wakiq_core.spice, and LVS compares the layout with it. spice/wakiq_core.spice carries no wire loads, because extraction gives them.
+
+`signoff run signoff/wakiq_core.toml` runs DRC with the kit's KLayout deck, LVS with Magic and netgen, capacitance extraction, the core_s11 row at every corner and the planted layout fault. `signoff extract signoff/wakiq_core.toml` writes build/extracted/wakiq_core.spice in seconds. signoff/wakiq.toml gives wakiq_core its layout key, so every deck that instantiates wakiq_core (conversion, startup) simulates the extracted core under the schematic LO generator. The noise and imbalance benches build a frozen core from the leaf cells through benches/frozen.inc and stay on the schematic.
