@@ -69,6 +69,32 @@ Pulse too wide at slow_cold
 Divider mismatch at slow_cold (open)
    With the kit's mismatch models, every one of 30 samples at slow_cold reads an I/Q phase error of 7.5 to 97 degrees, against 0.83 degrees without mismatch. Sample 13 (97 degrees) was rerun with mismatch switched off cell by cell (mm_ok=0 on the other devices). Mismatch in the latch alone gives 18.6 degrees, in the NOR gates 1.2, in the LO buffers 2.1 and in the clock buffer 1.1. Within the latch, its core (sense, hold, loads and breaker) alone gives 18.7 degrees, its output buffer 7.6 and the Z/ZB cross pair 1.8. The ratioed outputs move slowly through a threshold that mismatch shifts, so the latch needs outputs switched at the crossing of X and XB and far more gate area in the timing path.
 
+Core layout
+-----------
+
+The core is drawn with the KLayout API and checked by the core configuration: DRC with the kit's KLayout deck, LVS with Magic and netgen, and capacitance extraction. The figures below come from `signoff run` and `signoff sim` on the work tree of branch layout, on the extracted layout unless marked schematic.
+
+Gate contacts outside the poly bar
+   The first GDS had 64 Cnt.g and 4 Cnt.d errors. The poly bar that joins the gate ends stopped at the outer edges of the first and last fingers, so the 0.16 um contacts centred on those 0.13 um fingers stood 15 nm outside the poly, and on the 0.26 um sink the enclosure was 0.05 um against 0.07 um. The bar now runs 0.1 um past the outer fingers.
+
+Via2 outside its Metal3
+   The Metal3 drops from the device lines started at the middle of each 1.2 um line while their via2 cuts were spread over the whole line, which gave 39 M3.c1 errors. Each drop now covers the whole line.
+
+Metal1 spacing at the VB_CG feed
+   The VB_CG via stack stood 0.20 um from the CG device's end strap, against 0.22 um for wide Metal1 (M1.e). It was moved 0.3 um out.
+
+Core row counted as a schematic figure
+   With cgm_ref and biasnet in the core S11 bench, every corner met the row but the spec check failed, because those two blocks have no layout and the figure therefore counted as a schematic one. The bench now holds the four bias lines at the levels that the schematic reference and bias network give at each corner, written as corner parameters of the core configuration.
+
+Unequal LO loads
+   In the first extraction the four LO nets carried 22.7, 26.4, 27.2 and 28.1 fF, because each gate riser ended at its own bus height, only the two middle buses had LO neighbours on both sides, and adjacent gate risers coupled LO_IN to LO_QP by 8 fF. The conversion bench at slow_hot then read 13.03 dB on I and 12.76 dB on Q. Each LO bus now runs between grounded shields, every LO riser runs up to the top LO bus, and the gate risers take the outer lanes of each column. The four LO nets then carry 27.5 to 28.7 fF, no LO pair couples by more than 1.3 fF, and slow_hot reads 12.81 dB on I and 12.71 dB on Q.
+
+Gain lower on the extracted core
+   At typical the conversion bench reads 14.45 dB on the first extracted core against 15.19 dB on the schematic core without wire loads. The LO pulse top at the switch gates falls from 1.35 to 1.29 V, and the mean switch sources from 0.37 to 0.33 V (D_CG) and from 0.42 to 0.38 V (D_CS), so the CG and sink devices have less headroom. The extracted core adds about 28 fF to each LO net inside the core, 42 fF to D_CG, 104 fF to D_CS (40 fF of it to the four MID nets) and 71 fF to RFIN. At slow_hot the row keeps 0.7 dB of margin.
+
+Extracted core simulates slowly
+   Magic extracts every finger as its own device, so the extracted core holds 276 MOS instances (dummies included) against 12 in the schematic. A conversion run at typical took 5 min 37 s on the extracted core against 1 min 56 s on the schematic, both measured as ngspice wall time on a shared machine.
+
 Benches and measurements
 ------------------------
 

@@ -66,18 +66,12 @@ def label(layer, x, y, text, half=0.15):
     top.shapes(layout.layer(number, 25)).insert(pya.DText(text, pya.DTrans(pya.DVector(snap(x), snap(y)))))
 
 
-def pcell(name, params, x, y, mirror_y=False, mirror_x=False):
+def pcell(name, params, x, y):
+    # a pcell as its own cell at (x, y); returns a lookup of its boxes on one layer
     cell = layout.create_cell(name, "SG13_dev", params)
     if cell is None:
         sys.exit(f"pcell {name} {params} not made")
-    if mirror_y and mirror_x:
-        trans = pya.DTrans(pya.DTrans.R180, pya.DVector(x, y))
-    elif mirror_y:
-        trans = pya.DTrans(pya.DTrans.M0, pya.DVector(x, y))
-    elif mirror_x:
-        trans = pya.DTrans(pya.DTrans.M90, pya.DVector(x, y))
-    else:
-        trans = pya.DTrans(pya.DVector(x, y))
+    trans = pya.DTrans(pya.DVector(x, y))
     top.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
     def shapes(layer):
@@ -91,15 +85,13 @@ def pcell(name, params, x, y, mirror_y=False, mirror_x=False):
 
 
 class Mos:
-    """a kit MOS placed with its active at (x, y); strips and gates in place"""
-
     def __init__(self, kind, w, l, ng, x, y):
         self.shapes = pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)}, x, y)
         self.finger = w / ng
         self.x0, self.y0 = x, y
         self.y1 = y + self.finger
         self.strips = [s for s in self.shapes("m1") if abs((s[3] - s[1]) - self.finger) < 1e-3]
-        self.gates = [g for g in self.shapes("gatpoly")]
+        self.gates = self.shapes("gatpoly")
         self.x1 = self.strips[-1][2] + 0.07
 
     def gate_strap(self, side, ends=0.6):
@@ -115,18 +107,12 @@ class Mos:
             rect("cont", centre - 0.08, mid - 0.08, centre + 0.08, mid + 0.08)
         return rect("m1", self.x0 - ends, mid - 0.13, self.x1 + ends, mid + 0.13)
 
-    def lines(self, source_y, drain_y, height=1.2):
-        # metal2 lines over the active, even strips to the first, odd strips to the second
-        for index, strip in enumerate(self.strips):
-            line = source_y if index % 2 == 0 else drain_y
-            cut_array("via1", strip[0] - 0.015, line + 0.06, strip[2] + 0.015, line + height - 0.06)
-
 
 def strip_centre(strip):
     return (strip[0] + strip[2]) / 2
 
 
-# ---------------------------------------------------------------- quad
+# switch quad
 CG_SEG = dict(w=8, ng=4)
 CS_SEG = dict(w=32, ng=8)
 ORDER = [["IP", "QP", "IN", "QN"], ["QN", "IN", "QP", "IP"]]
@@ -233,7 +219,7 @@ def tap(x, y, w, l):
     pcell("ptap1", {"w": f"{snap(w)}u", "l": f"{snap(l)}u"}, x, y)
 
 
-# ---------------------------------------------------------------- transconductor
+# transconductor
 DEVICE_Y = 20.0
 LOWER = DEVICE_Y + 0.3
 UPPER = DEVICE_Y + 2.5
@@ -321,7 +307,7 @@ def transconductor():
     # vdd: pmos source up to the top-metal2 strap, n-well tie below
     cut_array("via2", 140.0, LOWER + 0.1, 142.0, LOWER + 1.1)
     stack(139.6, 16.5, 142.4, LOWER + 1.2, "m3", "tm2")
-    tie = pcell("ntap1", {"w": "4u", "l": "1u"}, 134.4, 17.3)
+    pcell("ntap1", {"w": "4u", "l": "1u"}, 134.4, 17.3)
     stack(134.5, 17.4, 135.5, 18.2, "m1", "m2")
     rect("m2", 134.5, 17.4, 135.5, LOWER + 0.5)
     rect("nwell", 133.0, 4.0, 148.6, 25.2)
@@ -338,7 +324,7 @@ def transconductor():
     stack(52.0, 19.4, 55.0, 24.6, "m1", "m5")
     rect("m5", 49.0, 19.4, 55.0, 24.6)
     r1 = pcell("rppd", {"w": "0.5u", "l": "5u", "b": "0"}, 53.5, 10.0)
-    pads = [p for p in r1("m1")]
+    pads = r1("m1")
     rect("m1", 53.3, pads[1][1], 54.2, 19.6)
     stack(53.0, pads[0][1] - 1.2, 54.5, pads[0][3], "m1", "m3")
     label("m3", 53.75, pads[0][1] - 0.6, "VB_CSN")
@@ -347,7 +333,7 @@ def transconductor():
     stack(143.3, 19.4, 146.6, 24.6, "m1", "m5")
     rect("m5", 143.3, 19.4, 150.5, 24.6)
     r2 = pcell("rppd", {"w": "0.5u", "l": "10u", "b": "0"}, 146.0, 6.0)
-    pads = [p for p in r2("m1")]
+    pads = r2("m1")
     rect("m1", 145.9, pads[1][1], 146.6, 19.6)
     stack(145.6, pads[0][1] - 1.2, 146.9, pads[0][3], "m1", "m3")
     label("m3", 146.25, pads[0][1] - 0.6, "VB_CSP")
@@ -358,7 +344,7 @@ def transconductor():
     rect("tm1", 155.0, 0.0, 170.0, 9.0)
 
 
-# ---------------------------------------------------------------- loads
+# loads
 LOAD_Y = 68.0
 RAIL_Y = (LOAD_Y + 80.0, LOAD_Y + 85.0)
 
@@ -398,7 +384,7 @@ def load(origin, sign, out_net, mid_net, pin):
 
     # out: second resistor's foot, second capacitor's bottom plate
     s(31.0, 5.0, 35.0, r2_pads[0][3] - LOAD_Y, "m1", "m5")
-    r("m5", 28.0, 5.0, 35.0, 7.87)
+    r("m5", 28.0, 5.0, 35.0, r2_pads[0][3] - LOAD_Y)
     r("m5", 31.5, track(out_net) - LOAD_Y - 0.3, 34.5, 5.0)
     rect("via4", x(33.0) - 0.095, track(out_net) - 0.095, x(33.0) + 0.095, track(out_net) + 0.095)
     reach(out_net, x(33.0))
@@ -415,7 +401,7 @@ def reach(net, x):
     bus_span[net][1] = max(bus_span[net][1], x + 1.0)
 
 
-# ---------------------------------------------------------------- top
+# top cell
 def cg_drain(phase):
     return "OUT_" + phase
 

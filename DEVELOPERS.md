@@ -31,7 +31,7 @@ Estimated wire loads sit in the SPICE level above the leaves (wakiq_core, wakiq_
 
 ## Core layout
 
-The core (gm, quad and the four loads) is drawn by layout/wakiq_core.py with the KLayout Python API and the kit's PCells of SG13_dev (nmos, pmos, rppd, cmim, ptap1, ntap1). Every coordinate is placed by hand, in um, with a few helpers for rectangles, via stacks, PCell placement and pin labels. `make layout` runs the script in `klayout -zz` and writes build/gds/wakiq_core.gds, and `make plot` draws doc/wakiq_core_layout.png from that GDS.
+The core (gm, quad and the four loads) is drawn by layout/wakiq_core.py with the KLayout Python API and the kit's PCells of SG13_dev (nmos, pmos, rppd, cmim, ptap1, ntap1). Every coordinate is placed by hand, in um, with a few helpers for rectangles, via stacks, PCell placement and pin labels. `make layout` runs the script in `klayout -zz` and writes build/gds/wakiq_core.gds, and `make plot` draws doc/wakiq_core_layout.png from that GDS with the klayout Python module ($PYTHON_EXE, or KLAYOUT_PYTHON given to make).
 
 | Region | Contents |
 |---|---|
