@@ -90,7 +90,7 @@ Unequal LO loads
    In the first extraction the four LO nets carried 22.7, 26.4, 27.2 and 28.1 fF, because each gate riser ended at its own bus height, only the two middle buses had LO neighbours on both sides, and adjacent gate risers coupled LO_IN to LO_QP by 8 fF. The conversion bench at slow_hot then read 13.03 dB on I and 12.76 dB on Q (work tree after commit 7811511). Each LO bus now runs between grounded shields, every LO riser runs up to the top LO bus, and the gate risers take the outer lanes of each column. The four LO nets then carry 27.5 to 28.7 fF, no LO pair couples by more than 1.3 fF, and slow_hot reads 12.81 dB on I and 12.71 dB on Q (commit 313cca2).
 
 Gain lower on the extracted core
-   The conversion bench reads 14.47 dB at typical on the extracted core against 15.19 dB on the schematic core without wire loads (commit 313cca2, whose layout later commits keep). The LO pulse top at the switch gates falls from 1.35 to 1.29 V, and the mean switch sources fall from 0.37 to 0.33 V (D_CG) and from 0.42 to 0.38 V (D_CS), while RFIN stays near 0.23 V, so the CG device runs with 0.10 V across it instead of 0.13 V. The extracted core adds about 28 fF to each LO net, 42 fF to D_CG, 104 fF to D_CS (40 fF of it to the four MID nets) and 71 fF to RFIN. The conversion deck run by hand on the schematic core with the top level's LO wire loads raised from 30 to 58 fF gives a pulse top of 1.29 V and 14.95 dB, so the LO wiring accounts for the lower pulse top and for 0.24 dB of the gain, and the RF-side wiring for the other 0.48 dB. The extracted core reads 12.71 dB at slow_hot and 13.53 dB at slow_cold, so conversion_gain keeps 0.7 dB of margin.
+   The conversion bench reads 14.47 dB at typical on the extracted core against 15.19 dB on the schematic core without wire loads (commit 313cca2, whose layout later commits keep). The LO pulse top at the switch gates falls from 1.35 to 1.29 V, and the mean switch sources fall from 0.37 to 0.33 V (D_CG) and from 0.42 to 0.38 V (D_CS), while RFIN stays near 0.23 V, so the CG device runs with 0.10 V across it instead of 0.13 V. The extracted core adds about 28 fF to each LO net, 42 fF to D_CG, 104 fF to D_CS (40 fF of it to the four MID nets) and 71 fF to RFIN. The conversion deck run by hand on the schematic core with the top level's LO wire loads raised from 30 to 58 fF gives a pulse top of 1.29 V and 14.95 dB, so the LO wiring accounts for the lower pulse top and for 0.24 dB of the gain, and the rest of the extraction (RF-side wiring and the per-finger devices) for the other 0.48 dB. The extracted core reads 12.71 dB at slow_hot and 13.53 dB at slow_cold, so conversion_gain keeps 0.7 dB of margin.
 
 Extracted core simulates slowly
    Magic extracts every finger as its own device, so the extracted core holds 276 MOS instances (dummies included) against 12 in the schematic. A conversion run at typical took 5 min 37 s on the extracted core against 1 min 56 s on the schematic, both measured as ngspice wall time on a shared machine, and the startup bench at typical took 15 s.
