@@ -152,7 +152,7 @@ def switch_group(x0, seg, drain_of):
     gap = 1.0
     y_row1 = QUAD_Y - width
     y_row0 = QUAD_Y + CHANNEL
-    comb = (QUAD_Y + 0.95, QUAD_Y + 1.35)
+    comb = (QUAD_Y + CHANNEL / 2 - 0.2, QUAD_Y + CHANNEL / 2 + 0.2)
     pads = {0: y_row0 - 0.5, 1: QUAD_Y + 0.5}
     positions = [x0 + k * (seg_w + gap) for k in range(6)]
     for row, y in ((0, y_row0), (1, y_row1)):
