@@ -12,12 +12,10 @@ view.load_layout(gds)
 view.load_layer_props(properties)
 view.max_hier()
 
-# the kit's text, heat and marker layers only clutter a whole-cell picture
-hidden = ("TEXT", "HeatTrans", "HeatRes", "EXTBlock", "Substrate", "PolyRes", "nBuLay", "SalBlock")
+# text, heat, marker, pin and label layers only clutter a whole-cell picture
+hidden = (63, 51, 52, 111, 40, 128, 32, 28)
 for layer in view.each_layer():
-    if layer.source_layer in (63, 51, 52, 111, 40, 128, 32, 28) or layer.source_datatype in (2, 25):
-        layer.visible = False
-    if any(layer.name.startswith(name) for name in hidden):
+    if layer.source_layer in hidden or layer.source_datatype in (2, 25):
         layer.visible = False
 
 view.set_config("background-color", "#ffffff")
