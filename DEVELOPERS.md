@@ -6,12 +6,13 @@
 |---|---|
 | xschem/ | leaf cells, one xschem schematic each (gm, quad, load, ckbuf, latch, nor2, lobuf, locpl, cgm_ref, biasnet) |
 | spice/ | hand-written SPICE above the leaves: wakiq_core, wakiq_logen, wakiq_top, with estimated wire loads |
+| layout/ | the core's layout script (KLayout API) and its plot script |
 | benches/ | ngspice decks, one per bench, and the Python measurement that reads each deck's output |
 | tests/ | pytest tests of the measurements; inputs written here go in tests/cases/, files from elsewhere in tests/fixtures/ |
 | signoff/ | wakiq.toml (benches and cells), the copy of the locked wakiq.limits.toml, and pending |
 | doc/ | design review table and design notes |
 
-`make` netlists every leaf cell into build/netlist/CELL.spice with the kit's xschemrc. `make test` runs the measurement tests.
+`make` netlists every leaf cell into build/netlist/CELL.spice with the kit's xschemrc and draws the core layout. `make test` runs the measurement tests.
 
 ## Schematics
 
