@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all netlists layout plot test conversion signoff clean
+.PHONY: all netlists layout plot test conversion signoff crossings clean
 
 all: netlists layout
 
@@ -40,6 +40,10 @@ test: netlists
 
 conversion: netlists
 	signoff sim signoff/wakiq.toml conversion --corner typical
+
+# once per change of the design, outside ci; records go to doc/crossings.rst
+crossings: netlists layout
+	crossings/run.sh
 
 signoff: netlists
 	signoff run signoff/wakiq.toml
