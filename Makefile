@@ -38,14 +38,14 @@ build/netlist/%.spice: xschem/%.sch
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-conversion: netlists
+conversion: netlists layout
 	signoff sim signoff/wakiq.toml conversion --corner typical
 
 # once per change of the design, outside ci; records go to doc/crossings.rst
 crossings: netlists layout
 	crossings/run.sh
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/wakiq.toml
 
 clean:
