@@ -7,9 +7,9 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all netlists layout plot test conversion signoff crossings clean
+.PHONY: all netlists layout pex plot test conversion signoff crossings clean
 
-all: netlists layout
+all: netlists layout pex
 
 netlists: $(NETLISTS) build/netlist/wakiq_core.spice
 
@@ -22,6 +22,15 @@ layout: build/gds/wakiq_core.gds
 build/gds/wakiq_core.gds: layout/wakiq_core.py
 	@mkdir -p build/gds
 	klayout -zz -rd gds=$@ -r layout/wakiq_core.py
+
+# magic keeps every finger as its own device, which makes a whole-circuit run four times slower, so the
+# main configuration simulates this copy with each device's fingers merged back and every capacitance kept
+pex: build/pex/wakiq_core.spice
+
+build/pex/wakiq_core.spice: build/gds/wakiq_core.gds build/netlist/wakiq_core.spice layout/merge_fingers.py
+	@mkdir -p build/pex
+	signoff extract signoff/wakiq_core.toml wakiq_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/wakiq_core.spice $@
 
 plot: doc/wakiq_core_layout.png
 
@@ -38,14 +47,14 @@ build/netlist/%.spice: xschem/%.sch
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-conversion: netlists layout
+conversion: netlists layout pex
 	signoff sim signoff/wakiq.toml conversion --corner typical
 
 # once per change of the design, outside ci; records go to doc/crossings.rst
-crossings: netlists layout
+crossings: netlists layout pex
 	crossings/run.sh
 
-signoff: netlists layout
+signoff: netlists layout pex
 	signoff run signoff/wakiq.toml
 
 clean:

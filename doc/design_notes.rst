@@ -93,7 +93,7 @@ Gain lower on the extracted core
    The conversion bench reads 14.47 dB at typical on the extracted core against 15.19 dB on the schematic core without wire loads (commit 313cca2, whose layout later commits keep). The LO pulse top at the switch gates falls from 1.35 to 1.29 V, and the mean switch sources fall from 0.37 to 0.33 V (D_CG) and from 0.42 to 0.38 V (D_CS), while RFIN stays near 0.23 V, so the CG device runs with 0.10 V across it instead of 0.13 V. The extracted core adds about 28 fF to each LO net, 42 fF to D_CG, 104 fF to D_CS (40 fF of it to the four MID nets) and 71 fF to RFIN. The conversion deck run by hand on the schematic core with the top level's LO wire loads raised from 30 to 58 fF gives a pulse top of 1.29 V and 14.95 dB, so the LO wiring accounts for the lower pulse top and for 0.24 dB of the gain, and the rest of the extraction (RF-side wiring and the per-finger devices) for the other 0.48 dB. The extracted core reads 12.71 dB at slow_hot and 13.53 dB at slow_cold, so conversion_gain keeps 0.7 dB of margin.
 
 Extracted core simulates slowly
-   Magic extracts every finger as its own device, so the extracted core holds 276 MOS instances (dummies included) against 12 in the schematic. A conversion run at typical took 5 min 37 s on the extracted core against 1 min 56 s on the schematic, both measured as ngspice wall time on a shared machine, and the startup bench at typical took 15 s.
+   Magic extracts every finger as its own device, so the extracted core holds 276 MOS instances (dummies included) against 12 in the schematic. A conversion run at typical took 5 min 37 s on the extracted core against 1 min 56 s on the schematic, both measured as ngspice wall time on a shared machine, and the startup bench at typical took 15 s. The s11 bench, which runs the whole circuit and a frozen core, took 7 min 36 s at typical. The main configuration therefore simulates a copy of the extraction in which layout/merge_fingers.py joins the fingers of each device into one device with their summed width and junctions, drops the dummies whose four pins are all on VSS, and keeps every wiring capacitance. The s11 bench at typical then takes 1 min 38 s and reads -10.33 dB against -10.25 dB with the fingers apart, and its running D_CG and D_CS means move by 6 and 4 mV (signoff sim of the work tree after commit 4918618). The core configuration keeps Magic's netlist as it is.
 
 Benches and measurements
 ------------------------
