@@ -29,8 +29,9 @@ xdut rfin clk2x_p clk2x_n ifi_p ifi_n ifq_p ifq_n vdd vddlo 0 wakiq_top
 
 * start the divider and the coupled gates near their running levels, because an operating point with
 * a static lo leaves every switch half on and the cs gate feed then needs about 60 ns to recover
-.param swing={0.89*vdd} vblo=0.67
-.param lo_low={vblo-0.3*swing}
+* the gates start around VB_LO, which the control block takes from an operating point first
+.param swing={0.9*vdd} vblo=0.7
+.param lo_low={vblo-0.25*swing}
 .ic v(xdut.xlogen.i)={vdd} v(xdut.xlogen.ib)=0 v(xdut.xlogen.q)={vdd} v(xdut.xlogen.qb)=0
 .ic v(xdut.lo_ip)={lo_low+swing} v(xdut.lo_qp)={lo_low} v(xdut.lo_in)={lo_low} v(xdut.lo_qn)={lo_low}
 
@@ -41,7 +42,11 @@ cifq_p ifq_p 0 1p
 cifq_n ifq_n 0 1p
 
 .control
-save v(vdd) v(xdut.lo_ip) v(xdut.vb_lo) v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) i(vdd) i(vddlo) v(xdut.xcore.d_cg) v(xdut.xcore.d_cs) v(rfin) v(xdut.xcore.mid_ip) v(xdut.xcore.mid_in)
+op
+let vb_lo_op = v(xdut.vb_lo)
+alterparam vblo = $&vb_lo_op
+reset
+save v(vdd) v(xdut.lo_ip) v(xdut.vb_lo) v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) i(vdd) i(vddlo) v(xdut.xcore.d_cg) v(xdut.xcore.d_cs) v(rfin) v(xdut.xcore.mid_ip) v(xdut.xcore.mid_in) @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[gm]
 tran 2p 90n 0 4p
 
 * if outputs
@@ -75,5 +80,17 @@ meas tran dcg_mean_v avg v(xdut.xcore.d_cg) from=40n to=90n
 meas tran dcs_mean_v avg v(xdut.xcore.d_cs) from=40n to=90n
 meas tran out_mean_v avg v(ifi_p) from=40n to=90n
 meas tran mid_mean_v avg v(xdut.xcore.mid_ip) from=40n to=90n
+
+* drain-source voltage of the cg device, against its saturation voltage at the running point
+let cg_vds_v = dcg_mean_v - rfin_mean_v
+print cg_vds_v
+let cg_vdsat = @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[vdss]
+let cg_id = @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids]
+let cg_gm = @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[gm]
+meas tran cg_vdsat_v avg cg_vdsat from=40n to=90n
+meas tran cg_id_a avg cg_id from=40n to=90n
+meas tran cg_gm_s avg cg_gm from=40n to=90n
+let cg_overdrive_v = 2 * cg_id_a / cg_gm_s
+print cg_overdrive_v
 .endc
 .end

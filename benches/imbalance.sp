@@ -7,7 +7,7 @@ wakiq i/q gain imbalance, core frozen in one phase at a time
 
 .control
 save v(vdd) v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(mid_ip) v(mid_in) v(mid_qp) v(mid_qn) v(d_cg) v(d_cs)
-tran 1p 40n 0 1p
+tran 1p 40n 0 5p
 meas tran lo_top_v max v(lo_ip) from=39.583n to=40n
 meas tran lo_bottom_v min v(lo_ip) from=39.583n to=40n
 
