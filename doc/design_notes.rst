@@ -66,8 +66,38 @@ Narrow pulse lost after the NOR
 Pulse too wide at slow_cold
    With the NOR as the last stage and no other change, the slow_cold pulse was 233 ps wide, the phases crossed at 92% of the swing and the phase error read 3.6 degrees. The buffer's PMOS sees the latch's 0.2 V low level and rises slowly, so Z stayed high for 241 ps instead of 208 ps. A weak cross-coupled pair between Z and ZB keeps the complementary edges together, and the buffer PMOS was widened to 33 um. The pulse is then 153 ps wide and the phase error 0.87 degrees at slow_cold. A halved clock buffer saved 0.4 mW but raised the slow_cold error to 2.7 degrees and was not kept.
 
-Divider mismatch at slow_cold (open)
-   With the kit's mismatch models, every one of 30 samples at slow_cold reads an I/Q phase error of 7.5 to 97 degrees, against 0.83 degrees without mismatch. Sample 13 (97 degrees) was rerun with mismatch switched off cell by cell (mm_ok=0 on the other devices). Mismatch in the latch alone gives 18.6 degrees, in the NOR gates 1.2, in the LO buffers 2.1 and in the clock buffer 1.1. Within the latch, its core (sense, hold, loads and breaker) alone gives 18.7 degrees, its output buffer 7.6 and the Z/ZB cross pair 1.8. The ratioed outputs move slowly through a threshold that mismatch shifts, so the latch needs outputs switched at the crossing of X and XB and far more gate area in the timing path.
+Divider mismatch at slow_cold
+   With the kit's mismatch models, every one of 30 samples at slow_cold reads an I/Q phase error of 7.5 to 97 degrees, against 0.83 degrees without mismatch. Sample 13 (97 degrees) was rerun with mismatch switched off cell by cell (mm_ok=0 on the other devices). Mismatch in the latch alone gives 18.6 degrees, in the NOR gates 1.2, in the LO buffers 2.1 and in the clock buffer 1.1. Within the latch, its core (sense, hold, loads and breaker) alone gives 18.7 degrees, its output buffer 7.6 and the Z/ZB cross pair 1.8. The ratioed outputs move slowly through a threshold that mismatch shifts, so the latch needs outputs switched at the crossing of X and XB and far more gate area in the timing path. The clock-gated generator described below takes the divider out of the pulse edges instead.
+
+Pulse edges made by the divider
+   The chain of the previous cut (ratioed latch, output buffer, LO buffer, NOR, coupling) made every pulse edge in the divider and passed it through four to five stages of about one FO4 each, against a 104 ps pulse at slow_cold. At the switch gates the pulses were triangular, with edges of 100 to 150 ps, and each AC-coupled gate's baseline followed its own pulse width (0.15 to 0.48 V apart in sample 13). The generator now takes both edges of every pulse from the clock. Each phase is a NAND of CK or CKB with one divider output, followed by an inverter driver into the coupling capacitor, so the divider only selects which half period passes. The pulse widths are all one clock half period, so the baselines no longer move apart.
+
+Select too late for a NOR with the clock
+   A first retimed prototype gated each phase with a NOR of CK and a buffered latch output, with 40 um PMOS in the NOR stack. The buffered select settled 177 to 186 ps after CK rose at typical, against a 104 ps half period, so every select changed inside the window it should have held, and the crossover error read 8.7 degrees at typical. The gate is now a NAND whose select drives only NMOS, the latches take the clock pins one inverter ahead of the NANDs, and X and XB drive the NAND selects without a buffer.
+
+Select inverter too weak at slow_cold
+   A 3 um and 6 um inverter between X and the 24 um NAND select reached only 0.65 V in a half period at slow_cold, because its PMOS has about 0.25 V of overdrive at ss, -40 C and 1.08 V with X at its ratioed low level. No pulse reached the switch gates. The inverter was removed.
+
+Deselected NAND sagging at the slow corners
+   With the latch of the previous cut, X came down only to 0.51 V at slow_cold and to 0.61 V at slow_hot with a 5.5 GHz clock, so the select NMOS of a deselected NAND stayed partly on against its 2 um select PMOS. The NAND output sagged to 0.43 to 0.77 V in the other phase's window and the off switch gate rose by up to 0.38 V. The latch is now 1.5 times stronger throughout (X low at 0.35 V at slow_cold, 0.44 V at slow_hot and 5.5 GHz) and the select PMOS is 4 um, so a deselected NAND stays at 0.96 V or more and its driver output under 90 mV (scratch runs of the lophase bench on the work tree). A 6 um select PMOS, or NAND NMOS of L = 0.2 um, loaded X enough that the divider stopped dividing at slow_hot with a 5.5 GHz clock.
+
+Pulse fall following the select
+   With a 2 x 8 um clock PMOS the NAND output took about 60 ps to rise at slow_cold, as long as X took to fall, so the end of each pulse followed the select instead of CKB. The NAND clock devices are now 4 x 8 um NMOS and 2 x 16 um PMOS, and the driver NMOS 4 x 3.5 um, so adjacent phases cross at 0.61 to 0.69 of the swing at the four corners (lophase, schematic, work tree) and at 0.58 at slow_hot with a 5.5 GHz clock (scratch run).
+
+Length draws of single devices
+   With one instance per device the prototype read 0.47 to 1.93 degrees in 30 samples at slow_cold. Splitting every device in the clock, NAND and driver paths into two or four instances, each with its own length draw, gave 0.16 to 1.70 degrees. Rerunning the worst sample with mismatch in one cell group at a time put the largest share in the NAND, then the clock buffer, with the latch at the level of the corner without mismatch.
+
+I/Q phase following skew between the clock pins
+   The I pulses take both edges from CKB, made from CLK2X_P alone, and the Q pulses from CK, made from CLK2X_N alone. With 2 um and 4 um cross-coupled inverters between CK and CKB, 3 ps of skew between the pins moved the I/Q centre error by 2.27 degrees at slow_cold, 87% of what 3 ps is at 2.4 GHz. The cross pair is now half the driver strength (2 x 6 um NMOS, 2 x 12 um PMOS a side), which brings it to 1.17 degrees (0.39 degrees per ps, schematic, scratch run of the lophase bench on the work tree at slow_cold). No bench applies pin skew, so the crossings list carries this case.
+
+Rising select settling after the window opens (open)
+   The ratioed latch pulls X up through its always-on PMOS, so a rising select is 90% settled only 12 ps after its NAND's window has opened at slow_cold, and 25 ps after at slow_hot with a 5.5 GHz clock. The falling select settles 44 to 57 ps before, and leaves its level about 20 ps before the window it ends has closed while crossing its middle 11 to 16 ps after (scratch runs of the lophase bench on the work tree). For those first picoseconds the select NMOS in the NAND stack is not fully on, so the latch's own timing still enters the pulse rise at the slow corners. Its share in the worst mismatch sample is below that of the NAND and the clock buffer, and every sample meets the phase-error row, so the latch was not changed further. A full-swing select buffer with a two-stage clock buffer was tried in scratch and made it worse at the slow corners (select 21 to 33 ps late), because the buffer adds one stage to a path that is already longer than the half period.
+
+VDDLO ripple through the bondwire
+   With VDDLO fed through a 1 nH bondwire from a supply carrying 20 mV of ripple at the 4.8 GHz clock frequency and no on-chip decoupling, the LO bench at slow_cold read 5.28 and 4.86 degrees of phase error (ripple at 0 and 90 degrees to the clock) and a pulse-width gain ratio of 0.98 dB, against 0.036 degrees without the ripple. Ripple at the clock frequency puts the I windows (CKB high) and the Q windows (CK high) on opposite halves of each ripple cycle, so the I and Q pulses differ: at 0 degrees their tops were 1.431 and 1.401 V and their bottoms 0.411 and 0.384 V, and adjacent phases crossed at 0.52 and 0.55 of the swing instead of 0.61. wakiq_top now decouples VDDLO with eight 60 um x 60 um cap_cmim (about 43 pF), and the same case reads 0.038 and 0.135 degrees (scratch decks of the lophase bench on the work tree, schematic).
+
+LO bench settling with the bias network
+   Once VB_LO comes from the bias network, it settles about 7 mV above its operating-point value after the LO starts, and at 15 ns the coupled gates still drift. That read 0.3 to 0.5 degrees of crossover error without any mismatch. The LO bench now starts the gates around the VB_LO of an operating point, settles 40 ns and limits the step to 5 ps, which reads within 0.001 degrees of a 1 ps step. The corners then read 0.015 to 0.047 degrees.
 
 Benches and measurements
 ------------------------
@@ -80,6 +110,9 @@ Start-up crossing at the low-supply corners
 
 Measures with param= in batch mode
    A measure written with param= printed its value and then "failed" on the second measure pass. The LO bench uses avg of par() instead.
+
+Start-up bench blind to a divider that does not divide
+   With clock gating, a select held high puts a pulse on LO_IP in every clock period, so counting three LO_IP pulses no longer shows that the divider divides. In scratch runs of the first clock-gated prototype, the old count read 0.64 ns at slow_cold with the LO_IP select tied high, and 0.63 to 0.87 ns without the equal-state breaker, although the latch outputs then stayed equal until 1.85 to 2.91 ns (slow_cold, and ff at 1.08 V and 85 C). The divstart bench now starts five copies (I = IB with Q = QB opposite, both ways, all high, all low, all at mid-rail) and its measurement takes the third LO_QP pulse of the run of pulses in which LO_IP and LO_QP keep the LO period within 10% to the end. It reads the drivers ahead of the coupling capacitors, because at fast_hot the coupled gates drifted by more than half the swing while they settled and the last pulses of three cases fell under a fixed threshold.
 
 Attempts on rows still missed
 -----------------------------
@@ -99,6 +132,10 @@ Attempts on rows still missed
      - 2
      - Ratioed divider latch, NOR driving the coupling capacitor, Z/ZB cross pair (CI run of commit ec839b0)
      - 7.5 to 97.3 degrees, every sample over 3
+   * - iq_phase_error
+     - 3
+     - Clock-gated phases (NAND of CK or CKB with a divider output, driver, split timing devices), 40 ns lophase bench with VB_LO from the bias network (signoff sim of lophase at slow_cold on the work tree of commit 7165d57)
+     - 0.17 to 1.76 degrees, every sample within 3
    * - gain_imbalance
      - 1
      - Clocked-inverter divider (signoff run on the work tree at commit 0fdac2c)
@@ -107,3 +144,7 @@ Attempts on rows still missed
      - 2
      - Ratioed divider latch and pulse chain (CI run of commit ec839b0)
      - 0.002 to 0.93 dB, 3 samples over 0.5
+   * - gain_imbalance
+     - 3
+     - Clock-gated phases, as attempt 3 of iq_phase_error (signoff sim of imbalance at slow_cold on the work tree of commit 7165d57)
+     - 0.013 to 0.20 dB, every sample within 0.5

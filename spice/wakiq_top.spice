@@ -7,6 +7,16 @@ xlogen CLK2X_P CLK2X_N VB_LO LO_IP LO_QP LO_IN LO_QN VDDLO VSS wakiq_logen
 xref PBIAS NBIAS VDD VSS cgm_ref
 xbias VB_CG VB_SINK VB_CSN VB_CSP VB_LO PBIAS NBIAS VDD VSS biasnet
 
+* vddlo decoupling, because the bondwire leaves the lo generator's supply ripple in the pulse timing
+xdecap_lo1 VDDLO VSS cap_cmim w=60u l=60u m=1
+xdecap_lo2 VDDLO VSS cap_cmim w=60u l=60u m=1
+xdecap_lo3 VDDLO VSS cap_cmim w=60u l=60u m=1
+xdecap_lo4 VDDLO VSS cap_cmim w=60u l=60u m=1
+xdecap_lo5 VDDLO VSS cap_cmim w=60u l=60u m=1
+xdecap_lo6 VDDLO VSS cap_cmim w=60u l=60u m=1
+xdecap_lo7 VDDLO VSS cap_cmim w=60u l=60u m=1
+xdecap_lo8 VDDLO VSS cap_cmim w=60u l=60u m=1
+
 * estimated wire loads, lo routes to the quad and bias lines
 cw_lo_ip LO_IP VSS 30f
 cw_lo_qp LO_QP VSS 30f
