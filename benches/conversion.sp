@@ -81,16 +81,8 @@ meas tran dcs_mean_v avg v(xdut.xcore.d_cs) from=40n to=90n
 meas tran out_mean_v avg v(ifi_p) from=40n to=90n
 meas tran mid_mean_v avg v(xdut.xcore.mid_ip) from=40n to=90n
 
-* drain-source voltage of the cg device, against its saturation voltage at the running point
+* drain-source voltage of the cg device
 let cg_vds_v = dcg_mean_v - rfin_mean_v
 print cg_vds_v
-let cg_vdsat = @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[vdss]
-let cg_id = @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids]
-let cg_gm = @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[gm]
-meas tran cg_vdsat_v avg cg_vdsat from=40n to=90n
-meas tran cg_id_a avg cg_id from=40n to=90n
-meas tran cg_gm_s avg cg_gm from=40n to=90n
-let cg_overdrive_v = 2 * cg_id_a / cg_gm_s
-print cg_overdrive_v
 .endc
 .end

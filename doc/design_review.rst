@@ -180,3 +180,50 @@ The first cut (commit e22852d) was reviewed by reading its netlists and the wave
      - medium
      - The conversion bench is run with LO 0.4 and 2.5 GHz at slow_cold and fast_hot.
      - The crossings record, then the band sweep.
+
+Clock-retimed LO generator
+--------------------------
+
+The LO generator was rebuilt for W1 and W2. Both edges of every 25% pulse are now taken from the buffered 2xLO clock through a NAND gate and an inverter driver, and the ratioed divider only selects which clock half-period passes. Before it was built into the project, the proposal and its scratch prototype were reviewed by one pass that had no part in the design. That pass worked its own runs on copies of the prototype with the kit's corner models at typical, slow_cold, slow_hot, fast_hot, ff at 1.08 V and 85 C, and ff at 1.32 V and -40 C, measured by the project's lophase measurement and its own scripts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The proposal stated that every bench had run at 1.2 V at every corner, because each deck sets vdd=1.2 after the sign-off header. The run deck that signoff writes sets the corner's vdd again after the deck, and ngspice keeps the last definition, so a slow_cold lophase run prints v(vddlo) = 1.08 V.
+     - medium
+     - The claim was withdrawn, and no other deck was changed for it.
+     - (none needed)
+   * - L2
+     - A rising select crosses its middle 33 to 60 ps after its NAND's clock falls and settles 2 to 39 ps after the next window opens, at every corner but fast_hot at 4.8 GHz. With 15 fF in place of 5 fF on node I alone, slow_cold reads 0.81 instead of 0.30 degrees without mismatch.
+     - medium
+     - Partly fixed. The latch devices were sized up and the NAND select PMOS raised to 4 um. In the built design a rising select still settles 12 ps after its window opens at slow_cold and 25 ps after at slow_hot with a 5.5 GHz clock. A full-swing select buffer behind a two-stage clock was tried in scratch and settled 21 to 33 ps late, so it was not kept. The remaining lateness is open and is written up in the design notes.
+     - iq_phase_error, 30 samples at slow_cold. The 5.5 GHz case among the crossings.
+   * - L3
+     - At slow_hot with a 5.5 GHz clock a deselected NAND output sags to 0.43 to 0.45 V, because the ratioed low level of the select (0.61 V) keeps the select NMOS on. The off switch gate then sits up to 0.38 V above its bottom and stalls at 0.56 to 0.68 V for about 120 ps after each pulse.
+     - medium
+     - Fixed with the larger select PMOS and latch. A deselected NAND now stays at 0.96 V or more and its driver output under 90 mV at slow_hot with a 5.5 GHz clock.
+     - The 5.5 GHz case among the crossings.
+   * - L4
+     - With LO_IP = CKB and I, a divider stuck with I high still gives an LO_IP pulse in every clock period, so the divstart bench counts three pulses in 0.64 ns while no division takes place. Without the equal-state breaker the latch outputs stay equal until 1.85 to 2.91 ns, yet the bench reads 0.63 to 0.87 ns.
+     - medium
+     - Fixed. The divstart bench starts five copies (I = IB with Q = QB opposite in both polarities, all high, all low, all at mid-rail), and its measurement takes the third LO_QP pulse of the run in which LO_IP and LO_QP keep the LO period within 10% to the end, read at the drivers.
+     - divider_start at every corner. Unit tests of the start-up measurement. The planted fault that wires the slave latch with the master's clock order, which divider_start catches.
+   * - L5
+     - One lophase run takes 47 to 69 s of ngspice time, so the 30 samples take about 30 CPU minutes against 15 in the CI budget. The earlier bench already took 40 to 46 s.
+     - low
+     - FIXL5
+     - COVL5
+   * - L6
+     - The I pulses take both edges from CLK2X_P and the Q pulses from CLK2X_N, and the weak cross pair barely pulls them together. A 3 ps delay of CLK2X_N at slow_cold gives a centre error of 2.26 degrees without mismatch, and mismatch samples 15 and 16 then read 3.26 and 3.14 degrees.
+     - medium
+     - Narrowed. The cross pair of the clock buffer is now half the driver, and 3 ps of skew between the pins moves the I/Q centre by 1.17 degrees at slow_cold without mismatch.
+     - A 3 ps pin-skew case among the crossings.
+
+The same pass found no fault in these cases. The divider divides at a 5.5 GHz clock at slow_hot, slow_cold, fast_hot and ff at 1.08 V, and every NAND output reaches both rails in its own window in the order IP, QP, IN, QN. From equal states in both polarities, all high, all low and mid-rail, at five corners, every case leaves the equal state by 1.12 ns and then divides at the LO period. Without mismatch the prototype reads 0.04 to 0.37 degrees at the four corners of the specification. From the proposal's 30 slow_cold samples the crossover spacings have a sigma of 0.62 degrees and the centre error 0.57 degrees, so a spacing needs about four sigma to reach the 3 degree row. The pulse top reads 1.34 V at slow_hot and 1.50 V at fast_hot, below the 1.55 V oxide row. Not checked in that pass: a conversion run, mismatch at other corners, sf and fs, other clock skews, VDDLO ripple, a supply ramp with a running clock, clocks below 4.8 GHz, and extracted parasitics.
