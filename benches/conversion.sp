@@ -3,7 +3,7 @@ wakiq conversion gain, power and if phase, whole circuit
 .include "../spice/wakiq_top.spice"
 
 .param vdd=1.2
-.param flo=2.4g frf=2.42g
+.param flo=2.4g frf={flo+20meg}
 .param tclk={0.5/flo} tedge=30p
 * -40 dbm available from 50 ohm, so 3.162 mv incident
 .param vinc=3.1623m
@@ -46,7 +46,7 @@ op
 let vb_lo_op = v(xdut.vb_lo)
 alterparam vblo = $&vb_lo_op
 reset
-save v(vdd) v(xdut.lo_ip) v(xdut.vb_lo) v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) i(vdd) i(vddlo) v(xdut.xcore.d_cg) v(xdut.xcore.d_cs) v(rfin) v(xdut.xcore.mid_ip) v(xdut.xcore.mid_in) @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[gm]
+save v(vdd) v(xdut.lo_ip) v(xdut.vb_lo) v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) i(vdd) i(vddlo) v(xdut.xcore.d_cg) v(xdut.xcore.d_cs) v(rfin) v(xdut.xcore.mid_ip) v(xdut.xcore.mid_in)
 tran 2p 90n 0 4p
 
 * if outputs
@@ -62,16 +62,16 @@ echo "if_hz = 20e6"
 echo "window_start_s = 40e-9"
 echo "window_stop_s = 90e-9"
 
-* supply currents, and the lowest switch sources over one lo period
+* supply currents, and the lowest switch sources over the whole window
 meas tran supply_v avg v(vdd) from=40n to=90n
 meas tran idd_avg_a avg i(vdd) from=40n to=90n
 meas tran iddlo_avg_a avg i(vddlo) from=40n to=90n
-meas tran dcg_min_v min v(xdut.xcore.d_cg) from=89.583n to=90n
-meas tran dcs_min_v min v(xdut.xcore.d_cs) from=89.583n to=90n
+meas tran dcg_min_v min v(xdut.xcore.d_cg) from=40n to=90n
+meas tran dcs_min_v min v(xdut.xcore.d_cs) from=40n to=90n
 
 * switch-gate pulse, whose top must stay under the thin-oxide limit
-meas tran lo_top_v max v(xdut.lo_ip) from=89.583n to=90n
-meas tran lo_bottom_v min v(xdut.lo_ip) from=89.583n to=90n
+meas tran lo_top_v max v(xdut.lo_ip) from=40n to=90n
+meas tran lo_bottom_v min v(xdut.lo_ip) from=40n to=90n
 meas tran vb_lo_v avg v(xdut.vb_lo) from=40n to=90n
 
 * running means, compared with the frozen benches

@@ -6,6 +6,7 @@ wakiq lo phase error, lo generator into the switch quad's gates, lo 2.40 ghz
 .param tclk={1/fclk}
 .param tlo={2*tclk}
 .param tedge=30p
+.param skew=0
 .param tsettle=40n
 .param tstop={tsettle+5*tlo}
 
@@ -17,7 +18,7 @@ xbias vb_cg vb_sink vb_csn vb_csp vb_lo pbias nbias vdd 0 biasnet
 
 * 2xLO clock, 50 ohm each side
 vclkp clk_src_p 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
-vclkn clk_src_n 0 pulse({vdd} 0 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
+vclkn clk_src_n 0 pulse({vdd} 0 {skew} {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclkp clk_src_p clk2x_p 50
 rclkn clk_src_n clk2x_n 50
 
@@ -62,5 +63,12 @@ let lo_qn = v(lo_qn)
 set wr_singlescale
 set wr_vecnames
 wrdata lophase.dat lo_ip lo_qp lo_in lo_qn
+
+* driver outputs ahead of the coupling capacitors, for the deselected level
+let d_ip = v(xlogen.d_ip)
+let d_qp = v(xlogen.d_qp)
+let d_in = v(xlogen.d_in)
+let d_qn = v(xlogen.d_qn)
+wrdata lodrive.dat d_ip d_qp d_in d_qn
 .endc
 .end

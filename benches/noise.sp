@@ -12,8 +12,8 @@ vclkn clkn_src 0 pulse({vdd} 0 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclkp clkp_src clk2x_p 50
 rclkn clkn_src clk2x_n 50
 xdut rfin_run clk2x_p clk2x_n ifi_p ifi_n ifq_p ifq_n vdd vddlo 0 wakiq_top
-.param swing={0.89*vdd} vblo=0.67
-.param lo_low={vblo-0.3*swing}
+.param swing={0.9*vdd} vblo=0.7
+.param lo_low={vblo-0.25*swing}
 .ic v(xdut.xlogen.i)={vdd} v(xdut.xlogen.ib)=0 v(xdut.xlogen.q)={vdd} v(xdut.xlogen.qb)=0
 .ic v(xdut.lo_ip)={lo_low+swing} v(xdut.lo_qp)={lo_low} v(xdut.lo_in)={lo_low} v(xdut.lo_qn)={lo_low}
 
@@ -48,6 +48,10 @@ cln_p ln_p 0 1p
 cln_n ln_n 0 1p
 
 .control
+op
+let vb_lo_op = v(xdut.vb_lo)
+alterparam vblo = $&vb_lo_op
+reset
 save v(vdd) v(rfin_run) v(xdut.xcore.d_cg) v(xdut.xcore.d_cs) v(ifi_p) v(xdut.lo_ip) v(hold_ip) v(hold_in) v(vload_ip) v(rfin) v(d_cg) v(d_cs) v(out_ip) v(mid_in) v(y) v(zt_out) v(zt_out2) v(ln_p) v(ln_n)
 tran 2p 70n 0 4p
 

@@ -6,7 +6,7 @@ wakiq lo phase error with 20 mv of vddlo ripple at the clock frequency, whole ci
 .param fclk=4.8g
 .param tclk={1/fclk} tlo={2*tclk} tedge=30p
 .param ripple=20m ripple_phase=0
-.param tsettle=15n
+.param tsettle=40n
 .param tstop={tsettle+5*tlo}
 
 * core supply clean, vddlo through its bondwire with ripple at the package side
@@ -31,9 +31,9 @@ cifi_n ifi_n 0 1p
 cifq_p ifq_p 0 1p
 cifq_n ifq_n 0 1p
 
-* start near the running levels, as the conversion bench does
-.param swing={0.89*vdd} vblo=0.67
-.param lo_low={vblo-0.3*swing}
+* start near the running levels, with VB_LO from an operating point as the conversion bench takes it
+.param swing={0.9*vdd} vblo=0.7
+.param lo_low={vblo-0.25*swing}
 .ic v(xdut.xlogen.i)={vdd} v(xdut.xlogen.ib)=0 v(xdut.xlogen.q)={vdd} v(xdut.xlogen.qb)=0
 .ic v(xdut.lo_ip)={lo_low+swing} v(xdut.lo_qp)={lo_low} v(xdut.lo_in)={lo_low} v(xdut.lo_qn)={lo_low}
 
@@ -43,6 +43,10 @@ cifq_n ifq_n 0 1p
 .tran 1p {tstop} {tsettle} 1p
 
 .control
+op
+let vb_lo_op = v(xdut.vb_lo)
+alterparam vblo = $&vb_lo_op
+reset
 run
 let lo_ip = v(xdut.lo_ip)
 let lo_qp = v(xdut.lo_qp)

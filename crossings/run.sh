@@ -26,8 +26,9 @@ for bench in s11 noise lophase divstart startup; do
     run "$bench" "$bench" --corner "$corners" --samples 0
 done
 
-# divider at a 5.5 ghz clock, supply ripple, band edges
+# divider at a 5.5 ghz clock, clock pin skew, supply ripple, band edges
 run divider_5g5 lophase --corner slow_hot --samples 0 --at fclk=5.5g
+run skew_3ps lophase --corner slow_cold --samples 0 --at skew=3p
 run ripple ripple --corner slow_cold --at ripple_phase=0,90,180,270
 for flo in 0.4g 2.5g; do
     run "conversion_$flo" conversion --corner slow_cold,fast_hot --at "flo=$flo"

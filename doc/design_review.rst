@@ -218,8 +218,8 @@ The LO generator was rebuilt for W1 and W2. Both edges of every 25% pulse are no
    * - L5
      - One lophase run takes 47 to 69 s of ngspice time, so the 30 samples take about 30 CPU minutes against 15 in the CI budget. The earlier bench already took 40 to 46 s.
      - low
-     - FIXL5
-     - COVL5
+     - Not fixed. The settling was lengthened from 15 to 40 ns instead, because with VB_LO from the bias network 15 ns left 0.3 to 0.5 degrees of error while VB_LO still moved by about 7 mV after the LO started. One lophase run takes 73 s of CPU at slow_cold, so the 30 samples take about 37 CPU minutes.
+     - The CI wall and CPU time, recorded in the README.
    * - L6
      - The I pulses take both edges from CLK2X_P and the Q pulses from CLK2X_N, and the weak cross pair barely pulls them together. A 3 ps delay of CLK2X_N at slow_cold gives a centre error of 2.26 degrees without mismatch, and mismatch samples 15 and 16 then read 3.26 and 3.14 degrees.
      - medium
