@@ -4,15 +4,16 @@
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells, one xschem schematic each (gm, quad, load, ckbuf, latch, nor2, lobuf, locpl, cgm_ref, biasnet) |
+| xschem/ | leaf cells, one xschem schematic each (gm, quad, load, ckbuf, latch, nand2, lobuf, locpl, cgm_ref, biasnet) |
 | spice/ | hand-written SPICE above the leaves: wakiq_core, wakiq_logen, wakiq_top, with estimated wire loads |
-| layout/ | the core's layout script (KLayout API) and its plot script |
+| layout/ | the core's layout script (KLayout API), its plot script and the finger merge of its extraction |
+| crossings/ | the configuration, decks and script of the crossing runs, outside CI |
 | benches/ | ngspice decks, one per bench, and the Python measurement that reads each deck's output |
-| tests/ | pytest tests of the measurements; inputs written here go in tests/cases/, files from elsewhere in tests/fixtures/ |
-| signoff/ | wakiq.toml (benches and cells), the copy of the locked wakiq.limits.toml, and pending |
-| doc/ | design review table and design notes |
+| tests/ | pytest tests of the measurements and scripts, planted faults in tests/faults/; inputs written here go in tests/cases/, files from elsewhere in tests/fixtures/ |
+| signoff/ | wakiq.toml (benches and cells), wakiq_core.toml (the drawn core), the copy of the locked wakiq.limits.toml, and pending |
+| doc/ | design review, design notes, crossings record, layout plot |
 
-`make` netlists every leaf cell into build/netlist/CELL.spice with the kit's xschemrc and draws the core layout. `make test` runs the measurement tests.
+`make` netlists every leaf cell into build/netlist/CELL.spice with the kit's xschemrc, draws the core layout and writes the core's extraction for simulation (`make pex`). `make test` runs the tests.
 
 ## Schematics
 
@@ -44,4 +45,8 @@ Each switch group has two rows of six segments with a dummy at each end, tied to
 
 Device sizes must equal the schematic's, because LVS compares them within 1%. `make` writes build/netlist/wakiq_core.spice from the gm, quad and load netlists and spice/wakiq_core.spice, and LVS compares the layout with it. spice/wakiq_core.spice carries no wire loads, because extraction gives them.
 
-`signoff run signoff/wakiq_core.toml` runs DRC with the kit's KLayout deck, LVS with Magic and netgen, capacitance extraction, the core_s11 row at every corner and the planted layout fault. `signoff extract signoff/wakiq_core.toml` writes build/extracted/wakiq_core.spice in seconds. signoff/wakiq.toml gives wakiq_core its layout key, so every deck that instantiates wakiq_core (conversion, startup) simulates the extracted core under the schematic LO generator. The noise and imbalance benches build a frozen core from the leaf cells through benches/frozen.inc and stay on the schematic.
+`signoff run signoff/wakiq_core.toml` runs DRC with the kit's KLayout deck, LVS with Magic and netgen, capacitance extraction, the core_s11 row at every corner and the planted layout fault. `signoff extract signoff/wakiq_core.toml` writes build/extracted/wakiq_core.spice in seconds. signoff/wakiq.toml gives wakiq_core its layout key and, as its extracted netlist, build/pex/wakiq_core.spice, which `make pex` writes from Magic's extraction with layout/merge_fingers.py. Magic keeps every finger as its own device, and the merged copy simulates about four times faster with every capacitance kept. Every deck that instantiates wakiq_core (conversion, s11, startup, and the running part of noise) therefore simulates the extracted core under the schematic LO generator. The noise and imbalance benches build a frozen core from the leaf cells through benches/frozen.inc and stay on the schematic.
+
+## Crossings
+
+`make crossings` runs crossings/run.sh, which runs the shortest bench of each block once at every crossing corner of crossings/wakiq_crossings.toml (a configuration that includes signoff/wakiq.toml and adds its own corners), then the divider at a 5.5 GHz clock, a 3 ps clock-pin skew, the VDDLO ripple deck and the conversion bench at LO 0.4 and 2.5 GHz. It writes build/crossings/, and its figures are recorded in doc/crossings.rst. CI does not run it.
