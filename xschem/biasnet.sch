@@ -20,10 +20,18 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=NCG}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=XR}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {cg finger, 1:32 replica} 460 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=1u l=28u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=1u l=24u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l9 sig_type=std_logic lab=XR}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l10 sig_type=std_logic lab=VSS}
 T {sets rfin above sink vdsat} 860 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MN9 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.64p ad=3.64p ps=21.82u pd=21.82u}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l77 sig_type=std_logic lab=XR}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l78 sig_type=std_logic lab=XR}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l79 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=l80 sig_type=std_logic lab=VSS}
+T {clamps rfin at low-vt corners} 1660 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R2 w=0.5u l=24u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=l11 sig_type=std_logic lab=NCG}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l12 sig_type=std_logic lab=VB_CG}
@@ -120,7 +128,7 @@ C {devices/lab_pin.sym} 780 1200 0 0 {name=l56 sig_type=std_logic lab=NLO}
 C {devices/lab_pin.sym} 820 1230 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 1200 0 1 {name=l58 sig_type=std_logic lab=VSS}
 T {switch finger at phase density} 860 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=R6 w=0.5u l=18u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=R6 w=0.5u l=10u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 1170 0 1 {name=l59 sig_type=std_logic lab=NLO}
 C {devices/lab_pin.sym} 1200 1230 0 1 {name=l60 sig_type=std_logic lab=VB_LO}
 T {level shift and filter} 1260 1240 0 0 0.2 0.2 {}
