@@ -19,7 +19,7 @@ Bias
 ----
 
 Reference current spread
-   The reference current rises with temperature and falls with the resistor, and the slow corners pair cold with high resistance while the fast corner pairs hot with low resistance, so the sink current spans 0.67 mA at slow_cold to 2.08 mA at fast_hot. A resistor across the reference diode made the spread worse, and weak-inversion devices only narrowed it from 2.5 to 2.1 times. A reference that held the current instead was weighed with a scratch operating point of the CG device alone (128 um, drain at 0.45 V, schematic). At a fixed 1.2 mA its gm + gmb reads 17.7 mS at typical, 19.3 mS at slow_cold, 16.8 mS at slow_hot and 16.0 mS at ff and 85 C, against 13.0 mS at 0.67 mA (slow_cold) and 23.4 mS at 2.08 mA (ff, 85 C) on the present reference. A fixed current would therefore hold the input match better, but it would nearly double the slow_cold current and with it every load drop at 1.08 V, where the bottom stack has the least headroom. The present reference is kept. Every binding row is met at every corner with it, and the power at every corner is printed by the conversion bench and listed in the README, because no row bounds the power away from typical.
+   The reference current rises with temperature and falls with the resistor, and the slow corners pair cold with high resistance while the fast corner pairs hot with low resistance, so the sink current spans 0.67 mA at slow_cold to 2.08 mA at fast_hot. A resistor across the reference diode made the spread worse, and weak-inversion devices only narrowed it from 2.5 to 2.1 times. A reference that held the current instead was weighed with a scratch operating point of the CG device alone (128 um, drain at 0.45 V, schematic). At a fixed 1.2 mA its gm + gmb reads 17.7 mS at typical, 19.3 mS at slow_cold, 16.8 mS at slow_hot and 16.0 mS at ff and 85 C, against 13.0 mS at 0.67 mA (slow_cold) and 23.4 mS at 2.08 mA (ff, 85 C) on the present reference. A fixed current would therefore hold the input match better, but it would nearly double the slow_cold current and with it every load drop at 1.08 V, where the bottom stack has the least headroom. The present reference is kept. Every binding row is met at every corner with it, and the power at every corner is printed by the conversion bench and listed in the README, because no row bounds the power away from typical. Its 2.08 mA at fast_hot also lifted RFIN and the CG's saturation voltage there, and with the clock-gated LO generator that left the CG below the cg_vds row at the hot corners. The reference was still kept, and RFIN is now held near the sink's need by a clamp in the bias network (see the note on the CG below its saturation voltage).
 
 VB_LO replica node above the supply
    A switch replica with its source held at 0.45 V puts its gate near 1.28 V at slow_cold, which a diode-connected device cannot reach from a 1.08 V supply. The replica source now sits at VSS, and VB_LO is shifted down through R6 by a current that follows VDD, so VB_LO follows the supply-proportional LO swing.
@@ -38,6 +38,60 @@ VB_CG filter slow
 
 One-phase headroom check misleading
    With one phase frozen at the pulse top, the switch source read 0.30 V at slow_hot, because a single held phase doubles the load drop. Headroom is read with OUT and MID held at their two-phase means.
+
+CG below its saturation voltage at the hot corners
+   With the clock-gated LO generator the conversion bench on the extracted core read cg_vds_v of 0.222 V at typical, 0.273 V at slow_cold, 0.176 V at slow_hot and 0.144 V at fast_hot, against the 0.21 V of the cg_vds row (signoff sim of conversion, one corner at a time, work tree of commit cfb0857). RFIN is the replica current times R1, so it follows the reference and its running mean rose from 0.172 V at slow_cold to 0.344 V at fast_hot. An operating point of the bias network, reference and transconductor with D_CG held at 0.45 V (schematic, scratch deck) puts the sink's vdss at 0.180, 0.133, 0.201 and 0.231 V at those corners, so at fast_hot RFIN stood 0.11 V above what the sink needs. D_CG follows the pulse top, which was already 1.44 V at fast_hot, and read 0.489 V there.
+
+   A diode-connected NMOS (MN9, 16 um in four fingers, L = 0.13 um) now sits across R1, and R1 was shortened from 28 to 24 um. The diode conducts where the threshold is low, so it holds RFIN near 0.26 V at fast_hot and leaves slow_cold to R1. R6 was shortened from 18 to 10 um, which raises VB_LO by 27 mV at slow_hot and 41 mV at fast_hot and D_CG with it. The table gives the conversion runs of commit 6675998 on the extracted core. Startup reads 0.41 us at typical, 0.84 us at fast_hot and 0 at both slow corners. The sink at slow_cold now runs with RFIN 19 mV above its vdss.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - cg_vds_v before (V)
+        - cg_vds_v (V)
+        - RFIN mean (V)
+        - D_CG mean (V)
+        - VB_LO (V)
+        - lo_top_v (V)
+        - gain_db (dB)
+        - power_mw (mW)
+      * - typical
+        - 0.222
+        - 0.290
+        - 0.225
+        - 0.515
+        - 0.723
+        - 1.445
+        - 15.44
+        - 22.53
+      * - slow_cold
+        - 0.273
+        - 0.328
+        - 0.152
+        - 0.481
+        - 0.723
+        - 1.403
+        - 14.57
+        - 13.76
+      * - slow_hot
+        - 0.176
+        - 0.227
+        - 0.230
+        - 0.457
+        - 0.799
+        - 1.455
+        - 15.38
+        - 16.90
+      * - fast_hot
+        - 0.144
+        - 0.273
+        - 0.265
+        - 0.538
+        - 0.736
+        - 1.484
+        - 15.37
+        - 34.53
 
 LO generator
 ------------
