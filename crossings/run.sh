@@ -22,7 +22,7 @@ run() {
 }
 
 # shortest bench of each block at every crossing
-for bench in s11 noise lophase divstart startup; do
+for bench in conversion s11 noise lophase divstart startup; do
     run "$bench" "$bench" --corner "$corners" --samples 0
 done
 
