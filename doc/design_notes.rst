@@ -42,7 +42,7 @@ One-phase headroom check misleading
 CG below its saturation voltage at the hot corners
    With the clock-gated LO generator the conversion bench on the extracted core read cg_vds_v of 0.222 V at typical, 0.273 V at slow_cold, 0.176 V at slow_hot and 0.144 V at fast_hot, against the 0.21 V of the cg_vds row (signoff sim of conversion, one corner at a time, work tree of commit cfb0857). RFIN is the replica current times R1, so it follows the reference and its running mean rose from 0.172 V at slow_cold to 0.344 V at fast_hot. An operating point of the bias network, reference and transconductor with D_CG held at 0.45 V (schematic, scratch deck) puts the sink's vdss at 0.180, 0.133, 0.201 and 0.231 V at those corners, so at fast_hot RFIN stood 0.11 V above the sink's vdss. D_CG follows the pulse top, which was already 1.44 V at fast_hot, and read 0.489 V there.
 
-   A diode-connected NMOS (MN9, 16 um in four fingers, L = 0.13 um) now sits across R1, and R1 was shortened from 28 to 24 um. The diode conducts where the threshold is low, so it holds RFIN near 0.26 V at fast_hot and leaves slow_cold to R1. R6 was shortened from 18 to 10 um, which raises VB_LO by 27 mV at slow_hot and 41 mV at fast_hot and D_CG with it. The table gives the conversion runs of commit 6675998 on the extracted core. The sink at slow_cold now runs with RFIN 19 mV above its vdss. On the same commit the startup bench reads 0.41 us at typical, 0.84 us at fast_hot and 0 at both slow corners. The s11 bench reads -11.96, -10.11, -11.61 and -11.62 dB at typical, slow_cold, slow_hot and fast_hot with dc_error_v at most 12 mV, and the noise bench reads nf_dsb_db of 4.93, 4.39, 5.38 and 5.56 dB with dc_error_v at most 2 mV. The levels that the core configuration holds for its core_s11 bench were recomputed from the new bias network, and only VB_CG moved.
+   A diode-connected NMOS (MN9, 16 um in four fingers, L = 0.13 um) now sits across R1, and R1 was shortened from 28 to 24 um. The diode conducts where the threshold is low, so it holds RFIN near 0.26 V at fast_hot and leaves slow_cold to R1. R6 was shortened from 18 to 10 um, which raises VB_LO by 27 mV at slow_hot and 41 mV at fast_hot and D_CG with it. The table gives the conversion runs of commit 6675998 on the extracted core. The sink at slow_cold now runs with RFIN 19 mV above its vdss. On the same commit the startup bench reads 0.41 us at typical, 0.84 us at fast_hot and 0 at both slow corners. The s11 bench reads -11.96, -10.11, -11.61 and -11.62 dB at typical, slow_cold, slow_hot and fast_hot with dc_error_v at most 12 mV, and the noise bench reads nf_dsb_db of 4.93, 4.39, 5.38 and 5.56 dB with dc_error_v at most 2 mV. The levels that the core configuration holds for its core_s11 bench were recomputed from the new bias network, and only VB_CG moved. With VB_LO higher, lophase at slow_cold reads 0.30 to 1.38 degrees and imbalance 0.006 to 0.153 dB in 30 samples. The crossing of ff, 1.08 V and 85 C, run once with the conversion bench, reads cg_vds_v of 0.184 V against 0.106 V before, with a pulse top of 1.35 V, so the CG is still short of headroom there.
 
    .. list-table::
       :header-rows: 1
