@@ -7,7 +7,7 @@ import numpy as np
 from measure import MeasureError, dc_errors, main, read_rows
 
 
-def figures(folder):
+def reflection(folder):
     path = os.path.join(folder, "s11.dat")
     header, rows = read_rows(path)
 
@@ -26,8 +26,11 @@ def figures(folder):
     return {
         "s11_max_db": 20 * math.log10(max(reflection[worst], 1e-10)),
         "s11_worst_ghz": frequency[worst] / 1e9,
-        **dc_errors(folder),
     }
+
+
+def figures(folder):
+    return {**reflection(folder), **dc_errors(folder)}
 
 
 if __name__ == "__main__":

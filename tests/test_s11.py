@@ -86,3 +86,15 @@ def test_as_a_post_step(run):
     (run.path / "s11.dat").unlink()
     result, figures = run.script("s11")
     assert result.returncode != 0 and "s11_max_db" not in figures
+
+
+def test_core_bench_reads_the_port_without_running_levels(run):
+    write_port(run, [150, 50, 50])
+    (run.path / "run.log").unlink()
+    result, figures = run.script("core_s11")
+    assert result.returncode == 0
+    assert figures["s11_max_db"] == pytest.approx(-6.021, abs=0.01)
+    assert "dc_error_v" not in figures
+    (run.path / "s11.dat").unlink()
+    result, figures = run.script("core_s11")
+    assert result.returncode != 0 and "s11_max_db" not in figures
