@@ -14,8 +14,10 @@ run() {
     local name=$1
     shift
     echo "== $name: signoff sim $config $*" | tee -a "$out/summary.log"
-    if ! signoff sim "$config" "$@" -j "$jobs" --out "$out/$name" >"$out/$name.log" 2>&1; then
-        echo "   exit status $? (see $out/$name.log)" | tee -a "$out/summary.log"
+    signoff sim "$config" "$@" -j "$jobs" --out "$out/$name" >"$out/$name.log" 2>&1
+    local status=$?
+    if [ "$status" -ne 0 ]; then
+        echo "   exit status $status (see $out/$name.log)" | tee -a "$out/summary.log"
         failed=1
     fi
     grep -vE '^Not a sign-off' "$out/$name.log" | tee -a "$out/summary.log"
