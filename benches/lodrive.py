@@ -1,28 +1,19 @@
 import math
 import sys
 
-from lophase import PERIODS, pulses
-from measure import MeasureError, main, read_log, read_table
+from lophase import last_periods, pulses
+from measure import MeasureError, main
 import numpy as np
 
 DRIVERS = ("d_ip", "d_qp", "d_in", "d_qn")
 
 
 def figures(folder):
-    period = read_log(folder, ["lo_period_ps"])["lo_period_ps"] * 1e-12
-    if period <= 0:
-        raise MeasureError("lo_period_ps must be positive")
-    time, columns = read_table(folder, "lodrive.dat", DRIVERS)
-
-    start = time[-1] - PERIODS * period
-    if start < time[0]:
-        raise MeasureError(f"lodrive.dat holds less than {PERIODS} LO periods")
-    keep = time >= start
-    time = time[keep]
+    period, time, columns = last_periods(folder, "lodrive.dat", DRIVERS)
 
     tops, deselected = [], []
     for name in DRIVERS:
-        values = columns[name][keep]
+        values = columns[name]
         centre, _, _ = pulses(time, values, period, name)
 
         # the other half period of the same clock, where this driver's nand is deselected

@@ -36,19 +36,21 @@ def midway(first, second):
     return first + math.remainder(second - first, 2 * math.pi) / 2
 
 
-def figures(folder):
+def last_periods(folder, filename, names):
     period = read_log(folder, ["lo_period_ps"])["lo_period_ps"] * 1e-12
     if period <= 0:
         raise MeasureError("lo_period_ps must be positive")
-    time, columns = read_table(folder, "lophase.dat", PHASES)
+    time, columns = read_table(folder, filename, names)
 
-    # last whole periods
     start = time[-1] - PERIODS * period
     if start < time[0]:
-        raise MeasureError(f"lophase.dat holds less than {PERIODS} LO periods")
+        raise MeasureError(f"{filename} holds less than {PERIODS} LO periods")
     first = max(np.searchsorted(time, start) - 1, 0)
-    time = time[first:]
-    columns = {name: values[first:] for name, values in columns.items()}
+    return period, time[first:], {name: values[first:] for name, values in columns.items()}
+
+
+def figures(folder):
+    period, time, columns = last_periods(folder, "lophase.dat", PHASES)
 
     centre, width, swing = {}, {}, {}
     for name in PHASES:
