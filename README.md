@@ -33,7 +33,37 @@ Wakiq is an inductorless I/Q receive front end for sub-3 GHz IoT radios on IHP S
 | IFI_P, IFI_N, IFQ_P, IFQ_N | output | IF outputs, each driving 1 pF |
 | VDD, VDDLO, VSS | supply | core and bias, LO generator, ground (VDD and VDDLO carry the same voltage) |
 
-RESULTS_HERE
+## Layout
+
+![Core layout](doc/wakiq_core_layout.png)
+
+The core (gm, quad and the four loads) is drawn by layout/wakiq_core.py with the KLayout API and the kit's PCells, 200 by 153 um. The eight switches sit in two common-centroid groups, the four CG switches together and the four CS switches together, each switch split in two segments placed IP QP IN QN in one row and QN IN QP IP in the other. The four loads sit above in the order IFI_P, IFI_N, IFQ_N, IFQ_P. The core passes the kit's DRC with no error and matches its schematic in LVS (signoff/wakiq_core.toml). The whole-circuit benches simulate its Magic extraction with the fingers of each device merged (`make pex`) under the schematic LO generator, reference and bias network.
+
+## Results
+
+Every figure below was made by `bash .ci/run` on a clean clone of commit b4dd111 with an empty HOME, whose `signoff run` wrote them to build/signoff/wakiq/spec/values.csv and build/signoff/wakiq_core/spec/values.csv. The source column says which netlist each figure comes from. "Extracted core" means the drawn core (extracted, fingers merged) under the schematic LO generator, reference and bias network. The first-cut column gives the worst figure of the CI run of commit ec839b0, all schematic, for comparison. No figure comes from the model yet.
+
+| Row | Limit | typical | slow_cold | slow_hot | fast_hot | Worst margin | First cut | Source |
+|---|---|---|---|---|---|---|---|---|
+| conversion_gain_typical (dB) | at least 12 | 15.44 | | | | 3.44 | 15.09 | extracted core |
+| conversion_gain (dB) | at least 12 | 15.44 | 14.57 | 15.38 | 15.37 | 2.57 | 13.75 | extracted core |
+| nf_dsb (dB, estimate) | at most 6.5 | 4.92 | 4.38 | 5.37 | 5.55 | 0.95 | 5.53 | schematic frozen core, operating point from the running circuit with the extracted core |
+| s11 (dB) | at most -7 | -11.99 | -10.12 | -11.77 | -11.63 | 3.12 | -10.88 (schematic) | extracted core |
+| iq_phase_error (deg, 30 samples) | at most 3 | | 0.30 to 1.38 | | | 1.62 | 97.3 | schematic |
+| gain_imbalance (dB, 30 samples) | at most 0.5 | | 0.006 to 0.153 | | | 0.347 | 0.93 | schematic |
+| power (mW) | at most 32 at typical | 22.52 | 13.76 | 16.90 | 34.53 | 9.48 | 18.63 | extracted core |
+| startup (us) | at most 2 | 0.41 | 0 | 0 | 0.84 | 1.16 | 1.32 | extracted core |
+| model_agreement, iip3, iip2 | | | | | | | | model not built, pending |
+| divider_start (ns, own row) | at most 5 | 1.36 | 1.40 | 1.40 | 1.23 | 3.60 | 1.54 | schematic |
+| gate_pulse_top (V, own row) | at most 1.55 | 1.45 | 1.41 | 1.46 | 1.49 | 0.06 | 1.43 | extracted core |
+| cg_vds (V, own row) | at least 0.21 | 0.290 | 0.328 | 0.227 | 0.273 | 0.017 | 0.045 (not a row then) | extracted core |
+| noise_dc_error (V, own row) | at most 0.05 | 0.003 | 0.002 | 0.002 | 0.001 | 0.047 | | as nf_dsb |
+| s11_dc_error (V, own row) | at most 0.05 | 0.003 | 0.006 | 0.006 | 0.011 | 0.039 | | extracted core |
+| core_s11 (dB, core configuration) | at most -7 | -11.93 | -10.14 | -10.80 | -11.51 | 3.14 | | extracted core alone, bias held at the schematic levels |
+
+The power row binds at typical only. The conversion runs print the power at every corner, and the fast_hot figure (34.5 mW, of which VDDLO takes 19.0 mW) is over the typical limit because the reference raises the currents there (design notes, Bias). VDDLO takes 13.8 mW at typical. The I/Q phase at IF reads 89.95, 89.96, 89.81 and 89.98 degrees at the four corners. Every first-cut margin is kept or widened except three. s11 at slow_cold lost 0.76 dB to the extraction and to the frozen bench's move to the running operating point. nf_dsb at fast_hot moved from 5.53 to 5.55 dB with that same move. gate_pulse_top lost 0.06 V of margin because the LO swing was restored at the slow corners, which raised the pulse top at every corner. The crossings (doc/crossings.rst) meet every row of the specification, and miss the own row cg_vds at ff and at fs at 1.08 V and 85 C, which is on signoff/pending.
+
+`signoff run signoff/wakiq.toml` ends in SIGNOFF OPEN, with model_agreement the only failing row, on signoff/pending because the model is not built yet. `signoff run signoff/wakiq_core.toml` ends in SIGNOFF PASS (DRC, LVS, extraction, core_s11 at every corner, and the planted layout fault caught). Two planted faults are caught: a quad gate strap drawn to the wrong LO phase (lvs) and the slave latch wired with the master's clock order (divider_start). That whole `.ci/run` took 14 min 2 s of wall time and 97 CPU-minutes (96.6 user, 0.6 system) on eight cores.
 
 ## Set-up
 
