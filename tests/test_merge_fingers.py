@@ -8,7 +8,7 @@ spec = importlib.util.spec_from_file_location("merge_fingers", ROOT / "layout" /
 merge_fingers = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(merge_fingers)
 
-CASE = ROOT / "tests" / "cases" / "extracted_fingers.spice"
+CASE = ROOT / "tests" / "cases" / "finger_netlist.spice"
 
 
 def devices(path):
