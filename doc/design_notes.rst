@@ -93,6 +93,9 @@ CG below its saturation voltage at the hot corners
         - 15.37
         - 34.53
 
+CG headroom at the low-supply hot crossings (open)
+   The crossings (make crossings on commit aa65f8e, extracted core) read cg_vds_v of 0.184 V at ff, 1.08 V, 85 C and 0.196 V at fs, 1.08 V, 85 C, under the 0.21 V of the cg_vds row, while every sign-off corner meets it. At ff and 1.08 V the pulse top at the switch gates is only 1.35 V, because the LO swing follows the supply, so D_CG falls while RFIN, held by the diode across R1, falls less. The gain still reads 14.5 and 15.0 dB. The case is on the pending list.
+
 LO generator
 ------------
 
@@ -277,6 +280,9 @@ Imbalance bench against the running circuit at slow_cold
 
 Start-up bench blind to a divider that does not divide
    With clock gating, a select held high puts a pulse on LO_IP in every clock period, so counting three LO_IP pulses no longer shows that the divider divides. In scratch runs of the first clock-gated prototype, the old count read 0.64 ns at slow_cold with the LO_IP select tied high, and 0.63 to 0.87 ns without the equal-state breaker, although the latch outputs then stayed equal until 1.85 to 2.91 ns (slow_cold, and ff at 1.08 V and 85 C). The divstart bench now starts five copies (I = IB with Q = QB opposite, both ways, all high, all low, all at mid-rail) and its measurement takes the third LO_QP pulse of the run of pulses in which LO_IP and LO_QP keep the LO period within 10% to the end. It reads the drivers ahead of the coupling capacitors, because at fast_hot the coupled gates drifted by more than half the swing while they settled and the last pulses of three cases fell under a fixed threshold.
+
+Core S11 bench lost its figure
+   Once the s11 measurement began to require the running levels that the whole-circuit s11 bench prints, the core configuration's core_s11 bench, which has no running circuit, failed at every corner without a figure. The port reading is now a function of its own, which benches/core_s11.py calls alone, and the s11 bench still requires the running levels beside it.
 
 Attempts on rows still missed
 -----------------------------
