@@ -41,7 +41,7 @@ The core (gm, quad and the four loads) is drawn by layout/wakiq_core.py with the
 
 ## Results
 
-Every figure below was made by `bash .ci/run` on a clean clone of commit b4dd111 with an empty HOME, whose `signoff run` wrote them to build/signoff/wakiq/spec/values.csv and build/signoff/wakiq_core/spec/values.csv. The source column says which netlist each figure comes from. "Extracted core" means the drawn core (extracted, fingers merged) under the schematic LO generator, reference and bias network. The first-cut column gives the worst figure of the CI run of commit ec839b0, all schematic, for comparison. No figure comes from the model yet.
+Every figure below was made by `bash .ci/run` on a clean clone of commit 67ae01b with an empty HOME (an earlier run on commit b4dd111 gave the same figures), whose `signoff run` wrote them to build/signoff/wakiq/spec/values.csv and build/signoff/wakiq_core/spec/values.csv. The source column says which netlist each figure comes from. "Extracted core" means the drawn core (extracted, fingers merged) under the schematic LO generator, reference and bias network. The first-cut column gives the worst figure of the CI run of commit ec839b0, all schematic, for comparison. No figure comes from the model yet.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Worst margin | First cut | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ Every figure below was made by `bash .ci/run` on a clean clone of commit b4dd111
 
 The power row binds at typical only. The conversion runs print the power at every corner, and the fast_hot figure (34.5 mW, of which VDDLO takes 19.0 mW) is over the typical limit because the reference raises the currents there (design notes, Bias). VDDLO takes 13.8 mW at typical. The I/Q phase at IF reads 89.95, 89.96, 89.81 and 89.98 degrees at the four corners. Every first-cut margin is kept or widened except three. s11 at slow_cold lost 0.76 dB to the extraction and to the frozen bench's move to the running operating point. nf_dsb at fast_hot moved from 5.53 to 5.55 dB with that same move. gate_pulse_top lost 0.06 V of margin because the LO swing was restored at the slow corners, which raised the pulse top at every corner. The crossings (doc/crossings.rst) meet every row of the specification, and miss the own row cg_vds at ff and at fs at 1.08 V and 85 C, which is on signoff/pending.
 
-`signoff run signoff/wakiq.toml` ends in SIGNOFF OPEN, with model_agreement the only failing row, on signoff/pending because the model is not built yet. `signoff run signoff/wakiq_core.toml` ends in SIGNOFF PASS (DRC, LVS, extraction, core_s11 at every corner, and the planted layout fault caught). Two planted faults are caught: a quad gate strap drawn to the wrong LO phase (lvs) and the slave latch wired with the master's clock order (divider_start). That whole `.ci/run` took 14 min 2 s of wall time and 97 CPU-minutes (96.6 user, 0.6 system) on eight cores.
+`signoff run signoff/wakiq.toml` ends in SIGNOFF OPEN, with model_agreement the only failing row, on signoff/pending because the model is not built yet. `signoff run signoff/wakiq_core.toml` ends in SIGNOFF PASS (DRC, LVS, extraction, core_s11 at every corner, and the planted layout fault caught). Two planted faults are caught: a quad gate strap drawn to the wrong LO phase (lvs) and the slave latch wired with the master's clock order (divider_start). That whole `.ci/run` took 14 min 53 s of wall time and 104 CPU-minutes (102.9 user, 0.6 system) on eight cores, so it fits CI's 120 minutes on two cores.
 
 ## Set-up
 
