@@ -284,6 +284,9 @@ Start-up bench blind to a divider that does not divide
 Core S11 bench lost its figure
    Once the s11 measurement began to require the running levels that the whole-circuit s11 bench prints, the core configuration's core_s11 bench, which has no running circuit, failed at every corner without a figure. The port reading is now a function of its own, which benches/core_s11.py calls alone, and the s11 bench still requires the running levels beside it.
 
+Conversion bench read a core device by name
+   The conversion bench read the CG device's vdss, current and gm by its schematic instance path. The extracted core renumbers its devices, so that path does not exist there. The bench now prints only cg_vds_v from node voltages, and the vdss figures behind the row's limit come from the schematic runs named in its about.
+
 Attempts on rows still missed
 -----------------------------
 
@@ -293,28 +296,36 @@ Attempts on rows still missed
    * - Row
      - Attempt
      - What changed
-     - Figure (schematic, slow_cold, 30 samples)
+     - Figure
    * - iq_phase_error
      - 1
      - Clocked-inverter divider with tie-break stacks (signoff run on the work tree at commit 0fdac2c)
-     - no figure, no LO pulses at slow_cold
+     - no figure, no LO pulses at slow_cold (schematic)
    * - iq_phase_error
      - 2
      - Ratioed divider latch, NOR driving the coupling capacitor, Z/ZB cross pair (CI run of commit ec839b0)
-     - 7.5 to 97.3 degrees, every sample over 3
+     - 7.5 to 97.3 degrees, every sample over 3 (schematic, slow_cold, 30 samples)
    * - iq_phase_error
      - 3
      - Clock-gated phases (NAND of CK or CKB with a divider output, driver, split timing devices), 40 ns lophase bench with VB_LO from the bias network (signoff sim of lophase at slow_cold on the work tree of commit 7165d57)
-     - 0.17 to 1.76 degrees, every sample within 3
+     - 0.17 to 1.76 degrees, every sample within 3 (schematic, slow_cold, 30 samples)
    * - gain_imbalance
      - 1
      - Clocked-inverter divider (signoff run on the work tree at commit 0fdac2c)
-     - no figure, no LO pulses at slow_cold
+     - no figure, no LO pulses at slow_cold (schematic)
    * - gain_imbalance
      - 2
      - Ratioed divider latch and pulse chain (CI run of commit ec839b0)
-     - 0.002 to 0.93 dB, 3 samples over 0.5
+     - 0.002 to 0.93 dB, 3 samples over 0.5 (schematic, slow_cold, 30 samples)
    * - gain_imbalance
      - 3
      - Clock-gated phases, as attempt 3 of iq_phase_error (signoff sim of imbalance at slow_cold on the work tree of commit 7165d57)
-     - 0.013 to 0.20 dB, every sample within 0.5
+     - 0.013 to 0.20 dB, every sample within 0.5 (schematic, slow_cold, 30 samples)
+   * - cg_vds at ff and fs, 1.08 V, 85 C (crossings)
+     - before
+     - Clock-gated LO generator, RFIN set by the replica resistor alone (single conversion run at ff, 1.08 V, 85 C on the work tree of commit cfb0857)
+     - 0.106 V at ff (extracted core); fs not run
+   * - cg_vds at ff and fs, 1.08 V, 85 C (crossings)
+     - 1
+     - Diode across the CG replica resistor, R1 and R6 shortened (make crossings on commit aa65f8e)
+     - 0.184 V at ff and 0.196 V at fs, against 0.21 V (extracted core)
