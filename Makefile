@@ -7,9 +7,9 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all netlists layout pex plot test conversion signoff crossings clean
+.PHONY: all netlists layout pex model plot test conversion signoff crossings clean
 
-all: netlists layout pex
+all: netlists layout pex model
 
 netlists: $(NETLISTS) build/netlist/wakiq_core.spice
 
@@ -32,6 +32,12 @@ build/pex/wakiq_core.spice: build/gds/wakiq_core.gds build/netlist/wakiq_core.sp
 	signoff extract signoff/wakiq_core.toml wakiq_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/wakiq_core.spice $@
 
+model: build/model/tb_wakiq
+
+build/model/tb_wakiq: model/wakiq.sv model/tb_wakiq.sv
+	@mkdir -p build/model
+	verilator --binary --timing --top-module tb_wakiq -Mdir build/model -o tb_wakiq model/wakiq.sv model/tb_wakiq.sv >build/model/verilator.log 2>&1 || (cat build/model/verilator.log; false)
+
 plot: doc/wakiq_core_layout.png
 
 doc/wakiq_core_layout.png: build/gds/wakiq_core.gds layout/plot.py
@@ -44,7 +50,7 @@ build/netlist/%.spice: xschem/%.sch
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	@grep -q '^\.subckt $* ' $@
 
-test: netlists
+test: netlists model
 	$(PYTHON) -m pytest -q tests
 
 conversion: netlists layout pex
