@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all netlists layout pex plot test conversion signoff crossings clean
+.PHONY: all netlists layout pex plot test conversion signoff crossings datasheet clean
 
 all: netlists layout pex
 
@@ -56,6 +56,14 @@ crossings: netlists layout pex
 
 signoff: netlists layout pex
 	signoff run signoff/wakiq.toml
+
+# ONLY=table,lo,spread leaves out the band plots while doc/band.csv and doc/band_s11.csv are not written
+RUN_FOLDER ?= build/signoff/wakiq
+RUN ?= local run
+ONLY ?= table,gain,s11,lo,spread
+
+datasheet:
+	$(PYTHON) doc/sheet.py --run-folder $(RUN_FOLDER) --run "$(RUN)" --band doc/band.csv --band-s11 doc/band_s11.csv --out doc --only $(ONLY)
 
 clean:
 	rm -rf build

@@ -1,7 +1,6 @@
 import argparse
 import csv
 import math
-import os
 import re
 import sys
 import textwrap
@@ -353,11 +352,11 @@ def save(fig, path):
     import matplotlib.pyplot as plt
     from PIL import Image
 
-    # a full-colour png of a line plot runs near 80 kB, and a 64-colour palette keeps it near a third of that
+    # a full-colour png of a line plot runs near 80 kB, and a 256-colour palette keeps it near half of that
     buffer = io.BytesIO()
     fig.savefig(buffer, format="png", dpi=100, metadata={"Software": None})
     plt.close(fig)
-    image = Image.open(buffer).convert("RGB").quantize(colors=64, method=Image.Quantize.MEDIANCUT)
+    image = Image.open(buffer).convert("RGB").quantize(colors=256, method=Image.Quantize.MEDIANCUT)
     image.save(path, optimize=True)
 
 
