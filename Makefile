@@ -60,7 +60,7 @@ conversion: netlists layout pex
 crossings: netlists layout pex
 	crossings/run.sh
 
-signoff: netlists layout pex
+signoff: netlists layout pex model
 	signoff run signoff/wakiq.toml
 
 # ONLY=table,lo,spread leaves out the band plots while doc/band.csv and doc/band_s11.csv are not written

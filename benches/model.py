@@ -225,11 +225,12 @@ def parse_model(text):
     return phasors, densities
 
 
-def run_model(params, folder, name, f1_hz, v1, f2_hz=0.0, v2=0.0, phase2_deg=0.0, segments=1):
+def run_model(params, folder, name, f1_hz, v1, f2_hz=0.0, v2=0.0, phase2_deg=0.0, segments=1, noise=False):
     if not os.access(MODEL, os.X_OK):
         raise MeasureError(f"{MODEL} is missing: run make model")
     command = [MODEL, f"+params={params}", f"+f1_hz={f1_hz}", f"+v1={v1}", f"+f2_hz={f2_hz}", f"+v2={v2}",
-               f"+phase2_deg={phase2_deg}", f"+if_hz={IF_HZ}", f"+settle_s={SETTLE_S}", f"+segments={segments}"]
+               f"+phase2_deg={phase2_deg}", f"+if_hz={IF_HZ}", f"+settle_s={SETTLE_S}", f"+segments={segments}",
+               f"+noise={int(noise)}"]
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder, timeout=600)
     with open(os.path.join(folder, f"model_{name}.log"), "w") as log:
         log.write(" ".join(command) + "\n" + result.stdout + result.stderr)
@@ -238,13 +239,35 @@ def run_model(params, folder, name, f1_hz, v1, f2_hz=0.0, v2=0.0, phase2_deg=0.0
     return parse_model(result.stdout)
 
 
+def sidebands(params, folder):
+    small = incident(GAIN_DBM)
+    upper, _ = run_model(params, folder, "upper", LO_HZ + IF_HZ, 2 * small)
+    lower, _ = run_model(params, folder, "lower", LO_HZ - IF_HZ, 2 * small)
+    return small, upper, lower
+
+
+def noise_factor(params, folder, upper, lower, small):
+    source = 4 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHM
+    through = (abs(upper[1][0]) ** 2 + abs(lower[1][0]) ** 2) / (2 * small) ** 2
+    _, densities = run_model(params, folder, "noise", 0.0, 0.0, segments=NOISE_SEGMENTS, noise=True)
+    return densities[1][0] / (source * through)
+
+
+# white input noise also folds in from the lo harmonics, which the noise estimate already counts, so
+# the density is divided once by the model's own folding
+def refer_noise(values, path, folder):
+    write_parameters(path, values)
+    target = values["noise_emf_v2hz"] / (4 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHM)
+    small, upper, lower = sidebands(path, folder)
+    values["noise_emf_v2hz"] *= target / noise_factor(path, folder, upper, lower, small)
+    write_parameters(path, values)
+
+
 def model_figures(params, folder):
     results = {}
 
     # gain at -40 dbm, both sidebands, and the i/q balance
-    small = incident(GAIN_DBM)
-    upper, _ = run_model(params, folder, "upper", LO_HZ + IF_HZ, 2 * small)
-    lower, _ = run_model(params, folder, "lower", LO_HZ - IF_HZ, 2 * small)
+    small, upper, lower = sidebands(params, folder)
     i_phasor, q_phasor = upper[1]
     results["gain_i_db"] = gain_db(abs(i_phasor), small)
     results["gain_q_db"] = gain_db(abs(q_phasor), small)
@@ -253,10 +276,7 @@ def model_figures(params, folder):
     results["iq_gain_db"] = 20 * math.log10(abs(q_phasor) / abs(i_phasor))
 
     # dsb noise figure: output density over what the source alone gives through both sidebands
-    _, densities = run_model(params, folder, "noise", 0.0, 0.0, segments=NOISE_SEGMENTS)
-    source = 4 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHM
-    through = (abs(upper[1][0]) ** 2 + abs(lower[1][0]) ** 2) / (2 * small) ** 2
-    results["nf_db"] = 10 * math.log10(densities[1][0] / (source * through))
+    results["nf_db"] = 10 * math.log10(noise_factor(params, folder, upper, lower, small))
 
     # two tones, the second at 0 and 180 degrees: the im2 product at the first tone's if changes sign
     # with the second tone, so half the difference isolates it and half the sum keeps the rest
@@ -266,9 +286,9 @@ def model_figures(params, folder):
         runs = [run_model(params, folder, f"two_tone_{power:g}_{phase}", TWO_TONE_HZ[0], amplitude,
                           TWO_TONE_HZ[1], amplitude, phase)[0] for phase in (0, 180)]
         even = {harmonic: (runs[0][harmonic][0] + runs[1][harmonic][0]) / 2 for harmonic in (1, 2, 3)}
-        im2 = abs(runs[0][1][0] - runs[1][1][0]) / 2
-        fundamental = math.sqrt(abs(even[1]) * abs(even[2]))
-        levels[power] = (fundamental, abs(even[3]), im2)
+        odd = {harmonic: (runs[0][harmonic][0] - runs[1][harmonic][0]) / 2 for harmonic in (1, 2, 3)}
+        fundamental = math.sqrt(abs(even[1]) * abs(odd[2]))
+        levels[power] = (fundamental, abs(even[3]), abs(odd[1]))
 
     low, high = TWO_TONE_DBM
     results["im3_slope"] = slope(low, high, levels[low][1], levels[high][1])
@@ -340,11 +360,11 @@ def bench(environment):
 
     values = parameters(blocks, 10 ** (noise_figures["nf_dsb_db"] / 10))
     params = os.path.join(environment["SIGNOFF_DIR"], "model_params.txt")
-    write_parameters(params, values)
+    refer_noise(values, params, environment["SIGNOFF_DIR"])
     results = model_figures(params, environment["SIGNOFF_DIR"])
 
-    figures = {f"model.{name}": value for name, value in results.items()}
-    figures["model.gain_error_db"] = difference(results["gain_db"], transistors["gain_db"])
+    figures = dict(results)
+    figures["gain_error_db"] = difference(results["gain_db"], transistors["gain_db"])
     figures["transistor_gain_db"] = transistors["gain_db"]
     figures["noise_estimate_db"] = noise_figures["nf_dsb_db"]
     figures["cg_gm_ms"] = -values["cg_c1"] * 1e3

@@ -3,10 +3,11 @@ module tb_wakiq;
 
     logic clk = 0;
     logic reset = 1;
+    logic noise_on = 0;
     real rf_emf = 0.0;
     real if_i, if_q;
 
-    wakiq dut (.clk(clk), .reset(reset), .rf_emf(rf_emf), .if_i(if_i), .if_q(if_q));
+    wakiq dut (.clk(clk), .reset(reset), .noise_on(noise_on), .rf_emf(rf_emf), .if_i(if_i), .if_q(if_q));
 
     localparam real PI = 3.141592653589793;
     localparam int BINS = 4;
@@ -41,6 +42,7 @@ module tb_wakiq;
         if_hz = required("if_hz");
         settle_s = required("settle_s");
         segments = int'(required("segments"));
+        noise_on = required("noise") != 0.0;
 
         #1;
         tick();

@@ -2,6 +2,7 @@
 module wakiq (
     input  logic clk,
     input  logic reset,
+    input  logic noise_on,
     input  real  rf_emf,
     output real  if_i,
     output real  if_q
@@ -182,7 +183,7 @@ module wakiq (
             spare_ready = 0;
         end else begin
             // input-referred noise joins the source emf
-            noise = noise_emf_v2hz > 0.0 ? gauss() * $sqrt(noise_emf_v2hz / (2.0 * dt_s)) : 0.0;
+            noise = noise_on && noise_emf_v2hz > 0.0 ? gauss() * $sqrt(noise_emf_v2hz / (2.0 * dt_s)) : 0.0;
             head = head + 1;
             history[head % HISTORY] = rf_emf + noise;
 

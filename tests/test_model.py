@@ -198,7 +198,7 @@ def test_missing_block_output_fails(tmp_path):
 
 
 # the verilator model on a known circuit
-def run_known(tmp_path, replace=None, **tone):
+def run_known(tmp_path, replace=None, noise=False, **tone):
     params = KNOWN.read_text()
     for name, value in (replace or {}).items():
         lines = [line for line in params.splitlines() if not line.startswith(name + " ")]
@@ -209,7 +209,7 @@ def run_known(tmp_path, replace=None, **tone):
     if not os.access(model.MODEL, os.X_OK):
         pytest.fail(f"{model.MODEL} is missing: run make model")
     return model.run_model(str(path), str(tmp_path), "known", settings["f1_hz"], settings["v1"],
-                           settings["f2_hz"], settings["v2"], settings["phase2_deg"], settings["segments"])
+                           settings["f2_hz"], settings["v2"], settings["phase2_deg"], settings["segments"], noise)
 
 
 def test_cg_path_gives_the_quarter_duty_conversion(tmp_path):
@@ -231,10 +231,12 @@ def test_cs_path_adds_to_the_cg_path(tmp_path):
 
 
 def test_noise_is_seeded(tmp_path):
-    first = run_known(tmp_path, {"noise_emf_v2hz": 1e-17}, v1=0.0, segments=2)[1]
-    second = run_known(tmp_path, {"noise_emf_v2hz": 1e-17}, v1=0.0, segments=2)[1]
+    first = run_known(tmp_path, {"noise_emf_v2hz": 1e-17}, True, v1=0.0, segments=2)[1]
+    second = run_known(tmp_path, {"noise_emf_v2hz": 1e-17}, True, v1=0.0, segments=2)[1]
+    quiet = run_known(tmp_path, {"noise_emf_v2hz": 1e-17}, False, v1=0.0, segments=2)[1]
     assert first == second
     assert first[1][0] > 0
+    assert quiet[1][0] == 0
 
 
 def test_model_refuses_a_short_parameter_file(tmp_path):
@@ -243,6 +245,7 @@ def test_model_refuses_a_short_parameter_file(tmp_path):
     with pytest.raises(MeasureError):
         model.run_model(str(path), str(tmp_path), "short", 2.42e9, 1e-3)
     result = subprocess.run([model.MODEL, f"+params={tmp_path / 'absent.txt'}", "+f1_hz=2.42e9", "+v1=0",
-                             "+f2_hz=0", "+v2=0", "+phase2_deg=0", "+if_hz=2e7", "+settle_s=1e-9", "+segments=1"],
+                             "+f2_hz=0", "+v2=0", "+phase2_deg=0", "+if_hz=2e7", "+settle_s=1e-9", "+segments=1",
+                             "+noise=0"],
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
