@@ -162,6 +162,7 @@ alter vout_a dc = $out_target
 alter vout_b dc = $out_target
 
 * rf transfer of the frozen core at f_rf and at the if, currents pulled from the loads
+save all
 ac lin 1 2.42g 2.42g
 let pulled_cg = -(i(vprobe_ip) + i(vprobe_in) + i(vprobe_qp) + i(vprobe_qn))
 let pulled_cs = -(i(vprobem_ip) + i(vprobem_in) + i(vprobem_qp) + i(vprobem_qn))
