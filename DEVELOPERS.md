@@ -8,12 +8,13 @@
 | spice/ | hand-written SPICE above the leaves: wakiq_core, wakiq_logen, wakiq_top, with estimated wire loads |
 | layout/ | the core's layout script (KLayout API), its plot script and the finger merge of its extraction |
 | crossings/ | the configuration, decks and script of the crossing runs, outside CI |
-| benches/ | ngspice decks, one per bench, and the Python measurement that reads each deck's output |
+| benches/ | ngspice decks, one per bench, and the Python measurement that reads each deck's output; model.py is the model bench's command |
+| model/ | the real-number model of the core (wakiq.sv) and its Verilator testbench (tb_wakiq.sv) |
 | tests/ | pytest tests of the measurements and scripts, planted faults in tests/faults/; inputs written here go in tests/cases/, files from elsewhere in tests/fixtures/ |
 | signoff/ | wakiq.toml (benches and cells), wakiq_core.toml (the drawn core), the copy of the locked wakiq.limits.toml, and pending |
-| doc/ | design review, design notes, crossings record, layout plot |
+| doc/ | datasheet and its generator, model description, design review, design notes, crossings and band records, layout plot |
 
-`make` netlists every leaf cell into build/netlist/CELL.spice with the kit's xschemrc, draws the core layout and writes the core's extraction for simulation (`make pex`). `make test` runs the tests.
+`make` builds the model with Verilator into build/model/tb_wakiq, netlists every leaf cell into build/netlist/CELL.spice with the kit's xschemrc, draws the core layout and writes the core's extraction for simulation (`make pex`). `make test` runs the tests.
 
 ## Schematics
 
@@ -62,3 +63,7 @@ make datasheet RUN_FOLDER=build/signoff/wakiq RUN="CI run of 67ae01b"
 RUN_FOLDER defaults to build/signoff/wakiq and RUN, the run named in the table and in the plot titles, to "local run". ONLY chooses the outputs from table, gain, s11, lo and spread, so `make datasheet ONLY=table,lo,spread` leaves out the two plots of the band sweep (doc/band.csv and doc/band_s11.csv) until that sweep has written them. The script reads every input before it writes anything, and a missing or unreadable input stops it.
 
 The table holds every row of signoff/wakiq.limits.toml and signoff/wakiq.toml with its worst value over every corner and sample (the lowest for a min row, the highest for a max row) and where it occurs. signoff records every value as "schematic", so the source of each row is kept in the SOURCES table of doc/sheet.py, and a row with no entry there stops the script. A row with no value is listed as not measured with its reason from signoff/pending, and one that is not on that list stops the script. The S11 plot takes the curves at LO 2.4 GHz, the LO pulse plot the last two LO periods of the lophase run of slow_cold sample 1, and the spread plot the 30 mismatch samples of iq_phase_error and gain_imbalance. The plots need matplotlib (`python3 -m pip install matplotlib`).
+
+## Model
+
+model/wakiq.sv is the real-number model of the core and model/tb_wakiq.sv its testbench, one run a call: `build/model/tb_wakiq +params=FILE +f1_hz= +v1= +f2_hz= +v2= +phase2_deg= +if_hz= +settle_s= +segments= +noise=` prints the IF phasors (peak volts) of IF_I and IF_Q and their noise densities at the first four IF harmonics. `make model` builds it with `verilator --binary --timing`. The bench model (benches/model.py, a command in signoff/wakiq.toml) runs the block decks at a corner, writes model_params.txt in its run folder, runs the model and the transistor conversion, and prints the figures; doc/model.rst gives the equations, the parameters and where each comes from. A parameter file left by a run can be fed to the testbench by hand to try a change of one parameter.
