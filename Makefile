@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all netlists layout pex plot test conversion signoff crossings clean
+.PHONY: all netlists layout pex plot test conversion signoff crossings band clean
 
 all: netlists layout pex
 
@@ -53,6 +53,10 @@ conversion: netlists layout pex
 # once per change of the design, outside ci; records go to doc/crossings.rst
 crossings: netlists layout pex
 	crossings/run.sh
+
+# conversion and s11 over the band at every corner, outside ci; records go to doc/band.rst
+band: netlists layout pex
+	band/run.sh
 
 signoff: netlists layout pex
 	signoff run signoff/wakiq.toml
