@@ -50,3 +50,7 @@ Device sizes must equal the schematic's, because LVS compares them within 1%. `m
 ## Crossings
 
 `make crossings` runs crossings/run.sh, which runs the shortest bench of each block once at every crossing corner of crossings/wakiq_crossings.toml (a configuration that includes signoff/wakiq.toml and adds its own corners), then the divider at a 5.5 GHz clock, a 3 ps clock-pin skew, the VDDLO ripple deck and the conversion bench at LO 0.4 and 2.5 GHz. It writes build/crossings/, and its figures are recorded in doc/crossings.rst. CI does not run it.
+
+## Band sweep
+
+`make band` runs band/run.sh, which runs the conversion bench and the s11 bench of signoff/wakiq.toml at every sign-off corner with the LO at 0.4, 0.9, 1.8 and 2.4 GHz (`--at flo=...`, three runs at a time, or JOBS=N). Each bench is one `signoff sim` run into build/band/BENCH, and build/band/summary.log collects every run's figures, verdicts and exit status and ends with the commit. A run that fails or a row that is missed makes the script exit non-zero, and the sweep goes on. `python3 band/record.py` then reads build/band/ and writes doc/band.csv (gain, power, worst S11 and the status of each corner and LO) and doc/band_s11.csv (the S11 curves). It stops with a message on a missing folder, file or figure, and a run that gave no value is listed in the status column. The record is doc/band.rst. CI does not run the sweep.
