@@ -287,6 +287,49 @@ Core S11 bench lost its figure
 Conversion bench read a core device by name
    The conversion bench read the CG device's vdss, current and gm by its schematic instance path. The extracted core renumbers its devices, so that path does not exist there. The bench now prints only cg_vds_v from node voltages, and the vdss figures behind the row's limit come from the schematic runs named in its about.
 
+Planted faults
+~~~~~~~~~~~~~~
+
+Two slips in the transconductor's schematic (xschem/gm.sch) were tried as the circuit fault that must move a figure of the model. The core layout keeps its own devices, and the conversion and s11 benches simulate the extracted core, so at typical the s11 bench read -11.99 dB with either slip and the conversion bench 15.44 dB with the C1 slip, the same as without a slip. Only benches that build the core from the schematic leaves (noise and imbalance) see a slip in gm. The conversion bench was therefore also run with the schematic core (`signoff sim --schematic`). A slipped schematic no longer matches the layout, so `make pex` stops at the extraction's LVS. The runs below remade build/netlist/gm.spice alone, as the fault's build does, and kept the extraction of the drawn core. They ran on clones of commit e129706 or 6114638, whose design is the same, and the runs without a slip on the work tree at commit 6114638. Every figure is from single-bench `signoff sim` runs, and the values of the two devices are from an operating point of the kit's models at typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Schematic
+     - Device value
+     - nf_dsb_db typical
+     - nf_dsb_db slow_cold
+     - nf_dsb_db slow_hot
+     - nf_dsb_db fast_hot
+     - gain_db typical, schematic core
+   * - as designed
+     - R1 2.68 kohm, C1 3.04 pF
+     - 4.92
+     - 4.38
+     - 5.37
+     - 5.55
+     - 15.74
+   * - R1 drawn 0.5 um long in place of 5 um
+     - 0.39 kohm
+     - 5.34
+     - not run
+     - not run
+     - 6.00
+     - not run
+   * - C1 drawn 4.5 um by 4.5 um in place of 45 um by 45 um
+     - 31 fF
+     - 8.41
+     - 7.76
+     - 8.86
+     - 9.23
+     - 12.03
+
+The short gate feed puts a larger noise current on the CS NMOS gate. Its share of the output noise at f_LO rises from 0.020 to 0.081 at typical, and nf_dsb rises by 0.42 dB at typical and by 0.44 dB at fast_hot, the worst corner, where it stays 0.50 dB inside the limit. No row fails, so this slip is not planted.
+
+The coupling capacitor with a dropped digit forms a divider with the CS NMOS gate. The noise deck of the typical run was rerun by hand with its noise analyses replaced by one AC point at 1 GHz. With the slip, the CS gate swings 0.037 of RFIN against 0.88, and the CS-side switch current (MID_IN) falls from 13.4 to 2.2 mA per volt of source, while the CG-side current (OUT_IP) stays at 4.2 to 4.3 mA and the RFIN swing moves from 0.516 to 0.524 V. The source's noise at the output falls by 3.9 dB. The gate feed, no longer held to RFIN by 3 pF, becomes the largest noise source (share 0.41 against 0.020), and the CG device's noise is no longer cancelled (share 0.13 against 0.026). nf_dsb then misses the 6.5 dB limit at every corner. C1 carries no DC, so the operating point does not move. The frozen DC nodes and dc_error_v (2.6 mV at typical) equal those without the slip, and the conversion run on the schematic core gives the RFIN, D_CG, D_CS and OUT means within 1.2 mV of the run without it and 22.39 mW against 22.43 mW. Its gain falls from 15.74 to 12.03 dB, 0.03 dB above the limit, so the conversion rows would not catch the slip even on the schematic.
+
+The second slip is the planted fault (tests/faults/cs_coupling_cap_digit.patch), caught by nf_dsb. It leaves the gm cell's DC transfer unchanged and moves its frozen-phase RF transfer and the noise estimate.
+
 Attempts on rows still missed
 -----------------------------
 
