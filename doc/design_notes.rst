@@ -326,7 +326,7 @@ Two slips in the transconductor's schematic (xschem/gm.sch) were tried as the ci
 
 The short gate feed puts a larger noise current on the CS NMOS gate. Its share of the output noise at f_LO rises from 0.020 to 0.081 at typical, and nf_dsb rises by 0.42 dB at typical and by 0.44 dB at fast_hot, the worst corner, where it stays 0.50 dB inside the limit. No row fails, so this slip is not planted.
 
-The coupling capacitor with a dropped digit forms a divider with the CS NMOS gate. The noise deck of the typical run was rerun by hand with its noise analyses replaced by one AC point at 1 GHz. With the slip, the CS gate swings 0.037 of RFIN against 0.88, and the CS-side switch current (MID_IN) falls from 13.4 to 2.2 mA per volt of source, while the CG-side current (OUT_IP) stays at 4.2 to 4.3 mA and the RFIN swing moves from 0.516 to 0.524 V. The source's noise at the output falls by 3.9 dB. The gate feed, no longer held to RFIN by 3 pF, becomes the largest noise source (share 0.41 against 0.020), and the CG device's noise is no longer cancelled (share 0.13 against 0.026). nf_dsb then misses the 6.5 dB limit at every corner. C1 carries no DC, so the operating point does not move. The frozen DC nodes and dc_error_v (2.6 mV at typical) equal those without the slip, and the conversion run on the schematic core gives the RFIN, D_CG, D_CS and OUT means within 1.2 mV of the run without it and 22.39 mW against 22.43 mW. Its gain falls from 15.74 to 12.03 dB, 0.03 dB above the limit, so the conversion rows would not catch the slip even on the schematic.
+The coupling capacitor with a dropped digit forms a divider with the CS NMOS gate. The noise deck of the typical run was rerun by hand with its noise analyses replaced by one AC point at 1 GHz. With the slip, the CS gate swings 0.037 of RFIN against 0.88, and the CS-side switch current (MID_IN) falls from 13.4 to 2.2 mA per volt of source, while the CG-side current (OUT_IP) stays at 4.2 to 4.3 mA and the RFIN swing per volt of source moves from 0.516 to 0.524. The source's noise at the output falls by 3.9 dB. The gate feed, no longer held to RFIN by 3 pF, becomes the largest noise source at typical (share 0.41 against 0.020), and the CG device's noise is no longer cancelled (share 0.13 against 0.026). nf_dsb then misses the 6.5 dB limit at every corner. C1 carries no DC, so the operating point does not move. The frozen DC nodes and dc_error_v (2.6 mV at typical) equal those without the slip, and the conversion run on the schematic core gives the RFIN, D_CG, D_CS and OUT means within 1.2 mV of the run without it and 22.39 mW against 22.43 mW. Its gain falls from 15.74 to 12.03 dB, 0.03 dB above the limit, so the conversion rows would not catch the slip even on the schematic.
 
 The second slip is the planted fault (tests/faults/cs_coupling_cap_digit.patch), caught by nf_dsb. It leaves the gm cell's DC transfer unchanged and moves its frozen-phase RF transfer and the noise estimate.
 
