@@ -63,8 +63,9 @@ meas tran rfin_running_v avg v(rfin_run) from=40n to=70n
 meas tran dcg_running_v avg v(xdut.xcore.d_cg) from=40n to=70n
 meas tran dcs_running_v avg v(xdut.xcore.d_cs) from=40n to=70n
 meas tran out_running_v avg v(ifi_p) from=40n to=70n
-meas tran lo_top_v max v(xdut.lo_ip) from=69.583n to=70n
-meas tran lo_bottom_v min v(xdut.lo_ip) from=69.583n to=70n
+* pulse levels over the last 2.5 ns, one whole period at the lowest lo of the band
+meas tran lo_top_v max v(xdut.lo_ip) from=67.5n to=70n
+meas tran lo_bottom_v min v(xdut.lo_ip) from=67.5n to=70n
 set rfin_target = $&rfin_running_v
 set dcg_target = $&dcg_running_v
 set dcs_target = $&dcs_running_v
