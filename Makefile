@@ -70,7 +70,7 @@ signoff: netlists layout pex model
 # ONLY=table,lo,spread leaves out the band plots while doc/band.csv and doc/band_s11.csv are not written
 RUN_FOLDER ?= build/signoff/wakiq
 RUN ?= local run
-ONLY ?= table,gain,s11,lo,spread
+ONLY ?= table,model,gain,s11,lo,spread
 
 datasheet:
 	$(PYTHON) doc/sheet.py --run-folder $(RUN_FOLDER) --run "$(RUN)" --band doc/band.csv --band-s11 doc/band_s11.csv --out doc --only $(ONLY)

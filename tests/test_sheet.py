@@ -153,3 +153,35 @@ def test_plots_are_small(tmp_path):
         path = tmp_path / "out" / f"datasheet_{name}.png"
         assert Image.open(path).size == (640, 400)
         assert path.stat().st_size < 80_000
+
+
+def write_model_runs(folder, corners, drop=None):
+    for index, corner in enumerate(corners):
+        path = folder / "spec" / "model" / corner
+        path.mkdir(parents=True)
+        figures = {name: 10.0 + index for name, _ in sheet.MODEL_FIGURES}
+        figures["gain_error_db"] = 0.25 * (index + 1)
+        lines = [f"{name} = {value:g}" for name, value in figures.items() if (corner, name) != drop]
+        (path / "command.log").write_text("model: noise estimate read\n" + "\n".join(lines) + "\n")
+
+
+def test_model_table_keeps_each_corner_in_its_column(tmp_path):
+    corners = ["typical", "slow_cold", "slow_hot", "fast_hot"]
+    write_model_runs(tmp_path, corners)
+    figures = sheet.read_model(tmp_path, corners)
+    assert figures["gain_error_db", "typical"] == 0.25
+    assert figures["gain_error_db", "fast_hot"] == 1.0
+    text = sheet.model_text(figures, corners, "CI run of abc1234")
+    row = text.split("Model against transistors (dB)")[1].split("* -")[0]
+    assert [line.strip("- ").strip() for line in row.strip().splitlines()] == ["0.25", "0.50", "0.75", "1.00"]
+
+
+def test_model_figure_missing_at_one_corner_fails(tmp_path):
+    corners = ["typical", "slow_cold"]
+    write_model_runs(tmp_path, corners, drop=("slow_cold", "iip2_dbm"))
+    with pytest.raises(sheet.SheetError, match="iip2_dbm"):
+        sheet.read_model(tmp_path, corners)
+    whole = tmp_path / "whole"
+    write_model_runs(whole, corners)
+    with pytest.raises(sheet.SheetError, match="cannot read"):
+        sheet.read_model(whole, corners + ["fast_hot"])

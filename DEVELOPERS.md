@@ -58,13 +58,13 @@ Device sizes must equal the schematic's, because LVS compares them within 1%. `m
 
 ## Datasheet
 
-doc/sheet.py writes the generated parts of the datasheet from a sign-off run folder and the band sweep records. It writes the figure table doc/datasheet_figures.rst and the plots datasheet_gain.png, datasheet_s11.png, datasheet_lo_pulses.png and datasheet_spread.png in doc/. The layout plot doc/wakiq_core_layout.png comes from `make plot` and is not redrawn.
+doc/sheet.py writes the generated parts of the datasheet from a sign-off run folder and the band sweep records. It writes the figure table doc/datasheet_figures.rst, the model bench's figures at every corner doc/datasheet_model.rst (from each corner's command.log of the model bench) and the plots datasheet_gain.png, datasheet_s11.png, datasheet_lo_pulses.png and datasheet_spread.png in doc/. The layout plot doc/wakiq_core_layout.png comes from `make plot` and is not redrawn.
 
 ```
 make datasheet RUN_FOLDER=build/signoff/wakiq RUN="CI run of 67ae01b"
 ```
 
-RUN_FOLDER defaults to build/signoff/wakiq and RUN, the run named in the table and in the plot titles, to "local run". ONLY chooses the outputs from table, gain, s11, lo and spread, so `make datasheet ONLY=table,lo,spread` leaves out the two plots of the band sweep (doc/band.csv and doc/band_s11.csv) until that sweep has written them. The script reads every input before it writes anything, and a missing or unreadable input stops it.
+RUN_FOLDER defaults to build/signoff/wakiq and RUN, the run named in the table and in the plot titles, to "local run". ONLY chooses the outputs from table, model, gain, s11, lo and spread, so `make datasheet ONLY=table,lo,spread` leaves out the two plots of the band sweep (doc/band.csv and doc/band_s11.csv) until that sweep has written them. The script reads every input before it writes anything, and a missing or unreadable input stops it.
 
 The table holds every row of signoff/wakiq.limits.toml and signoff/wakiq.toml with its worst value over every corner and sample (the lowest for a min row, the highest for a max row) and where it occurs. signoff records every value as "schematic", so the source of each row is kept in the SOURCES table of doc/sheet.py, and a row with no entry there stops the script. A row with no value is listed as not measured with its reason from signoff/pending, and one that is not on that list stops the script. The S11 plot takes the curves at LO 2.4 GHz, the LO pulse plot the last two LO periods of the lophase run of slow_cold sample 1, and the spread plot the 30 mismatch samples of iq_phase_error and gain_imbalance. The plots need matplotlib (`python3 -m pip install matplotlib`).
 
