@@ -118,3 +118,64 @@ Second-order intercept
 Both transconductors have a second-order term, which turns two RF tones into a current at their difference frequency in D_CG and D_CS. This low-frequency current passes every switch in turn, so each output carries its window's share of it. In the differential output IF_I the shares of IP and IN cancel when the two windows are equally wide. What reaches the IF outputs is therefore the low-frequency IM2 current times the difference between the widths of complementary windows over the LO period, times the load. The second-order product at the sum frequency, converted by the LO's second harmonic, cancels between IP and IN in the same way, because the two windows are half a period apart and their second harmonics are in phase.
 
 The model has no mismatch. Its only asymmetry is the systematic difference between the window widths that the block simulation measures at the switch gates of the running circuit, which comes from the LO generator and from the extracted LO buses. That difference is tens of femtoseconds at typical, so the model's IIP2 is high and says little about a real part, whose IIP2 is set by mismatch of the switches, the windows and the load resistors. The sensitivity of the model's IIP2 to the width difference is given below, so that the figure can be read against a mismatch spread.
+
+.. list-table:: IIP2 of the model at typical against an added width difference between the IP and IN windows (IP widened and QP narrowed by the amount, parameters of the typical model bench run on the work tree of commit 3eed42b)
+   :header-rows: 1
+
+   * - Added width difference (ps)
+     - IIP2 (dBm)
+   * - 0 (measured difference 0.02 ps)
+     - 78.6
+   * - 0.1
+     - 69.5
+   * - 0.3
+     - 58.1
+   * - 1
+     - 47.1
+   * - 3
+     - 37.5
+
+The figure falls by 20 dB for every tenfold increase of the difference, as the mechanism predicts, and the IIP3 and the gain do not move (3.72 dBm and 15.91 to 15.81 dB). A width difference of about 22 ps would bring the model's IIP2 to the specification's +20 dBm.
+
+Agreement with the transistors
+------------------------------
+
+The model bench was run once at each corner with `signoff sim signoff/wakiq.toml model --corner CORNER` on the work tree of commit 3eed42b. The datasheet gives the same figures from the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model gain (dB)
+     - Extracted-core gain (dB)
+     - Difference (dB)
+     - IIP3 (dBm)
+     - IIP2 (dBm)
+   * - typical
+     - 15.91
+     - 15.44
+     - 0.47
+     - 3.72
+     - 78.6
+   * - slow_cold
+     - 15.16
+     - 14.57
+     - 0.60
+     - 0.36
+     - 76.0
+   * - slow_hot
+     - 16.09
+     - 15.38
+     - 0.70
+     - 5.10
+     - 76.1
+   * - fast_hot
+     - 15.89
+     - 15.37
+     - 0.52
+     - 7.57
+     - 82.1
+
+The model reads 0.47 to 0.70 dB above the extracted core at every corner. Most of that is the layout. The conversion bench on the schematic core (`signoff sim ... conversion --corner typical --schematic`, same work tree) reads 15.74 dB at typical, 0.30 dB above the extracted core and 0.17 dB under the model, because the frozen core and the gm cell of the block simulations are the schematic leaves with estimated wire loads, while the extraction puts about 41 fF on D_CG against the 20 fF estimate, 14 fF of it to the four IF outputs. The windows come from the running circuit with the extracted core, so the LO buses' load is in them.
+
+The model's IIP3 covers the transconductors only. The switches' on-resistance, the IF swing against the switch headroom and the input match's change with level are not in the model, so a transistor two-tone run would be expected to read lower, most of all at slow_cold, where the headroom is least.
