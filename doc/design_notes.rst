@@ -330,6 +330,8 @@ The coupling capacitor with a dropped digit forms a divider with the CS NMOS gat
 
 The second slip is the planted fault (tests/faults/cs_coupling_cap_digit.patch), caught by nf_dsb. It leaves the gm cell's DC transfer unchanged and moves its frozen-phase RF transfer and the noise estimate.
 
+The model bench at typical on a clone of commit f6f008f with the patch applied and build/netlist/gm.spice remade (`signoff sim signoff/wakiq.toml model --corner typical`) moves every model figure. The model's gain falls from 15.91 to 11.45 dB (by 4.46 dB), its noise figure rises from 4.92 to 8.41 dB with the noise estimate, its IIP3 falls from 3.72 to 1.46 dBm and its IIP2 from 78.6 to 70.8 dBm. The CS gate gain that the block simulation measures falls with the divider, and the CS current at RF with it, while the DC polynomials stay as they were. The transistor conversion in the same command simulates the drawn core, which keeps its 3 pF, and stays at 15.44 dB, so gain_error_db reads 3.99 dB and model_agreement fails as well. Against the schematic core with the slip (12.03 dB) the model reads 0.58 dB low.
+
 Attempts on rows still missed
 -----------------------------
 
