@@ -4,12 +4,14 @@ import math
 import re
 import sys
 import tomllib
-import warnings
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+# measure caps numpy's thread pool, so it loads first
+from measure import MeasureError, read_rows as read_columns  # noqa: E402
+import numpy as np  # noqa: E402
 
 COMMAND = re.compile(r"^== (\w+): signoff sim (\S+) (\w+) --corner (\S+) --at flo=(\S+)\s*$")
 COMMIT = re.compile(r"^commit ([0-9a-f]{7,40})( with changes)?\s*$")
@@ -131,15 +133,9 @@ def if_hertz(run_folder):
 def read_curve(run_folder):
     path = run_folder / "s11.dat"
     try:
-        with open(path) as table:
-            header = table.readline().split()
-            with warnings.catch_warnings():
-                warnings.simplefilter("ignore")
-                rows = np.loadtxt(table, ndmin=2)
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error.strerror}") from None
-    except ValueError as error:
-        raise RecordError(f"{path}: unreadable data ({error})") from None
+        header, rows = read_columns(path)
+    except MeasureError as error:
+        raise RecordError(str(error)) from None
 
     if [column.lower() for column in header] != ["frequency", "vport", "vport"] or rows.shape[1] != 3:
         raise RecordError(f"{path}: expected columns frequency, vport (real, imaginary)")
