@@ -116,4 +116,23 @@ The s11 bench reads the levels that it holds at the switch gates (lo_top_v and l
 Model linearity
 ---------------
 
-The IIP3 and IIP2 of the model at every corner come from the model bench runs and are added to this record by those runs.
+The IIP3 and IIP2 below come from the model bench (doc/model.rst), run once at each corner with `signoff sim signoff/wakiq.toml model --corner CORNER` on the work tree of commit 3eed42b. They are figures of the real-number model, from two tones at 2.42 and 2.44 GHz with the LO at 2.40 GHz, whose parameters come from block simulations at the same corner. The model covers the transconductors' nonlinearity only, and its IIP2 rests on the systematic width difference between complementary LO windows (no mismatch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IIP3 (dBm)
+     - IIP2 (dBm)
+   * - typical
+     - 3.72
+     - 78.6
+   * - slow_cold
+     - 0.36
+     - 76.0
+   * - slow_hot
+     - 5.10
+     - 76.1
+   * - fast_hot
+     - 7.57
+     - 82.1
