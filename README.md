@@ -33,6 +33,10 @@ Wakiq is an inductorless I/Q receive front end for sub-3 GHz IoT radios on IHP S
 | IFI_P, IFI_N, IFQ_P, IFQ_N | output | IF outputs, each driving 1 pF |
 | VDD, VDDLO, VSS | supply | core and bias, LO generator, ground (VDD and VDDLO carry the same voltage) |
 
+## Logic
+
+The project has no synthesised logic. The divider runs from a 2xLO clock of up to 4.8 GHz in the binding rows, and the kit's standard flip-flop needs about 0.29 ns from clock to output at its slow corner, more than half of that clock's 0.21 ns period. The LO generator is therefore custom transistor-level, simulated as transistors in every whole-circuit bench, and the OpenROAD flow, the Icarus reset test and a planted logic fault do not apply.
+
 ## Layout
 
 ![Core layout](doc/wakiq_core_layout.png)
@@ -67,7 +71,7 @@ The power row binds at typical only. The conversion runs print the power at ever
 
 ## Set-up
 
-The project needs the IHP SG13G2 PDK under PDK_ROOT, ngspice, xschem, KLayout with its Python module, Magic and netgen (which signoff runs for LVS and extraction), Python 3 with numpy and pytest, and signoff, the sign-off command of this workplace. Only SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF OPEN means that every failure is on the list in signoff/pending.
+The project needs the IHP SG13G2 PDK under PDK_ROOT, ngspice, xschem, KLayout with its Python module, Magic and netgen (which signoff runs for LVS and extraction), Verilator (for the real-number model), Python 3 with numpy, pytest and matplotlib, and signoff, the sign-off command of this workplace. Only SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF OPEN means that every failure is on the list in signoff/pending.
 
 On a fresh machine:
 
@@ -76,4 +80,4 @@ make conversion   # the whole circuit at typical: gain, power and IF phase
 make test         # the measurement tests
 ```
 
-`bash .ci/run` installs what it uses, builds every netlist, draws and extracts the core, runs the tests and then `signoff run` on each configuration in signoff/. `make crossings` runs the crossing cases outside CI (doc/crossings.rst). DEVELOPERS.md describes the layout of the repository and how a bench is run by hand.
+`bash .ci/run` installs what it uses, builds every netlist and the model, draws and extracts the core, runs the tests and then `signoff run` on each configuration in signoff/. `make crossings` runs the crossing cases (doc/crossings.rst) and `make band` the band sweep (doc/band.rst), both outside CI. `make datasheet RUN="CI run of COMMIT"` regenerates the datasheet's table and plots from a sign-off run. The datasheet is doc/datasheet.rst, the model is described in doc/model.rst, and DEVELOPERS.md describes the layout of the repository and how a bench is run by hand.
