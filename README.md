@@ -35,7 +35,7 @@ Wakiq is an inductorless I/Q receive front end for sub-3 GHz IoT radios on IHP S
 
 ## Logic
 
-The project has no synthesised logic. The divider runs from a 2xLO clock of up to 4.8 GHz in the binding rows, and the kit's standard flip-flop needs about 0.29 ns from clock to output at its slow corner, more than half of that clock's 0.21 ns period. The LO generator is therefore custom transistor-level, simulated as transistors in every whole-circuit bench, and the OpenROAD flow, the Icarus reset test and a planted logic fault do not apply.
+The project has no synthesised logic. The divider runs from a 2xLO clock of up to 4.8 GHz in the binding rows, and the kit's standard flip-flop needs about 0.29 ns from clock to output at its slow corner, longer than that clock's whole period of 0.21 ns. The LO generator is therefore custom transistor-level, simulated as transistors in every whole-circuit bench, and the OpenROAD flow, the Icarus reset test and a planted logic fault do not apply.
 
 ## Layout
 
