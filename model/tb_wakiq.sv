@@ -1,4 +1,3 @@
-// testbench: one run a call, tones or noise at the source, if phasors and noise densities printed
 module tb_wakiq;
 
     logic clk = 0;

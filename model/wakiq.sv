@@ -1,4 +1,3 @@
-// real-number model of the wakiq core: transconductors, 25% switching windows and rc loads
 module wakiq (
     input  logic clk,
     input  logic reset,
