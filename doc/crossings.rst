@@ -66,7 +66,7 @@ Each bench ran without mismatch. The lophase figures are the I/Q phase error at 
      - startup (us)
    * - fast_hot_low
      - 14.51
-     - **0.184**
+     - 0.215
      - 22.8
      - -11.78
      - 5.67
@@ -121,7 +121,7 @@ Each bench ran without mismatch. The lophase figures are the I/Q phase error at 
      - 0
    * - fs_hot
      - 15.02
-     - **0.196**
+     - 0.227
      - 19.4
      - -11.94
      - 5.50
@@ -153,7 +153,7 @@ Each bench ran without mismatch. The lophase figures are the I/Q phase error at 
      - 1.23
      - 0.85
 
-Every row of the specification holds at every crossing, with the frozen benches' DC error at most 16.6 mV (s11) and 3.7 mV (noise). The own row cg_vds is missed at fast_hot_low and fs_hot, both at 1.08 V and 85 C. There the threshold of the diode that holds RFIN is low while the pulse top follows the 1.08 V supply (1.35 V at fast_hot_low), so D_CG falls more than RFIN. The CG then runs 26 mV and 14 mV under the 0.21 V row. Both cases are on signoff/pending. The gain there is still 14.5 and 15.0 dB.
+Every row of the specification holds at every crossing, with the frozen benches' DC error at most 16.6 mV (s11) and 3.7 mV (noise). The run of commit aa65f8e missed the own row cg_vds at fast_hot_low (0.184 V) and fs_hot (0.196 V). The VB_LO shift of the bias network now follows the supply more steeply (design notes, CG headroom at the low-supply hot crossings), and the cg_vds column gives the conversion bench rerun on the work tree of commit 3eed42b with that bias network, in which cg_vds is at least 0.215 V at every crossing. The other columns, the pulse top of the lophase bench among them, are still those of commit aa65f8e and were not rerun.
 
 LO generator cases
 ------------------
@@ -225,4 +225,4 @@ The gain holds the specification's 12 dB at both band edges. The crossings confi
 Failures
 --------
 
-The script ended with a non-zero status because two runs reported misses: cg_vds at fast_hot_low and fs_hot, and the power row judged away from typical as above. No run crashed, and every bench produced its figures.
+The script ended with a non-zero status because two runs reported misses: cg_vds at fast_hot_low and fs_hot (since mended, see above), and the power row judged away from typical as above. No run crashed, and every bench produced its figures.

@@ -93,8 +93,107 @@ CG below its saturation voltage at the hot corners
         - 15.37
         - 34.53
 
-CG headroom at the low-supply hot crossings (open)
-   The crossings (make crossings on commit aa65f8e, extracted core) read cg_vds_v of 0.184 V at ff, 1.08 V, 85 C and 0.196 V at fs, 1.08 V, 85 C, under the 0.21 V of the cg_vds row, while every sign-off corner meets it. At ff and 1.08 V the pulse top at the switch gates is only 1.35 V, because the LO swing follows the supply, so D_CG falls while RFIN, held by the diode across R1, falls less. The gain still reads 14.5 and 15.0 dB. The case is on the pending list.
+CG headroom at the low-supply hot crossings
+   The crossings (make crossings on commit aa65f8e, extracted core) read cg_vds_v of 0.184 V at ff, 1.08 V, 85 C and 0.196 V at fs, 1.08 V, 85 C, under the 0.21 V of the cg_vds row, while every sign-off corner met it. The conversion bench on the work tree of commit 3eed42b gives the same figures. A scratch copy of its deck that also saves the CG and sink operating points (extracted core) shows the cause at ff and 1.08 V. The pulse at LO_IP runs from 0.49 to 1.35 V about a VB_LO of 0.738 V, D_CG averages 0.420 V and moves between 0.37 and 0.46 V, and RFIN averages 0.237 V. The CG runs with 0.184 V across it against its own vdss of 0.198 V, and the sink with 0.237 V against a vdss of 0.224 V, so RFIN has only 13 mV to give (19 mV at fs). The IF outputs sit at 0.677 V, and near the top of each pulse the switch is in triode, so D_CG follows the pulse level by only about half. Scratch runs at ff and 1.08 V with VB_LO raised by 41, 69 and 86 mV read cg_vds_v of 0.204, 0.216 and 0.224 V. VB_LO therefore had to rise by about 60 mV at 1.08 V on fast NMOS and stay where it was at ff, 1.32 V, 85 C, where the pulse top was 1.484 V against the 1.55 V of the gate_pulse_top row.
+
+   VB_LO barely moved with the supply (0.731 V at fast_hot and 0.734 V at ff and 1.08 V, operating point of the reference and bias network alone), because NLO rises with VDD about as fast as the shift does. A shorter R7 with MP6 widened to hold fast_hot steepens the shift, but MP6 takes its current from the reference, which falls in the cold. With R7 at 30 um and MP6 at 13 um the same operating point lifted VB_LO by only 21 mV at ff and 1.08 V and lowered it by 73 mV at slow_cold and 122 mV at ff, 1.32 V, -40 C, so that lever was not built. R7 now feeds the MN7 diode through a second diode (MN8), which subtracts a threshold from the supply and so makes the shift current grow faster with VDD, and a second resistor (R8) feeds MN7 directly. MP6 was widened and R6 retuned to hold fast_hot. The MN8 branch raises VB_LO where the threshold is high (slow NMOS, cold), while the R8 branch with MP6 lowers it in the cold, and the ratio of R7 to R8 sets the balance. The first balance (R7 22 um, R8 44 um, MP6 16 um, R6 12 um) met the row at both crossings but lowered VB_LO at ff, 1.32 V, -40 C from 0.634 to 0.469 V and cg_vds_v there from 0.335 to 0.207 V. The built balance is R7 20 um, R8 70 um, MP6 13.5 um and R6 11 um, and the table gives its conversion runs (work tree of commit 3eed42b with this bias network, extracted core, signoff sim of the main configuration at the sign-off corners and of the crossings configuration at the crossings). The before column comes from the same bench on commit 3eed42b at fast_hot_low, fs_hot, sf_hot, slow_passives_fast, fast_passives_slow and fast_cold_high, from the crossings record at sf_cold and fs_cold, and from the note above at the sign-off corners.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - cg_vds_v before (V)
+        - cg_vds_v (V)
+        - VB_LO (V)
+        - lo_top_v (V)
+        - gain_db (dB)
+        - power_mw (mW)
+      * - typical
+        - 0.290
+        - 0.296
+        - 0.732
+        - 1.461
+        - 15.44
+        - 22.61
+      * - slow_cold
+        - 0.328
+        - 0.356
+        - 0.758
+        - 1.444
+        - 14.61
+        - 13.87
+      * - slow_hot
+        - 0.227
+        - 0.273
+        - 0.876
+        - 1.535
+        - 15.29
+        - 17.22
+      * - fast_hot
+        - 0.273
+        - 0.278
+        - 0.744
+        - 1.498
+        - 15.36
+        - 34.67
+      * - fast_hot_low
+        - 0.184
+        - 0.215
+        - 0.804
+        - 1.413
+        - 14.34
+        - 23.12
+      * - fast_cold_high
+        - 0.335
+        - 0.244
+        - 0.517
+        - 1.298
+        - 14.88
+        - 28.13
+      * - sf_cold
+        - 0.309
+        - 0.335
+        - 0.760
+        - 1.419
+        - 14.59
+        - 16.07
+      * - sf_hot
+        - 0.211
+        - 0.252
+        - 0.882
+        - 1.511
+        - 14.87
+        - 20.28
+      * - fs_cold
+        - 0.288
+        - 0.277
+        - 0.635
+        - 1.311
+        - 14.36
+        - 15.57
+      * - fs_hot
+        - 0.196
+        - 0.227
+        - 0.786
+        - 1.435
+        - 14.96
+        - 19.69
+      * - slow_passives_fast
+        - 0.295
+        - 0.341
+        - 0.823
+        - 1.474
+        - 13.90
+        - 15.21
+      * - fast_passives_slow
+        - 0.313
+        - 0.288
+        - 0.635
+        - 1.436
+        - 16.52
+        - 31.14
+
+   The row now holds at every corner and crossing, with 5 mV of margin at ff, 1.08 V, 85 C. The cost is the pulse top at slow_hot, 1.535 V against 1.455 V before, which leaves gate_pulse_top 15 mV of margin there. The start-up bench now reads 0.72 us at typical and 1.53 us at fast_hot (0 at both slow corners), against 0.41 and 0.84 us before. VB_LO is the last line into its 2% band, at 9.71 us, because it now follows the supply ramp to its end at 10 us, not because the bias is slow. On the same work tree the s11 bench reads -12.00, -10.13, -11.90 and -11.63 dB at typical, slow_cold, slow_hot and fast_hot with dc_error_v at most 16 mV, the noise bench reads nf_dsb_db of 4.92, 4.37, 5.36 and 5.55 dB with dc_error_v at most 6 mV, and divstart reads 1.36 ns at typical. At slow_cold with 30 mismatch samples, lophase reads 0.21 to 1.59 degrees and imbalance 0.001 to 0.214 dB. The bias lines that the core configuration holds for its core_s11 bench do not depend on the VB_LO branch, so they were kept.
 
 LO generator
 ------------
@@ -329,3 +428,11 @@ Attempts on rows still missed
      - 1
      - Diode across the CG replica resistor, R1 and R6 shortened (make crossings on commit aa65f8e)
      - 0.184 V at ff and 0.196 V at fs, against 0.21 V (extracted core)
+   * - cg_vds at ff and fs, 1.08 V, 85 C (crossings)
+     - 2
+     - Shift current of VB_LO made steeper with the supply: R7 through a second diode MN8, R8 from VDD to the MN7 diode, R7 22 um, R8 44 um, MP6 16 um, R6 12 um (signoff sim of conversion at the eight crossings and the four sign-off corners, work tree of commit 3eed42b)
+     - 0.216 V at ff and 0.227 V at fs, but 0.207 V at ff, 1.32 V, -40 C, where it read 0.335 V before, so the change was not kept (extracted core)
+   * - cg_vds at ff and fs, 1.08 V, 85 C (crossings)
+     - 3
+     - Same network with its cold balance moved toward the MN8 branch: R7 20 um, R8 70 um, MP6 13.5 um, R6 11 um (signoff sim of conversion at the eight crossings and the four sign-off corners, work tree of commit 3eed42b)
+     - 0.215 V at ff and 0.227 V at fs, every crossing and sign-off corner at 0.215 V or more (extracted core)

@@ -128,18 +128,18 @@ C {devices/lab_pin.sym} 780 1200 0 0 {name=l56 sig_type=std_logic lab=NLO}
 C {devices/lab_pin.sym} 820 1230 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 1200 0 1 {name=l58 sig_type=std_logic lab=VSS}
 T {switch finger at phase density} 860 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=R6 w=0.5u l=10u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=R6 w=0.5u l=11u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 1170 0 1 {name=l59 sig_type=std_logic lab=NLO}
 C {devices/lab_pin.sym} 1200 1230 0 1 {name=l60 sig_type=std_logic lab=VB_LO}
 T {level shift and filter} 1260 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MP6 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MP6 l=1u w=13.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=3.07p ad=3.07p ps=18.7u pd=18.7u}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l61 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l62 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l63 sig_type=std_logic lab=VB_LO}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {fixed part of shift} 60 1540 0 0 0.2 0.2 {}
+T {fixed part of shift, lifts vb_lo at low vdd} 60 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MN6 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.06p ad=1.06p ps=7.06u pd=7.06u}
@@ -156,10 +156,22 @@ C {devices/lab_pin.sym} 780 1500 0 0 {name=l70 sig_type=std_logic lab=NSW}
 C {devices/lab_pin.sym} 820 1530 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 1500 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {supply current diode} 860 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1500 0 0 {name=R7 w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1500 0 0 {name=R7 w=0.5u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 1470 0 1 {name=l73 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1200 1530 0 1 {name=l74 sig_type=std_logic lab=NSW}
-T {current follows vdd} 1260 1540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1200 1530 0 1 {name=l74 sig_type=std_logic lab=NST}
+T {steep supply slope over two diodes} 1260 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MN8 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.06p ad=1.06p ps=7.06u pd=7.06u}
+C {devices/lab_pin.sym} 1620 1470 0 1 {name=l81 sig_type=std_logic lab=NST}
+C {devices/lab_pin.sym} 1580 1500 0 0 {name=l82 sig_type=std_logic lab=NST}
+C {devices/lab_pin.sym} 1620 1530 0 1 {name=l83 sig_type=std_logic lab=NSW}
+C {devices/lab_pin.sym} 1620 1500 0 1 {name=l84 sig_type=std_logic lab=VSS}
+T {offset diode, as mn7} 1660 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 1800 0 0 {name=R8 w=0.5u l=70u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 1770 0 1 {name=l85 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 400 1830 0 1 {name=l86 sig_type=std_logic lab=NSW}
+T {balances cold against hot} 460 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=C5 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1770 0 1 {name=l75 sig_type=std_logic lab=VB_LO}
 C {devices/lab_pin.sym} 0 1830 0 1 {name=l76 sig_type=std_logic lab=VSS}
