@@ -8,7 +8,7 @@
 | spice/ | hand-written SPICE above the leaves: wakiq_core, wakiq_logen, wakiq_top, with estimated wire loads |
 | layout/ | the core's layout script (KLayout API), its plot script and the finger merge of its extraction |
 | crossings/ | the configuration, decks and script of the crossing runs, outside CI |
-| benches/ | ngspice decks, one per bench, and the Python measurement that reads each deck's output; model.py is the model bench's command |
+| benches/ | ngspice decks, one per bench, and the Python measurement that reads each deck's output; model.py is the model bench's command; sweep.sh is the run loop of the band and crossing sweeps |
 | model/ | the real-number model of the core (wakiq.sv) and its Verilator testbench (tb_wakiq.sv) |
 | tests/ | pytest tests of the measurements and scripts, planted faults in tests/faults/; inputs written here go in tests/cases/, files from elsewhere in tests/fixtures/ |
 | signoff/ | wakiq.toml (benches and cells), wakiq_core.toml (the drawn core), the copy of the locked wakiq.limits.toml, and pending |
