@@ -386,6 +386,9 @@ Core S11 bench lost its figure
 Conversion bench read a core device by name
    The conversion bench read the CG device's vdss, current and gm by its schematic instance path. The extracted core renumbers its devices, so that path does not exist there. The bench now prints only cg_vds_v from node voltages, and the vdss figures behind the row's limit come from the schematic runs named in its about.
 
+S11 bench held levels read inside one LO pulse
+   The band sweep of commit 72b9fa7 missed s11_dc_error at every corner with a 0.4 GHz LO (0.056 to 0.114 V). The bench read the gate levels that it holds over 69.583 to 70 ns, one period of a 2.4 GHz LO. A rerun of the typical 0.4 GHz deck with LO_IP written out showed the last LO_IP pulse rising through 0.9 V at 69.49 ns and still high at 70 ns, so the window read 1.370 to 1.426 V against 0.453 to 1.433 V over the last LO period, and the search for the held on level ran its eight passes without converging. The bench now reads the levels over 67.5 to 70 ns, one period of the lowest LO of the band. In the band sweep of commit b2d30a6 the 0.4 GHz cases converge in three to five passes with a DC error of at most 19.1 mV, and S11 at 2.4 GHz is unchanged.
+
 Planted faults
 ~~~~~~~~~~~~~~
 
