@@ -113,7 +113,7 @@ An earlier sweep (commit 72b9fa7) missed s11_dc_error at every corner with a 0.4
 Model linearity
 ---------------
 
-The IIP3 and IIP2 below come from the model bench (doc/model.rst), run once at each corner with `signoff sim signoff/wakiq.toml model --corner CORNER` on the work tree of commit 3eed42b. They are figures of the real-number model, from two tones at 2.42 and 2.44 GHz with the LO at 2.40 GHz, whose parameters come from block simulations at the same corner. The model covers the transconductors' nonlinearity only, and its IIP2 rests on the systematic width difference between complementary LO windows (no mismatch).
+The IIP3 and IIP2 below come from the model bench (doc/model.rst), in the CI run of d55e528 (`signoff run signoff/wakiq.toml` on a clean clone), which runs it at every corner. The model's figures at the four LO frequencies of the sweep were not computed; the model bench runs at a 2.4 GHz LO only. They are figures of the real-number model, from two tones at 2.42 and 2.44 GHz with the LO at 2.40 GHz, whose parameters come from block simulations at the same corner. The model covers the transconductors' nonlinearity only, and its IIP2 rests on the systematic width difference between complementary LO windows (no mismatch).
 
 .. list-table::
    :header-rows: 1
@@ -122,14 +122,14 @@ The IIP3 and IIP2 below come from the model bench (doc/model.rst), run once at e
      - IIP3 (dBm)
      - IIP2 (dBm)
    * - typical
-     - 3.72
-     - 78.6
+     - 3.71
+     - 78.7
    * - slow_cold
-     - 0.36
-     - 76.0
-   * - slow_hot
-     - 5.10
+     - 0.33
      - 76.1
+   * - slow_hot
+     - 5.05
+     - 77.9
    * - fast_hot
-     - 7.57
+     - 7.56
      - 82.1

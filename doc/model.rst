@@ -140,7 +140,7 @@ The figure falls by 20 dB for every tenfold increase of the difference, as the m
 Agreement with the transistors
 ------------------------------
 
-The model bench was run once at each corner with `signoff sim signoff/wakiq.toml model --corner CORNER` on the work tree of commit 3eed42b. The datasheet gives the same figures from the CI run.
+The table comes from the model bench of the CI run of d55e528 (`signoff run signoff/wakiq.toml` on a clean clone), at each corner. The datasheet gives the same figures from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -152,30 +152,30 @@ The model bench was run once at each corner with `signoff sim signoff/wakiq.toml
      - IIP3 (dBm)
      - IIP2 (dBm)
    * - typical
-     - 15.91
+     - 15.92
      - 15.44
      - 0.47
-     - 3.72
-     - 78.6
+     - 3.71
+     - 78.7
    * - slow_cold
-     - 15.16
-     - 14.57
+     - 15.21
+     - 14.61
      - 0.60
-     - 0.36
-     - 76.0
-   * - slow_hot
-     - 16.09
-     - 15.38
-     - 0.70
-     - 5.10
+     - 0.33
      - 76.1
+   * - slow_hot
+     - 16.14
+     - 15.29
+     - 0.85
+     - 5.05
+     - 77.9
    * - fast_hot
      - 15.89
-     - 15.37
-     - 0.52
-     - 7.57
+     - 15.36
+     - 0.53
+     - 7.56
      - 82.1
 
-The model reads 0.47 to 0.70 dB above the extracted core at every corner. Most of that is the layout. The conversion bench on the schematic core (`signoff sim ... conversion --corner typical --schematic`, same work tree) reads 15.74 dB at typical, 0.30 dB above the extracted core and 0.17 dB under the model, because the frozen core and the gm cell of the block simulations are the schematic leaves with estimated wire loads, while the extraction puts about 41 fF on D_CG against the 20 fF estimate, 14 fF of it to the four IF outputs. The windows come from the running circuit with the extracted core, so the LO buses' load is in them.
+The model reads 0.47 to 0.85 dB above the extracted core at every corner. Most of that is the layout. On the work tree of commit 3eed42b, before the last change of the bias network, the model read 0.47 to 0.70 dB above it, and the conversion bench on the schematic core (`signoff sim ... conversion --corner typical --schematic`, same work tree) reads 15.74 dB at typical, 0.30 dB above the extracted core and 0.17 dB under the model, because the frozen core and the gm cell of the block simulations are the schematic leaves with estimated wire loads, while the extraction puts about 41 fF on D_CG against the 20 fF estimate, 14 fF of it to the four IF outputs. The windows come from the running circuit with the extracted core, so the LO buses' load is in them. The bias network change that followed lowered the extracted-core gain at slow_hot from 15.38 to 15.29 dB and raised the model's from 16.09 to 16.14 dB, so the difference there grew from 0.70 to 0.85 dB; the schematic conversion at slow_hot was not rerun, so that growth is not split between the layout and the model.
 
 The model's IIP3 covers the transconductors only. The switches' on-resistance, the IF swing against the switch headroom and the input match's change with level are not in the model, so a transistor two-tone run would be expected to read lower, most of all at slow_cold, where the headroom is least.

@@ -61,7 +61,7 @@ Device sizes must equal the schematic's, because LVS compares them within 1%. `m
 doc/sheet.py writes the generated parts of the datasheet from a sign-off run folder and the band sweep records. It writes the figure table doc/datasheet_figures.rst, the model bench's figures at every corner doc/datasheet_model.rst (from each corner's command.log of the model bench) and the plots datasheet_gain.png, datasheet_s11.png, datasheet_lo_pulses.png and datasheet_spread.png in doc/. The layout plot doc/wakiq_core_layout.png comes from `make plot` and is not redrawn.
 
 ```
-make datasheet RUN_FOLDER=build/signoff/wakiq RUN="CI run of 67ae01b"
+make datasheet RUN_FOLDER=build/signoff/wakiq RUN="CI run of d55e528"
 ```
 
 RUN_FOLDER defaults to build/signoff/wakiq and RUN, the run named in the table and in the plot titles, to "local run". ONLY chooses the outputs from table, model, gain, s11, lo and spread, so `make datasheet ONLY=table,lo,spread` leaves out the two plots of the band sweep (doc/band.csv and doc/band_s11.csv) until that sweep has written them. The script reads every input before it writes anything, and a missing or unreadable input stops it.

@@ -45,33 +45,37 @@ The core (gm, quad and the four loads) is drawn by layout/wakiq_core.py with the
 
 ## Results
 
-Every figure below was made by `bash .ci/run` on a clean clone of commit 67ae01b with an empty HOME (an earlier run on commit b4dd111 gave the same figures), whose `signoff run` wrote them to build/signoff/wakiq/spec/values.csv and build/signoff/wakiq_core/spec/values.csv. The source column says which netlist each figure comes from. "Extracted core" means the drawn core (extracted, fingers merged) under the schematic LO generator, reference and bias network. The first-cut column gives the worst figure of the CI run of commit ec839b0, all schematic, for comparison. No figure comes from the model yet.
+Every figure below was made by `bash .ci/run` on a clean clone of commit d55e528 with an empty HOME, whose `signoff run` wrote them to build/signoff/wakiq/spec/values.csv and build/signoff/wakiq_core/spec/values.csv. The source column says which netlist each figure comes from. "Extracted core" means the drawn core (extracted, fingers merged) under the schematic LO generator, reference and bias network. "Model" means the real-number model (doc/model.rst) with parameters from block simulations of the extracted core at the same corner. The first-cut column gives the worst figure of the CI run of commit ec839b0, all schematic, for comparison. The datasheet (doc/datasheet.rst) gives the same figures from the same run, and the band sweep (doc/band.rst) gives gain, power and S11 from 0.4 to 2.5 GHz.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Worst margin | First cut | Source |
 |---|---|---|---|---|---|---|---|---|
 | conversion_gain_typical (dB) | at least 12 | 15.44 | | | | 3.44 | 15.09 | extracted core |
-| conversion_gain (dB) | at least 12 | 15.44 | 14.57 | 15.38 | 15.37 | 2.57 | 13.75 | extracted core |
-| nf_dsb (dB, estimate) | at most 6.5 | 4.92 | 4.38 | 5.37 | 5.55 | 0.95 | 5.53 | schematic frozen core, operating point from the running circuit with the extracted core |
-| s11 (dB) | at most -7 | -11.99 | -10.12 | -11.77 | -11.63 | 3.12 | -10.88 (schematic) | extracted core |
-| iq_phase_error (deg, 30 samples) | at most 3 | | 0.30 to 1.38 | | | 1.62 | 97.3 | schematic |
-| gain_imbalance (dB, 30 samples) | at most 0.5 | | 0.006 to 0.153 | | | 0.347 | 0.93 | schematic |
-| power (mW) | at most 32 at typical | 22.52 | 13.76 | 16.90 | 34.53 | 9.48 | 18.63 | extracted core |
-| startup (us) | at most 2 | 0.41 | 0 | 0 | 0.84 | 1.16 | 1.32 | extracted core |
-| model_agreement, iip3, iip2 | | | | | | | | model not built, pending |
+| conversion_gain (dB) | at least 12 | 15.44 | 14.61 | 15.29 | 15.36 | 2.61 | 13.75 | extracted core |
+| nf_dsb (dB, estimate) | at most 6.5 | 4.92 | 4.37 | 5.36 | 5.55 | 0.95 | 5.53 | schematic frozen core, operating point from the running circuit with the extracted core |
+| s11 (dB) | at most -7 | -12.00 | -10.13 | -11.90 | -11.63 | 3.13 | -10.88 (schematic) | extracted core |
+| iq_phase_error (deg, 30 samples) | at most 3 | | 0.21 to 1.59 | | | 1.41 | 97.3 | schematic |
+| gain_imbalance (dB, 30 samples) | at most 0.5 | | 0.001 to 0.214 | | | 0.286 | 0.93 | schematic |
+| power (mW) | at most 32 at typical | 22.62 | 13.87 | 17.22 | 34.67 | 9.38 | 18.63 | extracted core |
+| startup (us) | at most 2 | 0.72 | 0 | 0 | 1.53 | 0.47 | 1.32 | extracted core |
+| model_agreement (dB) | at most 1 | 0.47 | 0.60 | 0.85 | 0.53 | 0.15 | | model against the extracted core |
+| iip3 (dBm, stretch) | at least -8 | 3.71 | 0.33 | 5.05 | 7.56 | 11.71 at typical | | model |
+| iip2 (dBm, stretch) | at least 20 | 78.68 | 76.09 | 77.86 | 82.08 | 58.68 at typical | | model |
 | divider_start (ns, own row) | at most 5 | 1.36 | 1.40 | 1.40 | 1.23 | 3.60 | 1.54 | schematic |
-| gate_pulse_top (V, own row) | at most 1.55 | 1.45 | 1.41 | 1.46 | 1.49 | 0.06 | 1.43 | extracted core |
-| cg_vds (V, own row) | at least 0.21 | 0.290 | 0.328 | 0.227 | 0.273 | 0.017 | 0.045 (not a row then) | extracted core |
-| noise_dc_error (V, own row) | at most 0.05 | 0.003 | 0.002 | 0.002 | 0.001 | 0.047 | | as nf_dsb |
-| s11_dc_error (V, own row) | at most 0.05 | 0.003 | 0.006 | 0.006 | 0.011 | 0.039 | | extracted core |
+| gate_pulse_top (V, own row) | at most 1.55 | 1.46 | 1.44 | 1.54 | 1.50 | 0.015 | 1.43 | extracted core |
+| cg_vds (V, own row) | at least 0.21 | 0.296 | 0.356 | 0.273 | 0.278 | 0.063 | 0.045 (not a row then) | extracted core |
+| noise_dc_error (V, own row) | at most 0.05 | 0.002 | 0.001 | 0.006 | 0.001 | 0.044 | | as nf_dsb |
+| s11_dc_error (V, own row) | at most 0.05 | 0.003 | 0.009 | 0.016 | 0.012 | 0.034 | | extracted core |
 | core_s11 (dB, core configuration) | at most -7 | -11.93 | -10.14 | -10.80 | -11.51 | 3.14 | | extracted core alone, bias held at the schematic levels |
 
-The power row binds at typical only. The conversion runs print the power at every corner, and the fast_hot figure (34.5 mW, of which VDDLO takes 19.0 mW) is over the typical limit because the reference raises the currents there (design notes, Bias). VDDLO takes 13.8 mW at typical. The I/Q phase at IF reads 89.95, 89.96, 89.81 and 89.98 degrees at the four corners. Every first-cut margin is kept or widened except three. s11 at slow_cold lost 0.76 dB to the extraction and to the frozen bench's move to the running operating point. nf_dsb at fast_hot moved from 5.53 to 5.55 dB with that same move. gate_pulse_top lost 0.06 V of margin because the LO swing was restored at the slow corners, which raised the pulse top at every corner. The crossings (doc/crossings.rst) meet every row of the specification, and miss the own row cg_vds at ff and at fs at 1.08 V and 85 C, which is on signoff/pending.
+The power row binds at typical only, and the stretch rows iip3 and iip2 are judged at typical only and gate nothing; their figures at the other corners come from the same model bench and are printed for information. The conversion runs print the power at every corner, and the fast_hot figure (34.7 mW, of which VDDLO takes 19.0 mW) is over the typical limit because the reference raises the currents there (design notes, Bias). VDDLO takes 13.8 mW at typical. The I/Q phase at IF reads 89.95, 89.95, 89.77 and 89.97 degrees at the four corners. The model reads 0.47 to 0.85 dB above the extracted core, mostly because its block simulations run the schematic leaves with estimated wire loads, while the LO windows come from the running circuit with the extracted core (doc/model.rst). Its IIP2 comes only from the systematic width difference between complementary LO windows, since the model has no mismatch, and doc/model.rst gives how IIP2 falls with that difference.
 
-`signoff run signoff/wakiq.toml` ends in SIGNOFF OPEN, with model_agreement the only failing row, on signoff/pending because the model is not built yet. `signoff run signoff/wakiq_core.toml` ends in SIGNOFF PASS (DRC, LVS, extraction, core_s11 at every corner, and the planted layout fault caught). Two planted faults are caught: a quad gate strap drawn to the wrong LO phase (lvs) and the slave latch wired with the master's clock order (divider_start). That whole `.ci/run` took 14 min 53 s of wall time and 104 CPU-minutes (102.9 user, 0.6 system) on eight cores, so it fits CI's 120 minutes on two cores.
+Against the first cut, five margins were lost. s11 at slow_cold lost 0.75 dB to the extraction and to the frozen bench's move to the running operating point, and nf_dsb at fast_hot moved from 5.53 to 5.55 dB with that same move. gate_pulse_top lost 0.105 V and startup 0.21 us to the bias network's VB_LO shift, whose steeper supply slope lifts the CG headroom at the low-supply hot crossings (design notes, CG headroom at the low-supply hot crossings); gate_pulse_top keeps 15 mV at slow_hot and 7 mV at slow_hot with a 1.8 GHz LO in the band sweep. The power at typical rose from 18.63 to 22.62 mW. The LO generator was redrawn between the two runs (the first cut's phase error read 97.3 degrees in mismatch), and the first cut's split between VDD and VDDLO was not recorded, so that rise is not traced to one block here. The crossings (doc/crossings.rst) meet every row of the specification and the own row cg_vds; their other columns come from commit aa65f8e, before the last bias network change, and were not rerun.
+
+`signoff run signoff/wakiq.toml` ends in SIGNOFF PASS (every row at every corner, the model bench at every corner, and two planted faults caught), and `signoff run signoff/wakiq_core.toml` ends in SIGNOFF PASS (DRC, LVS, extraction, core_s11 at every corner, and the planted layout fault caught). signoff/pending is empty. Three planted faults are caught: a quad gate strap drawn to the wrong LO phase (lvs), the slave latch wired with the master's clock order (divider_start), and the CS coupling capacitor drawn with a dropped digit, 4.5 um against 45 um (nf_dsb, 8.41 to 9.23 dB). That last slip also moves the model: at typical the model's gain falls from 15.91 to 11.45 dB and its noise figure rises from 4.92 to 8.41 dB (design notes, Planted faults). That whole `.ci/run` took 16 min 35 s of wall time and 108.6 CPU-minutes (108.0 user, 0.6 system) on eight cores, so it fits CI's 120 minutes on two cores.
 
 ## Set-up
 
-The project needs the IHP SG13G2 PDK under PDK_ROOT, ngspice, xschem, KLayout with its Python module, Magic and netgen (which signoff runs for LVS and extraction), Verilator (for the real-number model), Python 3 with numpy, pytest and matplotlib, and signoff, the sign-off command of this workplace. Only SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF OPEN means that every failure is on the list in signoff/pending.
+The project needs the IHP SG13G2 PDK under PDK_ROOT, ngspice, xschem, KLayout with its Python module, Magic and netgen (which signoff runs for LVS and extraction), Verilator (for the real-number model), Python 3 with numpy, pytest and matplotlib, and signoff, the sign-off command of this workplace. Only SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF OPEN would mean that every failure is on the list in signoff/pending.
 
 On a fresh machine:
 
