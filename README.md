@@ -69,7 +69,7 @@ Every figure below was made by `bash .ci/run` on a clean clone of commit d55e528
 
 The power row binds at typical only, and the stretch rows iip3 and iip2 are judged at typical only and gate nothing; their figures at the other corners come from the same model bench and are printed for information. The conversion runs print the power at every corner, and the fast_hot figure (34.7 mW, of which VDDLO takes 19.0 mW) is over the typical limit because the reference raises the currents there (design notes, Bias). VDDLO takes 13.8 mW at typical. The I/Q phase at IF reads 89.95, 89.95, 89.77 and 89.97 degrees at the four corners. The model reads 0.47 to 0.85 dB above the extracted core, mostly because its block simulations run the schematic leaves with estimated wire loads, while the LO windows come from the running circuit with the extracted core (doc/model.rst). Its IIP2 comes only from the systematic width difference between complementary LO windows, since the model has no mismatch, and doc/model.rst gives how IIP2 falls with that difference.
 
-Against the first cut, five margins were lost. s11 at slow_cold lost 0.75 dB to the extraction and to the frozen bench's move to the running operating point, and nf_dsb at fast_hot moved from 5.53 to 5.55 dB with that same move. gate_pulse_top lost 0.105 V and startup 0.21 us to the bias network's VB_LO shift, whose steeper supply slope lifts the CG headroom at the low-supply hot crossings (design notes, CG headroom at the low-supply hot crossings); gate_pulse_top keeps 15 mV at slow_hot and 7 mV at slow_hot with a 1.8 GHz LO in the band sweep. The power at typical rose from 18.63 to 22.62 mW. The LO generator was redrawn between the two runs (the first cut's phase error read 97.3 degrees in mismatch), and the first cut's split between VDD and VDDLO was not recorded, so that rise is not traced to one block here. The crossings (doc/crossings.rst) meet every row of the specification and the own row cg_vds; their other columns come from commit aa65f8e, before the last bias network change, and were not rerun.
+Against the first cut, five margins were lost. s11 at slow_cold lost 0.75 dB to the extraction and to the frozen bench's move to the running operating point, and nf_dsb at fast_hot moved from 5.53 to 5.55 dB with that same move. gate_pulse_top lost 0.105 V, first when the LO swing was restored at the slow corners and then to the bias network's VB_LO shift, whose steeper supply slope lifts the CG headroom at the low-supply hot crossings (design notes, CG headroom at the low-supply hot crossings). startup lost 0.21 us to that same shift, because VB_LO now follows the supply ramp to its end; gate_pulse_top keeps 15 mV at slow_hot and 7 mV at slow_hot with a 1.8 GHz LO in the band sweep. The power at typical rose from 18.63 to 22.62 mW. The LO generator was redrawn between the two runs (the first cut's phase error read 97.3 degrees in mismatch), and the first cut's split between VDD and VDDLO was not recorded, so that rise is not traced to one block here. The crossings (doc/crossings.rst) meet every row of the specification and the own row cg_vds; their other columns come from commit aa65f8e, before the last bias network change, and were not rerun.
 
 `signoff run signoff/wakiq.toml` ends in SIGNOFF PASS (every row at every corner, the model bench at every corner, and two planted faults caught), and `signoff run signoff/wakiq_core.toml` ends in SIGNOFF PASS (DRC, LVS, extraction, core_s11 at every corner, and the planted layout fault caught). signoff/pending is empty. Three planted faults are caught: a quad gate strap drawn to the wrong LO phase (lvs), the slave latch wired with the master's clock order (divider_start), and the CS coupling capacitor drawn with a dropped digit, 4.5 um against 45 um (nf_dsb, 8.41 to 9.23 dB). That last slip also moves the model: at typical the model's gain falls from 15.91 to 11.45 dB and its noise figure rises from 4.92 to 8.41 dB (design notes, Planted faults). That whole `.ci/run` took 16 min 35 s of wall time and 108.6 CPU-minutes (108.0 user, 0.6 system) on eight cores, so it fits CI's 120 minutes on two cores.
 
