@@ -1,4 +1,4 @@
-CELLS := gm quad load ckbuf latch nand2 lobuf locpl cgm_ref biasnet
+CELLS := gm quad load ckbuf latch nand2 lobuf locpl cgm_ref biasnet lolevel
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3

@@ -27,27 +27,18 @@ rclkn clkn_src clk2x_n 50
 
 xdut rfin clk2x_p clk2x_n ifi_p ifi_n ifq_p ifq_n vdd vddlo 0 wakiq_top
 
-* start the divider and the coupled gates near their running levels, because an operating point with
-* a static lo leaves every switch half on and the cs gate feed then needs about 60 ns to recover
-* the gates start around VB_LO, which the control block takes from an operating point first
-.param swing={0.9*vdd} vblo=0.7
-.param lo_low={vblo-0.25*swing}
-.ic v(xdut.xlogen.i)={vdd} v(xdut.xlogen.ib)=0 v(xdut.xlogen.q)={vdd} v(xdut.xlogen.qb)=0
-.ic v(xdut.lo_ip)={lo_low+swing} v(xdut.lo_qp)={lo_low} v(xdut.lo_in)={lo_low} v(xdut.lo_qn)={lo_low}
-
 * baseband loads
 cifi_p ifi_p 0 1p
 cifi_n ifi_n 0 1p
 cifq_p ifq_p 0 1p
 cifq_n ifq_n 0 1p
 
+* start at the balance of the vb_lo loop
+.include "lolevel.inc"
+
 .control
-op
-let vb_lo_op = v(xdut.vb_lo)
-alterparam vblo = $&vb_lo_op
-reset
-save v(vdd) v(xdut.lo_ip) v(xdut.vb_lo) v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) i(vdd) i(vddlo) v(xdut.xcore.d_cg) v(xdut.xcore.d_cs) v(rfin) v(xdut.xcore.mid_ip) v(xdut.xcore.mid_in)
-tran 2p 90n 0 4p
+save v(vdd) v(xdut.lo_ip) v(xdut.vb_lo) v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) i(vdd) i(vddlo) v(xdut.d_cg) v(xdut.xcore.d_cs) v(rfin) v(xdut.xcore.mid_ip) v(xdut.xcore.mid_in)
+tran 2p 60n 9.9n 4p
 
 * if outputs
 let vi = v(ifi_p) - v(ifi_n)
@@ -56,30 +47,30 @@ set wr_singlescale
 set wr_vecnames
 wrdata conversion.dat vi vq
 
-* window of one if period after 40 ns, because the lo coupling networks settle with a 7 ns time constant
+* window of one if period after 10 ns, started at the running levels
 echo "rf_incident_v = 3.1623e-3"
 echo "if_hz = 20e6"
-echo "window_start_s = 40e-9"
-echo "window_stop_s = 90e-9"
+echo "window_start_s = 10e-9"
+echo "window_stop_s = 60e-9"
 
 * supply currents, and the lowest switch sources over the whole window
-meas tran supply_v avg v(vdd) from=40n to=90n
-meas tran idd_avg_a avg i(vdd) from=40n to=90n
-meas tran iddlo_avg_a avg i(vddlo) from=40n to=90n
-meas tran dcg_min_v min v(xdut.xcore.d_cg) from=40n to=90n
-meas tran dcs_min_v min v(xdut.xcore.d_cs) from=40n to=90n
+meas tran supply_v avg v(vdd) from=10n to=60n
+meas tran idd_avg_a avg i(vdd) from=10n to=60n
+meas tran iddlo_avg_a avg i(vddlo) from=10n to=60n
+meas tran dcg_min_v min v(xdut.d_cg) from=10n to=60n
+meas tran dcs_min_v min v(xdut.xcore.d_cs) from=10n to=60n
 
 * switch-gate pulse, whose top must stay under the thin-oxide limit
-meas tran lo_top_v max v(xdut.lo_ip) from=40n to=90n
-meas tran lo_bottom_v min v(xdut.lo_ip) from=40n to=90n
-meas tran vb_lo_v avg v(xdut.vb_lo) from=40n to=90n
+meas tran lo_top_v max v(xdut.lo_ip) from=10n to=60n
+meas tran lo_bottom_v min v(xdut.lo_ip) from=10n to=60n
+meas tran vb_lo_v avg v(xdut.vb_lo) from=10n to=60n
 
 * running means, compared with the frozen benches
-meas tran rfin_mean_v avg v(rfin) from=40n to=90n
-meas tran dcg_mean_v avg v(xdut.xcore.d_cg) from=40n to=90n
-meas tran dcs_mean_v avg v(xdut.xcore.d_cs) from=40n to=90n
-meas tran out_mean_v avg v(ifi_p) from=40n to=90n
-meas tran mid_mean_v avg v(xdut.xcore.mid_ip) from=40n to=90n
+meas tran rfin_mean_v avg v(rfin) from=10n to=60n
+meas tran dcg_mean_v avg v(xdut.d_cg) from=10n to=60n
+meas tran dcs_mean_v avg v(xdut.xcore.d_cs) from=10n to=60n
+meas tran out_mean_v avg v(ifi_p) from=10n to=60n
+meas tran mid_mean_v avg v(xdut.xcore.mid_ip) from=10n to=60n
 
 * drain-source voltage of the cg device
 let cg_vds_v = dcg_mean_v - rfin_mean_v

@@ -17,7 +17,7 @@ vlo_qp lo_qp 0 {vdd}
 vlo_in lo_in 0 0
 vlo_qn lo_qn 0 0
 
-xcore rfin vb_cg vb_sink vb_csn vb_csp lo_ip lo_qp lo_in lo_qn ifi_p ifi_n ifq_p ifq_n vdd 0 wakiq_core
+xcore rfin d_cg vb_cg vb_sink vb_csn vb_csp lo_ip lo_qp lo_in lo_qn ifi_p ifi_n ifq_p ifq_n vdd 0 wakiq_core
 
 * baseband loads
 cifi_p ifi_p 0 1p

@@ -4,7 +4,7 @@ vddlo vddlo 0 {vdd}
 
 * bias
 xref pbias nbias vdd 0 cgm_ref
-xbias vb_cg vb_sink vb_csn vb_csp vb_lo pbias nbias vdd 0 biasnet
+xbias vb_cg vb_sink vb_csn vb_csp pbias nbias vdd 0 biasnet
 
 * held phases, set by each bench before its analyses
 vhold_ip hold_ip 0 dc 0

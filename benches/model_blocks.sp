@@ -12,10 +12,6 @@ vclkn clkn_src 0 pulse({vdd} 0 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclkp clkp_src clk2x_p 50
 rclkn clkn_src clk2x_n 50
 xdut rfin_run clk2x_p clk2x_n ifi_p ifi_n ifq_p ifq_n vdd vddlo 0 wakiq_top
-.param swing={0.9*vdd} vblo=0.7
-.param lo_low={vblo-0.25*swing}
-.ic v(xdut.xlogen.i)={vdd} v(xdut.xlogen.ib)=0 v(xdut.xlogen.q)={vdd} v(xdut.xlogen.qb)=0
-.ic v(xdut.lo_ip)={lo_low+swing} v(xdut.lo_qp)={lo_low} v(xdut.lo_in)={lo_low} v(xdut.lo_qn)={lo_low}
 
 * running circuit's source side and baseband loads, no rf
 rsrc_run 0 rfa_run 50
@@ -46,26 +42,25 @@ vmid_b mid_b 0 dc 1.0 ac 0
 vout_b out_b 0 dc 0.9 ac 1
 xload_b vdd mid_b out_b load
 
+* running circuit started at the balance of the vb_lo loop
+.include "lolevel.inc"
+
 .control
-op
-let vb_lo_op = v(xdut.vb_lo)
-alterparam vblo = $&vb_lo_op
-reset
-save v(vdd) v(rfin_run) v(xdut.xcore.d_cg) v(xdut.xcore.d_cs) v(ifi_p) v(xdut.xcore.mid_ip) v(xdut.lo_ip) v(xdut.lo_qp) v(xdut.lo_in) v(xdut.lo_qn) v(xdut.vb_cg) v(xdut.vb_sink) v(xdut.vb_csn) v(xdut.vb_csp) v(hold_ip) v(hold_in) v(vload_ip) v(rfin) v(d_cg) v(d_cs) v(out_ip) v(mid_in)
-tran 2p 70n 0 4p
+save v(vdd) v(rfin_run) v(xdut.d_cg) v(xdut.xcore.d_cs) v(ifi_p) v(xdut.xcore.mid_ip) v(xdut.lo_ip) v(xdut.lo_qp) v(xdut.lo_in) v(xdut.lo_qn) v(xdut.vb_cg) v(xdut.vb_sink) v(xdut.vb_csn) v(xdut.vb_csp) v(hold_ip) v(hold_in) v(vload_ip) v(rfin) v(d_cg) v(d_cs) v(out_ip) v(mid_in)
+tran 2p 40n 0 4p
 
 * running means, from the conversion bench's settling time to the end of the run
-meas tran rfin_running_v avg v(rfin_run) from=40n to=70n
-meas tran dcg_running_v avg v(xdut.xcore.d_cg) from=40n to=70n
-meas tran dcs_running_v avg v(xdut.xcore.d_cs) from=40n to=70n
-meas tran out_running_v avg v(ifi_p) from=40n to=70n
-meas tran mid_running_v avg v(xdut.xcore.mid_ip) from=40n to=70n
-meas tran vb_cg_v avg v(xdut.vb_cg) from=40n to=70n
-meas tran vb_sink_v avg v(xdut.vb_sink) from=40n to=70n
-meas tran vb_csn_v avg v(xdut.vb_csn) from=40n to=70n
-meas tran vb_csp_v avg v(xdut.vb_csp) from=40n to=70n
-meas tran lo_top_v max v(xdut.lo_ip) from=69.583n to=70n
-meas tran lo_bottom_v min v(xdut.lo_ip) from=69.583n to=70n
+meas tran rfin_running_v avg v(rfin_run) from=10n to=40n
+meas tran dcg_running_v avg v(xdut.d_cg) from=10n to=40n
+meas tran dcs_running_v avg v(xdut.xcore.d_cs) from=10n to=40n
+meas tran out_running_v avg v(ifi_p) from=10n to=40n
+meas tran mid_running_v avg v(xdut.xcore.mid_ip) from=10n to=40n
+meas tran vb_cg_v avg v(xdut.vb_cg) from=10n to=40n
+meas tran vb_sink_v avg v(xdut.vb_sink) from=10n to=40n
+meas tran vb_csn_v avg v(xdut.vb_csn) from=10n to=40n
+meas tran vb_csp_v avg v(xdut.vb_csp) from=10n to=40n
+meas tran lo_top_v max v(xdut.lo_ip) from=39.583n to=40n
+meas tran lo_bottom_v min v(xdut.lo_ip) from=39.583n to=40n
 
 * lo pulses at the switch gates of the running core
 set wr_singlescale

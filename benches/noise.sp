@@ -12,10 +12,6 @@ vclkn clkn_src 0 pulse({vdd} 0 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclkp clkp_src clk2x_p 50
 rclkn clkn_src clk2x_n 50
 xdut rfin_run clk2x_p clk2x_n ifi_p ifi_n ifq_p ifq_n vdd vddlo 0 wakiq_top
-.param swing={0.9*vdd} vblo=0.7
-.param lo_low={vblo-0.25*swing}
-.ic v(xdut.xlogen.i)={vdd} v(xdut.xlogen.ib)=0 v(xdut.xlogen.q)={vdd} v(xdut.xlogen.qb)=0
-.ic v(xdut.lo_ip)={lo_low+swing} v(xdut.lo_qp)={lo_low} v(xdut.lo_in)={lo_low} v(xdut.lo_qn)={lo_low}
 
 * running circuit's source side and baseband loads, no rf
 rsrc_run 0 rfa_run 50
@@ -47,21 +43,20 @@ xln_n vdd lnm_n ln_n load
 cln_p ln_p 0 1p
 cln_n ln_n 0 1p
 
+* running circuit started at the balance of the vb_lo loop
+.include "lolevel.inc"
+
 .control
-op
-let vb_lo_op = v(xdut.vb_lo)
-alterparam vblo = $&vb_lo_op
-reset
-save v(vdd) v(rfin_run) v(xdut.xcore.d_cg) v(xdut.xcore.d_cs) v(ifi_p) v(xdut.lo_ip) v(hold_ip) v(hold_in) v(vload_ip) v(rfin) v(d_cg) v(d_cs) v(out_ip) v(mid_in) v(y) v(zt_out) v(zt_out2) v(ln_p) v(ln_n)
-tran 2p 70n 0 4p
+save v(vdd) v(rfin_run) v(xdut.d_cg) v(xdut.xcore.d_cs) v(ifi_p) v(xdut.lo_ip) v(hold_ip) v(hold_in) v(vload_ip) v(rfin) v(d_cg) v(d_cs) v(out_ip) v(mid_in) v(y) v(zt_out) v(zt_out2) v(ln_p) v(ln_n)
+tran 2p 40n 0 4p
 
 * running means, from the conversion bench's settling time to the end of the run
-meas tran rfin_running_v avg v(rfin_run) from=40n to=70n
-meas tran dcg_running_v avg v(xdut.xcore.d_cg) from=40n to=70n
-meas tran dcs_running_v avg v(xdut.xcore.d_cs) from=40n to=70n
-meas tran out_running_v avg v(ifi_p) from=40n to=70n
-meas tran lo_top_v max v(xdut.lo_ip) from=69n to=70n
-meas tran lo_bottom_v min v(xdut.lo_ip) from=69n to=70n
+meas tran rfin_running_v avg v(rfin_run) from=10n to=40n
+meas tran dcg_running_v avg v(xdut.d_cg) from=10n to=40n
+meas tran dcs_running_v avg v(xdut.xcore.d_cs) from=10n to=40n
+meas tran out_running_v avg v(ifi_p) from=10n to=40n
+meas tran lo_top_v max v(xdut.lo_ip) from=39n to=40n
+meas tran lo_bottom_v min v(xdut.lo_ip) from=39n to=40n
 set rfin_target = $&rfin_running_v
 set dcg_target = $&dcg_running_v
 set dcs_target = $&dcs_running_v

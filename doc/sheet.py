@@ -31,7 +31,7 @@ SOURCES = {
     "conversion_gain": Source(WHOLE),
     "nf_dsb": Source("schematic frozen core at the running point of the extracted core (estimate)"),
     "s11": Source(WHOLE),
-    "iq_phase_error": Source("schematic"),
+    "iq_phase_error": Source("schematic LO generator into the extracted core"),
     "gain_imbalance": Source("schematic"),
     "power": Source(WHOLE),
     "startup": Source(WHOLE),
@@ -43,6 +43,7 @@ SOURCES = {
     "noise_dc_error": Source("schematic frozen core against the running circuit with the extracted core"),
     "s11_dc_error": Source(WHOLE),
     "cg_vds": Source(WHOLE),
+    "lo_loop_phase_margin": Source("extracted core frozen in two phases, schematic bias and VB_LO loop"),
 }
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]

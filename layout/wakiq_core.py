@@ -113,7 +113,7 @@ def strip_centre(strip):
 
 
 # switch quad
-CG_SEG = dict(w=8, ng=4)
+CG_SEG = dict(w=16, ng=8)
 CS_SEG = dict(w=32, ng=8)
 ORDER = [["IP", "QP", "IN", "QN"], ["QN", "IN", "QP", "IP"]]
 CS_DRAIN = {"IP": "MID_IN", "QP": "MID_QN", "IN": "MID_IP", "QN": "MID_QP"}
@@ -126,7 +126,7 @@ TRACK_Y0, TRACK_PITCH = 48.0, 1.0
 # each lo bus between two grounded shields, so that the four phases see equal loads
 TRACKS = ["SHIELD_0", "LO_IP", "SHIELD_1", "LO_QP", "SHIELD_2", "LO_IN", "SHIELD_3", "LO_QN", "SHIELD_4",
           "OUT_IP", "OUT_IN", "OUT_QP", "OUT_QN", "MID_IP", "MID_IN", "MID_QP", "MID_QN"]
-SHIELD_END = 125.0
+SHIELD_END = 137.5
 bus_span = {name: [1e9, -1e9] for name in TRACKS}
 
 
@@ -413,6 +413,8 @@ def cs_drain(phase):
 transconductor()
 switch_group(57.2, CS_SEG, cs_drain)
 cg_taps = switch_group(103.0, CG_SEG, cg_drain)
+# sense line of the vb_lo loop, taken from the cg source comb
+label("m2", 106.0, QUAD_Y + CHANNEL / 2, "D_CG")
 load(0.0, 1, "OUT_IP", "MID_IP", "IFI_P")
 load(50.0, 1, "OUT_IN", "MID_IN", "IFI_N")
 load(150.0, -1, "OUT_QN", "MID_QN", "IFQ_N")

@@ -1,4 +1,4 @@
-.subckt wakiq_core RFIN VB_CG VB_SINK VB_CSN VB_CSP LO_IP LO_QP LO_IN LO_QN IFI_P IFI_N IFQ_P IFQ_N VDD VSS
+.subckt wakiq_core RFIN D_CG VB_CG VB_SINK VB_CSN VB_CSP LO_IP LO_QP LO_IN LO_QN IFI_P IFI_N IFQ_P IFQ_N VDD VSS
 xgm RFIN D_CG D_CS VB_CG VB_SINK VB_CSN VB_CSP VDD VSS gm
 xquad D_CG D_CS LO_IP LO_QP LO_IN LO_QN IFI_P IFI_N IFQ_P IFQ_N MID_IP MID_IN MID_QP MID_QN VSS quad
 

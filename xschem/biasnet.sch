@@ -112,75 +112,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C4 model=cap_cmim w=26u l=26u m=1 sp
 C {devices/lab_pin.sym} 0 1170 0 1 {name=l49 sig_type=std_logic lab=VB_CSP}
 C {devices/lab_pin.sym} 0 1230 0 1 {name=l50 sig_type=std_logic lab=VDD}
 T {referred to vdd} 60 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MP5 l=1u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.4p ad=4.4p ps=26.2u pd=26.2u}
-C {devices/lab_pin.sym} 420 1170 0 1 {name=l51 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l52 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 420 1230 0 1 {name=l53 sig_type=std_logic lab=NLO}
-C {devices/lab_pin.sym} 420 1200 0 1 {name=l54 sig_type=std_logic lab=VDD}
-T {switch replica feed} 460 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MN5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 820 1170 0 1 {name=l55 sig_type=std_logic lab=NLO}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l56 sig_type=std_logic lab=NLO}
-C {devices/lab_pin.sym} 820 1230 0 1 {name=l57 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 1200 0 1 {name=l58 sig_type=std_logic lab=VSS}
-T {switch finger at phase density} 860 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=R6 w=0.5u l=11u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 1170 0 1 {name=l59 sig_type=std_logic lab=NLO}
-C {devices/lab_pin.sym} 1200 1230 0 1 {name=l60 sig_type=std_logic lab=VB_LO}
-T {level shift and filter} 1260 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MP6 l=1u w=13.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.07p ad=3.07p ps=18.7u pd=18.7u}
-C {devices/lab_pin.sym} 20 1470 0 1 {name=l61 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 1500 0 0 {name=l62 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 20 1530 0 1 {name=l63 sig_type=std_logic lab=VB_LO}
-C {devices/lab_pin.sym} 20 1500 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {fixed part of shift, lifts vb_lo at low vdd} 60 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MN6 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.06p ad=1.06p ps=7.06u pd=7.06u}
-C {devices/lab_pin.sym} 420 1470 0 1 {name=l65 sig_type=std_logic lab=VB_LO}
-C {devices/lab_pin.sym} 380 1500 0 0 {name=l66 sig_type=std_logic lab=NSW}
-C {devices/lab_pin.sym} 420 1530 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 1500 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {supply part of shift} 460 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MN7 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.06p ad=1.06p ps=7.06u pd=7.06u}
-C {devices/lab_pin.sym} 820 1470 0 1 {name=l69 sig_type=std_logic lab=NSW}
-C {devices/lab_pin.sym} 780 1500 0 0 {name=l70 sig_type=std_logic lab=NSW}
-C {devices/lab_pin.sym} 820 1530 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 1500 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {supply current diode} 860 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1500 0 0 {name=R7 w=0.5u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 1470 0 1 {name=l73 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1200 1530 0 1 {name=l74 sig_type=std_logic lab=NST}
-T {steep supply slope over two diodes} 1260 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MN8 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.06p ad=1.06p ps=7.06u pd=7.06u}
-C {devices/lab_pin.sym} 1620 1470 0 1 {name=l81 sig_type=std_logic lab=NST}
-C {devices/lab_pin.sym} 1580 1500 0 0 {name=l82 sig_type=std_logic lab=NST}
-C {devices/lab_pin.sym} 1620 1530 0 1 {name=l83 sig_type=std_logic lab=NSW}
-C {devices/lab_pin.sym} 1620 1500 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {offset diode, as mn7} 1660 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 1800 0 0 {name=R8 w=0.5u l=70u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 1770 0 1 {name=l85 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 400 1830 0 1 {name=l86 sig_type=std_logic lab=NSW}
-T {balances cold against hot} 460 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=C5 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1770 0 1 {name=l75 sig_type=std_logic lab=VB_LO}
-C {devices/lab_pin.sym} 0 1830 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {vb_lo filter} 60 1840 0 0 0.2 0.2 {}
 C {devices/opin.sym} -300 0 0 0 {name=p1 lab=VB_CG}
 C {devices/opin.sym} -300 30 0 0 {name=p2 lab=VB_SINK}
 C {devices/opin.sym} -300 60 0 0 {name=p3 lab=VB_CSN}
 C {devices/opin.sym} -300 90 0 0 {name=p4 lab=VB_CSP}
-C {devices/opin.sym} -300 120 0 0 {name=p5 lab=VB_LO}
 C {devices/ipin.sym} -300 150 0 0 {name=p6 lab=PBIAS}
 C {devices/ipin.sym} -300 180 0 0 {name=p7 lab=NBIAS}
 C {devices/iopin.sym} -300 210 0 0 {name=p8 lab=VDD}

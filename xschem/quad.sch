@@ -4,38 +4,38 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.34p ad=3.34p ps=21.34u pd=21.34u}
+as=6.38p ad=6.38p ps=40.38u pd=40.38u}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=OUT_IP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=LO_IP}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=D_CG}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {cg switch 1.2 mA at 0.2 V overdrive} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+T {cg switch, vgs low enough for the cg headroom at ss hot} 60 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.34p ad=3.34p ps=21.34u pd=21.34u}
+as=6.38p ad=6.38p ps=40.38u pd=40.38u}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=OUT_QP}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=LO_QP}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=D_CG}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {cg switch 1.2 mA at 0.2 V overdrive} 460 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M3 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+T {cg switch, vgs low enough for the cg headroom at ss hot} 460 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M3 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.34p ad=3.34p ps=21.34u pd=21.34u}
+as=6.38p ad=6.38p ps=40.38u pd=40.38u}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 sig_type=std_logic lab=OUT_IN}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=LO_IN}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=D_CG}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {cg switch 1.2 mA at 0.2 V overdrive} 860 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M4 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+T {cg switch, vgs low enough for the cg headroom at ss hot} 860 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M4 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.34p ad=3.34p ps=21.34u pd=21.34u}
+as=6.38p ad=6.38p ps=40.38u pd=40.38u}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=OUT_QN}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=LO_QN}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=D_CG}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {cg switch 1.2 mA at 0.2 V overdrive} 1260 40 0 0 0.2 0.2 {}
+T {cg switch, vgs low enough for the cg headroom at ss hot} 1260 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M5 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=12.76p ad=12.76p ps=74.38u pd=74.38u}
