@@ -50,7 +50,7 @@ cpad rfin 0 0.2p
 .include "lolevel.inc"
 
 .control
-save v(rfin_run) v(xdut.d_cg) v(xdut.xcore.d_cs) v(ifi_p) v(xdut.lo_ip) v(hold_ip) v(hold_in) v(rfin) v(xcore.d_cg) v(xcore.d_cs) v(out_ip) v(xcore.mid_in) v(rfa)
+save v(rfin_run) v(xdut.d_cg) v(xdut.xcore.d_cs) v(ifi_p) v(xdut.lo_ip) v(hold_ip) v(hold_in) v(rfin) v(d_cg) v(xcore.d_cs) v(out_ip) v(xcore.mid_in) v(rfa)
 tran 2p 40n 0 4p
 
 * running means, from the conversion bench's settling time to the end of the run
@@ -82,7 +82,7 @@ repeat 8
   alter vhold_qp dc = $top
   op
   let error_rfin = v(rfin) - $rfin_target
-  let error_dcg = v(xcore.d_cg) - $dcg_target
+  let error_dcg = v(d_cg) - $dcg_target
   let error_dcs = v(xcore.d_cs) - $dcs_target
   let error_out = v(out_ip) - $out_target
   let high = (error_rfin + error_dcg + abs(error_rfin - error_dcg)) / 2
@@ -117,7 +117,7 @@ op
 let hold_top_v = v(hold_ip)
 let hold_bottom_v = v(hold_in)
 let rfin_frozen_v = v(rfin)
-let dcg_frozen_v = v(xcore.d_cg)
+let dcg_frozen_v = v(d_cg)
 let dcs_frozen_v = v(xcore.d_cs)
 let out_frozen_v = v(out_ip)
 let mid_frozen_v = v(xcore.mid_in)
