@@ -255,6 +255,29 @@ VDDLO ripple through the bondwire
 LO bench settling with the bias network
    Once VB_LO comes from the bias network, it settles about 7 mV above its operating-point value after the LO starts, and at 15 ns the coupled gates still drift. That read 0.3 to 0.5 degrees of crossover error without any mismatch. The LO bench now starts the gates around the VB_LO of an operating point, settles 40 ns and limits the step to 5 ps, which reads within 0.001 degrees of a 1 ps step. The corners then read 0.015 to 0.047 degrees.
 
+LO drive over the supply range
+------------------------------
+
+The notes below come from building the VB_LO loop and the wider CG switches (LO drive over the supply range). Figures come from `signoff sim` runs and scratch decks on the extracted core with the schematic LO generator, bias and loop, on the work tree of commit c6543f4 unless another is named.
+
+Window for cg_vds closed at ss, 1.32 V, 85 C
+   The conversion runs of commit dd3537a give the pulse top less cg_vds as 1.262 V at ss, 1.08 V, 85 C and 1.317 V at ss, 1.32 V, 85 C, so at 1.32 V only cg_vds from 0.21 to 0.234 V meets both rows. The gate waveforms there show the pulse still rising through its whole width (1.50 to 1.646 V) with D_CG following it (0.537 to 0.678 V), and an operating point of the 16 um switch alone needs 0.91 V of VGS for 1.3 mA. RFIN rises by 42 mV from 1.08 to 1.32 V because the reference current rises by 12%. The CG switches were widened to 32 um, which lowers that VGS to 0.77 V.
+
+Loop amplifier in triode at the hot corners
+   The first amplifier took both inputs through dividers from VDD up to about 0.8 V into an NMOS pair. The loop-gain bench read 3.4 dB of DC loop gain at fast_hot and an amplifier input 16 mV off balance at slow_hot, and its operating point at typical showed the tail at 0.579 V under an output of 0.638 V, 59 mV of VDS on the output device. The pair's VGS falls to about 0.3 V at the hot corners in weak inversion, so the tail rises with the input and meets the output. A PMOS pair now takes D_CG unshifted, and the loop gain reads 25.9 to 29.5 dB.
+
+Clamp conducting at the running level
+   A single PMOS from VB_LO to VSS with its gate at RFIN was meant to act only with the clock held. At typical the loop-gain bench read 0.3 of loop gain at 1 kHz with VB_LO at 0.617 V and RFIN near 0.22 V, 0.4 V of gate drive against a threshold of about 0.4 V. Two stacked PMOS diodes now set the clamp at about RFIN plus two thresholds.
+
+LO bench restarted from the end of its pass
+   The first balance passes restarted each coupled gate from its value at the end of the pass. At that instant, a whole number of LO periods from the start, LO_QN is still high and LO_IP low, while the divider's .ic makes LO_IP the phase that is high, so each coupling capacitor started with the wrong charge. lophase at slow_hot and 1.32 V read a LO_QN top of 1.92 V and 28.7 degrees of phase error. The gates now restart about the corrected VB_LO with the pulse shape measured in the pass, LO_IP at its top and the others at their bottoms.
+
+LO_IP gate off its running level after 10 ns
+   With that restart LO_IP still read a mean 42 mV above VB_LO and a top 45 mV above the other phases at slow_hot and 1.32 V, decaying with the coupling network's 7.5 ns, and the conversion bench at typical read 15.44 dB on I against 15.19 dB on Q. Each gate now starts further from its running level by the offset its mean showed in the pass before, which brings LO_IP to about 20 mV above the others. The pulse top is read on the highest of the four phases, so that residue reads the top high.
+
+Frozen S11 core read D_CG by its inner name
+   With D_CG a port of wakiq_core, the S11 bench's v(xcore.d_cg) no longer existed and the bench stopped in its held-level search. It reads v(d_cg) now.
+
 Core layout
 -----------
 

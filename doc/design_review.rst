@@ -227,3 +227,90 @@ The LO generator was rebuilt for W1 and W2. Both edges of every 25% pulse are no
      - A 3 ps pin-skew case among the crossings.
 
 The same pass found no fault in these cases. The divider divides at a 5.5 GHz clock at slow_hot, slow_cold, fast_hot and ff at 1.08 V, and every NAND output reaches both rails in its own window in the order IP, QP, IN, QN. From equal states in both polarities, all high, all low and mid-rail, at five corners, every case leaves the equal state by 1.12 ns and then divides at the LO period. Without mismatch the prototype reads 0.04 to 0.37 degrees at the four corners of the specification. From the proposal's 30 slow_cold samples the crossover spacings have a sigma of 0.62 degrees and the centre error 0.57 degrees, so a spacing needs about four sigma to reach the 3 degree row. The pulse top reads 1.34 V at slow_hot and 1.50 V at fast_hot, below the 1.55 V oxide row. Not checked in that pass: a conversion run, mismatch at other corners, sf and fs, other clock skews, VDDLO ripple, a supply ramp with a running clock, clocks below 4.8 GHz, and extracted parasitics.
+
+Review of the drawn core
+------------------------
+
+The signed-off design was reviewed by rerunning CI on a clean clone, by reading the LO pulses of the worst mismatch sample at slow_cold, the extracted core's coupling capacitances and its layout, and by conversion runs at points of the specification's ranges that no corner names and with no RF input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W8
+     - The pulse top at the switch gates leaves the oxide row at the hot end above 1.08 V: 1.649 V at ss, 1.32 V, 85 C, 1.609 V at ss, 1.20 V, 85 C and 1.572 V at tt, 1.32 V, 85 C. The sign-off corners and crossings pair slow process with 1.08 V only.
+     - high
+     - Fixed. VB_LO is set by a loop that holds the running CG drain-source voltage, and the CG switches are widened from 16 to 32 um (LO drive over the supply range). The pulse top now reads at most 1.489 V and cg_vds at least 0.229 V over both supply ends at every corner.
+     - gate_pulse_top and cg_vds at 1.08 and 1.32 V at every corner on the lophase bench. lo_loop_phase_margin at every corner.
+   * - W9
+     - model_agreement reads 0.47 to 0.85 dB, with 0.15 dB of margin at slow_hot, mostly because the block simulations run the schematic leaves while the transistor reference runs the extracted core.
+     - medium
+     - Open. The block simulations still run the schematic leaves.
+     - model_agreement at every corner. Listed in signoff/pending.
+   * - W10
+     - IIP2 (78.7 dBm at typical) comes from a model whose only even-order path is the systematic window-width difference.
+     - medium
+     - Open.
+     - Listed in signoff/pending.
+   * - W11
+     - The clock input has no stated requirement. The I/Q centre follows CLK2X pin skew at 0.39 deg/ps, and the pulse widths follow the clock's duty cycle.
+     - low
+     - Open.
+     - Listed in signoff/pending.
+   * - W12
+     - With no RF input the conversion run at typical delivers -36.1 dBm at 4 f_LO into the 50-ohm source, from a commutation ripple of 55 mV at D_CG and 48 mV at D_CS that reaches RFIN as 7.7 mV. Radio regulations allow a receiver about -47 dBm between 1 and 12.75 GHz.
+     - medium
+     - Open. No row holds it yet.
+     - Listed in signoff/pending.
+
+Review of the LO drive fix
+--------------------------
+
+The fix (LO drive over the supply range) was reviewed before it was built by one pass that had no part in it, with hand calculations and scratch transients of the whole circuit on the extracted core with the CG switches widened in the netlist. The amplifier was changed while the review ran, and D1 to D3 were found on the first amplifier, an NMOS pair with both inputs shifted up by dividers from VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With both inputs near 0.8 V the NMOS pair has 58 mV of VDS at ss, 1.08 V, 85 C, the amplifier's gain falls to about 7.5, and the loop settles with cg_vds at 0.204 V against a target of 0.243 V.
+     - high
+     - Fixed. A PMOS pair takes D_CG unshifted, and only RFIN goes through a divider. The loop-gain bench reads 25.9 to 29.5 dB of DC loop gain at the four corners, and the static error is 4 to 17 mV at D_CG.
+     - lo_loop_phase_margin and the loop gain it prints. loop_input_mv on every LO bench.
+   * - D2
+     - At 1.32 V the first amplifier's output could not go below its tail node, 0.605 to 0.756 V, while the target needed 0.535 to 0.68 V, so the top was set by that floor.
+     - medium
+     - Fixed with D1. The output now runs on an NMOS mirror whose floor is below 0.1 V.
+     - gate_pulse_top and cg_vds at both supply ends.
+   * - D3
+     - A single PMOS clamp from VB_LO with its gate at RFIN conducts 0.57 to 1.47 uA at the running level at the hot corners and pulls cg_vds to 0.168 to 0.175 V.
+     - high
+     - Fixed. Two stacked PMOS diodes, the lower one gated by RFIN, draw at most 0.13 uA at the running levels.
+     - cg_vds at both supply ends. loop_input_mv.
+   * - D4
+     - When the LO starts after a held clock, three drivers rest low, so their gates first step up by the whole swing from the held VB_LO. With the built amplifier and clamp the first pulses at ss, 1.32 V, 85 C reach 2.04 V and still 1.74 V at 40 ns, above the thin oxide's 1.65 V. The signed-off design reached 1.91 V from the same state.
+     - high
+     - Open. Resting all four drivers high while the clock is stopped, or holding VB_LO low until the LO runs, are the fixes to weigh.
+     - Listed in signoff/pending. An LO-start bench from the held-clock operating point at every corner at 1.32 V would cover it, at about 1.2 to 1.8 CPU-minutes a run.
+   * - D5
+     - A bench that corrects VB_LO to the ideal balance (amplifier inputs equal) prints figures at a level the circuit never reaches, because the amplifier's finite gain leaves a static error, and the first slope estimate (0.43) was off the measured 0.28 to 0.38 of that amplifier.
+     - high
+     - Fixed. The bench takes the slope from its two passes, prints the amplifier's remaining input difference and the VB_LO drift over its window, and the drift reads under 1 mV in every run, so the window sits at the loop's own balance.
+     - loop_input_mv and vb_lo_drift_mv on the lophase bench at every corner and supply end.
+   * - D6
+     - Only the CG switches are widened, but the loop lowers VB_LO for all eight gates, so the lowest D_CS at ss, 1.08 V, -40 C falls from 0.43 to 0.29 V, below the plan's 0.30 V crossover target.
+     - low
+     - Accepted. No row of the specification fails, and the conversion bench prints dcs_min_v at every corner.
+     - conversion_gain, nf_dsb and s11 at every corner.
+
+The same pass found the target's algebra right. With an ideal amplifier and the 32 um switches every corner and supply end settles within 3 mV of the target (0.240 to 0.326 V), with pulse tops of 1.245 to 1.475 V, and the switch's share of the pulse top falls by 0.10 to 0.14 V. It reran the signed-off conversion and noise benches at ss, 1.08 V, 85 C and -40 C and reproduced the CI figures within 0.06 dB and 4 mV. It estimated about 85 degrees of phase margin by hand, a divider loading of 0.5% of the CG current, an RFIN divider noise of 0.34 pA/sqrt(Hz) against the source's 18 pA/sqrt(Hz), and a target spread of 2.6 mV sigma from the dividers (60 samples) and about 3.7 mV from the pair and mirror. Not checked in that pass: S11 on the redrawn core, layout, 30 mismatch samples, the 1.8 GHz LO, the loop-gain bench and the CI time of the new benches.

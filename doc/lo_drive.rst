@@ -53,33 +53,98 @@ RFIN and S both rise with the supply. The reference current rises by 12% from 1.
 Wider CG switches
 -----------------
 
-The four CG switches are widened from 16 to 32 um (16 fingers of 2 um). At 1.3 mA with the source at 0.6 V the switch VGS then reads 0.77 V at ss and 85 C against 0.91 V, 0.87 V against 1.03 V at ss and -40 C, and 0.74 V against 0.86 V at tt and 27 C (operating points, kit models), so S falls by about 0.14 V and the window at ss, 1.32 V, 85 C becomes about 0.21 to 0.37 V. The LO load per phase grows from 80 to 96 um of switch gate, 20%, which adds about 1.5 to 2 mW of VDDLO power at typical against the 9.4 mW of margin of the power row. The extra source junction of the CG switches sits on D_CG, a node of about 1/gm of the switch, and the core's S11 and noise are checked again on the redrawn core.
+The four CG switches are widened from 16 to 32 um (16 fingers of 2 um). At 1.3 mA with the source at 0.6 V the switch VGS then reads 0.77 V at ss and 85 C against 0.91 V, 0.87 V against 1.03 V at ss and -40 C, and 0.74 V against 0.86 V at tt and 27 C (operating points, kit models), so S falls by about 0.14 V and the window at ss, 1.32 V, 85 C becomes about 0.21 to 0.37 V. The LO load per phase grows from 80 to 96 um of switch gate, 20%. At typical the conversion bench reads 22.15 mW against 22.62 mW before, because the lower VB_LO also lowers the core's current. The extra source junction of the CG switches sits on D_CG, a node of about 1/gm of the switch. The loop lowers VB_LO for all eight gates, so D_CS falls with D_CG by 0.12 to 0.15 V, and its lowest value at ss, 1.08 V, -40 C falls from 0.43 to about 0.29 V (review of this fix, scratch runs with the switches widened in the extracted netlist). No row of the specification fails there.
 
 VB_LO loop
 ----------
 
-VB_LO is set by a slow loop that holds the running CG drain-source voltage at a target V_T. Two dividers from VDD, one to D_CG and one to RFIN, shift both inputs up to about 0.8 V, where an NMOS pair works at 1.08 V and -40 C:
+VB_LO is set by a slow loop (cell lolevel) that holds the running CG drain-source voltage at a target V_T. D_CG reaches the amplifier through a 20 kohm, 0.2 pF filter, and a divider from VDD to RFIN gives the other input:
 
-   Y = D_CG + a (VDD - D_CG),    X = RFIN + a' (VDD - RFIN)
+   Y = D_CG,    X = RFIN + (2/7) (VDD - RFIN)
 
-with a = 11/20 and a' = 19/28 from rppd segments of one width. The amplifier balances Y against X, which holds
+with the divider built from rppd of one width (100 and 40 kohm). The amplifier balances Y against X, which holds
 
-   D_CG - RFIN = (a' - a)/(1 - a) (VDD - RFIN) = 0.286 (VDD - RFIN)
+   D_CG - RFIN = 0.286 (VDD - RFIN)
 
-The target comes only from resistor ratios and the two running levels, so it does not follow process, temperature, the coupling ratio or the LO frequency. It reads 0.23 V at ff, 1.08 V, 85 C (RFIN about 0.26 V), 0.24 V at ss, 1.08 V, 85 C, 0.27 V at slow_cold and 0.30 V at ss, 1.32 V, 85 C, where the wider switches put the top near 1.50 V. The target rises with the supply by 0.29 V/V. A target free of the supply would need a reference that this design does not have: the reference current moves by a factor of 1.65 from -40 to 85 C, and a fraction of a threshold spreads by about 10% with process, in the wrong direction at the hot corners.
+The target comes only from a resistor ratio and the two running levels, so it does not follow process, temperature, the coupling ratio or the LO frequency. It reads about 0.23 V at ff, 1.08 V, 85 C (RFIN about 0.26 V), 0.24 V at ss, 1.08 V, 85 C, 0.27 V at slow_cold and 0.30 V at ss, 1.32 V, 85 C, where the wider switches put the top near 1.49 V. The target rises with the supply by 0.29 V/V. A target free of the supply would need a reference that this design does not have: the reference current moves by a factor of 1.65 from -40 to 85 C, and a fraction of a threshold spreads by about 10% with process, in the wrong direction at the hot corners.
 
-The amplifier is a five-transistor OTA: an NMOS pair of 10 um by 2 um (offset sigma about 1.2 mV, 2.7 mV at D_CG after the divider's gain of 0.45), a PMOS mirror load, and a 5 uA tail mirrored from NBIAS. Its output is VB_LO, whose capacitance (the filter capacitor and, through the 12.6 kohm coupling resistors, the four coupled gates) sets the dominant pole. Each divider tap has about 0.2 pF, which with the divider's 25 to 31 kohm makes a pole near 25 MHz that takes the LO ripple of D_CG (55 mV at 4 f_LO) down by more than 30 dB before the amplifier. The forward path through the coupling networks has its own pole near 21 MHz (7.5 ns).
+The amplifier is a five-transistor OTA with a PMOS pair of 10 um by 2 um, each in its own well tied to the tail, an NMOS mirror load of 2 um by 2 um, and a 5 uA tail mirrored from PBIAS. Its inputs sit at D_CG, 0.41 to 0.60 V over the corners, so the pair's sources stay at least 0.15 V below VDD at ss, 1.08 V, -40 C, and the output (VB_LO, 0.54 to 0.71 V) stays clear of both the tail and the mirror. An NMOS pair with both inputs shifted up to about 0.8 V was tried first and left its pair in triode at 1.32 V and at the hot corners (design notes). The output carries the 1.9 pF filter capacitor and, through the 12.6 kohm coupling resistors, the four coupled gates, which set the dominant pole. The input filter and the X tap put poles near 40 and 30 MHz, which take the LO ripple of D_CG down by more than 30 dB, and the forward path through the coupling networks has its own pole near 21 MHz (7.5 ns).
 
-Loop gain is gm of the pair times the VB_LO impedance times dY/dVB_LO, which is 0.45 times the slope of D_CG against VB_LO (about 0.95). With about 70 uS of gm and 4.6 pF at VB_LO the loop crosses unity near 1 MHz, so the two poles above 20 MHz leave a phase margin of about 85 degrees. 1 MHz is far below the LO and well below the 20 MHz IF, and what the loop does at IF reaches all four gates alike, so it is common mode at the outputs. The DC loop gain of about 40 dB leaves a static error of a few millivolts across the corners.
+The loop-gain bench (loopgain) breaks the loop at the amplifier output with the core frozen in two adjacent phases and combines a voltage and a current injection. On the extracted core with the schematic bias and loop it reads a DC loop gain of 28.5, 29.5, 26.6 and 25.9 dB, a unity-gain frequency of 1.07, 0.86, 0.76 and 1.32 MHz and a phase margin of 86.5, 86.8, 88.0 and 86.6 degrees at typical, slow_cold, slow_hot and fast_hot (`signoff sim` of loopgain on the work tree of commit c6543f4). 1 MHz is far below the LO and the 20 MHz IF, and what the loop does at IF reaches all four gates alike, so it is common mode at the outputs. The finite gain leaves D_CG 4 to 17 mV below the target, which the benches print as loop_input_mv.
 
 Start-up and hazards
 --------------------
 
-The tail current slews VB_LO by about 1 V/us, so the loop follows the 10 us supply ramp. With the clock held, every coupled gate sits at VB_LO and all four switches share the current, so the loop drives VB_LO towards RFIN + V_T + VGS, near 1.2 V, and to its rail at 1.08 V. When the LO then starts, the pulse top would be that level plus three quarters of the swing for the microsecond that the loop takes to come down, about 2 V. VB_LO is therefore clamped from above by a PMOS from VB_LO to VSS whose gate sits at RFIN, so it conducts above about RFIN + |VTP| and holds the start-up level near the running one. The clamp must stay off at the highest running VB_LO of every corner. The start-up bench shows VB_LO among the bias lines, and a LO start after a held clock is run once at the corners where the clamp level sits lowest against the running level.
+The tail current slews VB_LO by about 1 V/us, so the loop follows the 10 us supply ramp, and the start-up bench reads 0.73 us at typical with VB_LO among the bias lines. With the clock held, every coupled gate sits at VB_LO and all four switches share the current, so the loop drives VB_LO up towards RFIN + V_T + VGS. Two stacked PMOS diodes from VB_LO to VSS, the lower one gated by RFIN, limit that level to about RFIN plus two thresholds and stay off at every running level. That is not low enough: when the LO starts after a held clock, three of the four drivers rest low, so their gates first step up by the whole swing from the held VB_LO. At ss, 1.32 V, 85 C the first pulses reach about 2.0 V and are still above 1.7 V after 40 ns, against the thin oxide's 1.65 V (review of this fix, LO start from the held-clock operating point). This case stays open. Resting all four drivers high while the clock is stopped, or holding VB_LO low until the LO runs, are the fixes to weigh.
 
-The dividers draw about 6 uA each from VDD into D_CG and RFIN, 1% of the CG current. The amplifier draws 5 uA.
+The divider to RFIN draws about 7 uA from VDD, 0.5% of the CG current. The amplifier draws 5 uA.
 
 Benches
 -------
 
-The loop settles in about 1 us, far longer than the short benches can run, and an operating point with the clock held gives the start-up level of VB_LO, not the running one. Each bench that runs the LO with the core therefore starts VB_LO from an estimate, runs about 10 ns with the coupled gates and divider started by .ic, measures the amplifier's input difference over the last LO periods, corrects VB_LO by that difference over the divider gain, and then runs its window from the corrected level. The loop itself moves VB_LO by well under a millivolt in that time, so the bench prints the amplifier's remaining input difference, and the residual VB_LO drift over the window, beside its figures. The settling of the loop itself is shown by the start-up bench and its stability by an AC loop-gain run (own row lo_loop_phase_margin, at least 45 degrees at every corner) that breaks the loop at the amplifier's output with the core held at its running levels.
+The loop settles in about 1 us, far longer than the short benches can run, and an operating point with the clock held gives the start-up level of VB_LO, not the running one. Each bench that runs the LO with the core therefore includes benches/lolevel.inc, which runs two passes of about 12.5 ns (a whole number of LO periods) from .ic levels, measures the amplifier's inputs over the last two periods, and moves VB_LO and the four coupled gates by the difference over the measured slope of Y against VB_LO. The bench's own window then starts 10 ns after the last correction. The loop itself moves VB_LO by well under a millivolt in that window, so each LO bench prints the amplifier's remaining input difference (loop_input_mv) and the VB_LO drift over its window (vb_lo_drift_mv). A drift near zero means that the amplifier's output current is near zero, so the window sits at the loop's own balance with its finite-gain error, and not at the ideal one. The settling of the loop itself is shown by the start-up bench and its stability by the loop-gain bench (own row lo_loop_phase_margin, at least 45 degrees at every corner).
+
+Results
+-------
+
+The lophase bench, LO generator and extracted core with the loop, no RF input, LO 2.4 GHz, reads (`signoff sim` of lophase at both supply ends, work tree of commit c6543f4, schematic LO generator, bias and loop, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply (V)
+     - gate_pulse_top (V)
+     - cg_vds (V)
+     - VB_LO (V)
+     - loop_input_mv
+   * - typical
+     - 1.08
+     - 1.284
+     - 0.245
+     - 0.623
+     - -4.4
+   * - typical
+     - 1.32
+     - 1.398
+     - 0.308
+     - 0.598
+     - -1.2
+   * - slow_cold
+     - 1.08
+     - 1.253
+     - 0.258
+     - 0.566
+     - -5.8
+   * - slow_cold
+     - 1.32
+     - 1.375
+     - 0.326
+     - 0.536
+     - -0.7
+   * - slow_hot
+     - 1.08
+     - 1.360
+     - 0.229
+     - 0.697
+     - -11.6
+   * - slow_hot
+     - 1.32
+     - 1.489
+     - 0.296
+     - 0.675
+     - -3.9
+   * - fast_hot
+     - 1.08
+     - 1.317
+     - 0.230
+     - 0.710
+     - -12.5
+   * - fast_hot
+     - 1.32
+     - 1.410
+     - 0.305
+     - 0.660
+     - -0.2
+
+The pulse top is the highest of the four phases. LO_IP reads about 20 mV above the other three because its gate starts 10 ns before the window at its pulse top and has not fully settled, so the top is read high rather than low.
