@@ -1,6 +1,6 @@
 # Wakiq
 
-Wakiq is an inductorless I/Q receive front end for sub-3 GHz IoT radios on IHP SG13G2. It takes a single-ended 50-ohm antenna input to quadrature IF with at least 12 dB of conversion gain from 0.4 to 2.5 GHz. It is a BLIXER: a noise-cancelling balun LNA, a common-gate (CG) NMOS beside an inverter common-source (CS) stage, whose cascodes are the eight switches of a current-commutating I/Q mixer driven by four 25% LO phases. Voltage gain is made only at IF, across RC loads, so no RF node needs an inductor. The LO generator takes both edges of every 25% phase from a differential 2xLO clock, lets a divide-by-two choose which clock half-period passes, and AC-couples each phase into the switch gates. A self-biased reference with its bias network sets every current.
+Wakiq is an inductorless I/Q receive front end for sub-3 GHz IoT radios on IHP SG13G2. It takes a single-ended 50-ohm antenna input to quadrature IF with at least 12 dB of conversion gain from 0.4 to 2.5 GHz. It is a BLIXER: a noise-cancelling balun LNA, a common-gate (CG) NMOS beside an inverter common-source (CS) stage, whose cascodes are the eight switches of a current-commutating I/Q mixer driven by four 25% LO phases. Voltage gain is made only at IF, across RC loads, so no RF node needs an inductor. The LO generator takes both edges of every 25% phase from a differential 2xLO clock, lets a divide-by-two choose which clock half-period passes, and AC-couples each phase into the switch gates. A self-biased reference with its bias network sets every current, and a slow loop sets VB_LO, the bias of the coupled switch gates, so that the CG keeps its drain-source voltage at every supply without taking the pulse top past the thin oxide's limit.
 
 ## Block diagram
 
@@ -24,6 +24,7 @@ Wakiq is an inductorless I/Q receive front end for sub-3 GHz IoT radios on IHP S
 | LO generator | wakiq_logen | SPICE over ckbuf, latch, nand2, lobuf, locpl (xschem leaves) |
 | Reference | cgm_ref | xschem leaf |
 | Bias network | biasnet | xschem leaf |
+| VB_LO loop | lolevel | xschem leaf |
 | Top | wakiq_top | SPICE over the above, with the VDDLO decoupling |
 
 | Top port | Direction | Description |
