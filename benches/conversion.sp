@@ -5,6 +5,7 @@ wakiq conversion gain, power and if phase, whole circuit
 .param vdd=1.2
 .param flo=2.4g frf={flo+20meg}
 .param tclk={0.5/flo} tedge=30p
+.csparam lo_hz={flo}
 * -40 dbm available from 50 ohm, so 3.162 mv incident
 .param vinc=3.1623m
 
@@ -47,6 +48,7 @@ let vb_lo_op = v(xdut.vb_lo)
 alterparam vblo = $&vb_lo_op
 reset
 save v(vdd) v(xdut.lo_ip) v(xdut.vb_lo) v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) i(vdd) i(vddlo) v(xdut.xcore.d_cg) v(xdut.xcore.d_cs) v(rfin) v(xdut.xcore.mid_ip) v(xdut.xcore.mid_in)
+save i(vrf)
 tran 2p 90n 0 4p
 
 * if outputs
@@ -55,6 +57,12 @@ let vq = v(ifq_p) - v(ifq_n)
 set wr_singlescale
 set wr_vecnames
 wrdata conversion.dat vi vq
+
+* current of the rf source, for the lo harmonics that reach it
+let source_a = i(vrf)
+wrdata emission.dat source_a
+print lo_hz
+echo "source_ohm = 50"
 
 * window of one if period after 40 ns, because the lo coupling networks settle with a 7 ns time constant
 echo "rf_incident_v = 3.1623e-3"
