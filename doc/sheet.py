@@ -43,6 +43,7 @@ SOURCES = {
     "noise_dc_error": Source("schematic frozen core against the running circuit with the extracted core"),
     "s11_dc_error": Source(WHOLE),
     "cg_vds": Source(WHOLE),
+    "rf_port_emission": Source(WHOLE),
 }
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
