@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# conversion gain, power and s11 over the band, extracted core, every sign-off corner
+# conversion gain, power, rf port emission and s11 over the band, extracted core, every sign-off corner
 set -u
 cd "$(dirname "$0")/.."
 config=signoff/wakiq.toml
