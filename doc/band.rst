@@ -3,7 +3,7 @@ Band sweep
 
 The band sweep runs the conversion bench and the s11 bench of signoff/wakiq.toml at the four sign-off corners with the LO at 0.4, 0.9, 1.8 and 2.4 GHz. The conversion bench places the RF 20 MHz above the LO (0.42, 0.92, 1.82 and 2.42 GHz) and reads the lower of the I and Q gains and the power of VDD and VDDLO together. The s11 bench freezes the core in two adjacent phases at the operating point of the running circuit with the given LO and reads the worst S11 from 0.4 to 2.5 GHz. The sweep is not part of CI.
 
-The record below comes from one run of `make band` (band/run.sh, `signoff sim signoff/wakiq.toml BENCH --corner typical,slow_cold,slow_hot,fast_hot --at flo=0.4g,0.9g,1.8g,2.4g -j 7` for each bench) on commit b2d30a6 with no changes to tracked files. The core (gm, quad and loads) is the extracted layout with its fingers merged, and the LO generator, reference and bias network are the schematic. The s11 bench's frozen core is the same extracted core. No figure in Results comes from the model. `python3 band/record.py` wrote doc/band.csv and doc/band_s11.csv (the S11 curves) from build/band/. The 32 runs took 8 min 25 s of wall time on seven cores; their CPU time was not measured (an earlier sweep of the same 32 runs, on commit 72b9fa7, took 44.9 CPU-minutes).
+The record below comes from one run of `make band` (band/run.sh, `signoff sim signoff/wakiq.toml BENCH --corner typical,slow_cold,slow_hot,fast_hot --at flo=0.4g,0.9g,1.8g,2.4g -j 7` for each bench) on commit b2d30a6 with no changes to tracked files. The core (gm, quad and loads) is the extracted layout with its fingers merged, and the LO generator, reference and bias network are the schematic. The s11 bench's frozen core is the same extracted core. No figure in Results comes from the model. `python3 band/record.py` wrote doc/band.csv and doc/band_s11.csv (the S11 curves) from build/band/. The RF port emission (rf_port_emission_dbm) was added to the conversion bench after this sweep, so this record has none, and record.py writes it to doc/band_emission.csv from the next sweep on. The 32 runs took 8 min 25 s of wall time on seven cores; their CPU time was not measured (an earlier sweep of the same 32 runs, on commit 72b9fa7, took 44.9 CPU-minutes).
 
 Results
 -------

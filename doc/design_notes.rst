@@ -434,6 +434,90 @@ The second slip is the planted fault (tests/faults/cs_coupling_cap_digit.patch),
 
 The model bench at typical on a clone of commit f6f008f with the patch applied and build/netlist/gm.spice remade (`signoff sim signoff/wakiq.toml model --corner typical`) moves every model figure. The model's gain falls from 15.91 to 11.45 dB (by 4.46 dB), its noise figure rises from 4.92 to 8.41 dB with the noise estimate, its IIP3 falls from 3.72 to 1.46 dBm and its IIP2 from 78.6 to 70.8 dBm. The CS gate gain that the block simulation measures falls with the divider, and the CS current at RF with it, while the DC polynomials stay as they were. The transistor conversion in the same command simulates the drawn core, which keeps its 3 pF, and stays at 15.44 dB, so gain_error_db reads 3.99 dB and model_agreement fails as well. Against the schematic core with the slip (12.03 dB) the model reads 0.58 dB low.
 
+RF port emission
+----------------
+
+The conversion bench writes the current of its RF source over the 40 to 90 ns window (emission.dat), and benches/emission.py gives the power that each harmonic of the LO up to 12.75 GHz delivers into the 50-ohm source resistor (emission_hN_dbm), the largest as rf_port_emission_dbm and its harmonic number as rf_port_emission_order. The window holds one IF period and a whole number of LO periods at every LO of the band sweep (20, 45, 90 and 120 periods at 0.4, 0.9, 1.8 and 2.4 GHz), so the RF tone at f_LO + 20 MHz and its mixing products fall on 20 MHz bins of their own between the LO harmonics. The measurement stops when the window holds a fraction of an LO or IF period. Harmonics below 1 GHz are printed and taken into the largest as well. The figures below come from `signoff sim` of the conversion bench on the work tree of commits a6cb2c7 and 6d46d0a (extracted core), with the design as signed off.
+
+.. list-table:: Power into the 50-ohm source (dBm), LO 2.4 GHz
+   :header-rows: 1
+
+   * - Corner
+     - f_LO
+     - 2 f_LO
+     - 3 f_LO
+     - 4 f_LO
+     - 5 f_LO
+   * - typical
+     - -83.2
+     - -77.3
+     - -86.3
+     - -36.1
+     - -97.3
+   * - slow_cold
+     - -85.3
+     - -76.4
+     - -85.8
+     - -33.6
+     - -104.4
+   * - slow_hot
+     - -88.0
+     - -77.6
+     - -83.6
+     - -34.2
+     - -96.3
+   * - fast_hot
+     - -81.4
+     - -78.2
+     - -86.0
+     - -40.9
+     - -94.9
+
+With a 0.4 GHz LO at typical (`--at flo=0.4g`) the largest is again 4 f_LO (-47.56 dBm), followed by 8 f_LO (-50.38 dBm) and 12 f_LO (-51.89 dBm).
+
+Commutation ripple at the switch sources
+   D_CG and D_CS are the joint sources of their four switches, so each follows the highest of the four coupled gates less the gate-source voltage of the switches that carry the current. A scratch copy of the conversion deck that also writes the LO gates, the CS gates, the bias lines and the LO drivers showed the waveforms at typical. The LO pulse rises to 1.38 V within about 30 ps and creeps to its top of 1.46 V while the driver ahead of the coupling capacitor settles, and adjacent phases cross at 1.08 V, 0.63 of the swing. D_CG runs between 0.44 and 0.59 V and D_CS between 0.46 and 0.60 V. Each rises with the pulse top through its phase and falls by about 0.13 V at each of the four crossovers of an LO period. The four phases are alike, so the ripple is almost all at 4 f_LO: 55 mV at D_CG and 48 mV at D_CS, against less than 0.6 mV at f_LO, 2 f_LO and 3 f_LO. At slow_cold the pulses are rounded, with edges near 90 ps and no flat top, adjacent phases cross at 0.59 of the swing, and both drains carry 62 mV at 4 f_LO. RFIN then carries 7.7 mV (typical) and 10.4 mV (slow_cold) at 4 f_LO, and the CS gates 8.1 to 8.4 mV and 10.8 to 11.1 mV within 4 degrees of RFIN, because their coupling capacitors tie them to RFIN at 9.6 GHz as at the RF.
+
+Paths from the drains to RFIN
+   A scratch deck held D_CG and D_CS of the extracted core with voltage sources at their running means, the four bias lines at their running levels and the LO pins low, and kept the conversion bench's source, bondwire and pad with no RF. Driven with the measured 4 f_LO ripple of the typical run on both drains, it delivered -36.23 dBm to the source (AC analysis at 9.6 GHz) and -36.26 dBm (transient), against -36.14 dBm in the whole circuit, so the drains' ripple accounts for the emission and the path is linear. A second copy gave the drains of the CG device, the CS NMOS and the CS PMOS sources of their own, while the extraction's wiring capacitances stayed on D_CG and D_CS. Each line of the table is one of these sources driven alone with the ripple measured at that corner, and the currents add as phasors to the whole-circuit figure within 0.1 dB.
+
+   .. list-table:: Current into the source at 4 f_LO, by path
+      :header-rows: 1
+
+      * - Path
+        - Transfer at 9.6 GHz (mS)
+        - typical (uA, dBm)
+        - slow_cold (uA, dBm)
+      * - CS NMOS gate-drain capacitance (240 um), through the CS gate and its coupling capacitor
+        - 1.38
+        - 66.3, -39.6
+        - 90.6, -36.9
+      * - CS PMOS gate-drain capacitance (64 um), likewise
+        - 0.34
+        - 16.2, -51.8
+        - 22.6, -48.9
+      * - CG device, drain to source
+        - 0.35
+        - 19.5, -50.2
+        - 12.1, -54.4
+      * - Wiring from D_CG to RFIN (16.2 fF in the extraction)
+        - 0.25
+        - 13.7, -53.3
+        - 16.5, -51.7
+      * - Wiring from D_CS to the CS gates (6.6 fF)
+        - 0.10
+        - 4.6, -62.8
+        - 6.3, -60.0
+      * - All, as phasors
+        -
+        - 97.6, -36.2
+        - 132.0, -33.6
+
+   The CS stage's reverse path carries about 85% of the current at both corners. The CS gates are AC-coupled to RFIN, so the ripple current through the CS gate-drain capacitance flows into RFIN, whose impedance at 9.6 GHz it cannot avoid. With the two coupling capacitors and their wiring taken out of the copy, the D_CS ripple alone delivered -89.9 dBm, while the D_CG ripple alone rose from -48.4 to -44.8 dBm, because RFIN lost the CS gate capacitance as a shunt. The CG side alone therefore sits only 1.4 dB under the limit at typical, and the limit at slow_cold needs 13.4 dB of reduction in all.
+
+Reduction trials
+   Each trial replaced a leaf or the extracted core in a scratch copy of the conversion deck with a renamed, edited copy, on the work tree of commit 6d46d0a, and is listed in the attempts table below. The LO overlap acts on both drains. Narrowing each of the four pull-down devices of lobuf from 3.5 to 2 um slows the falling edge and gave -37.65 dBm at slow_cold, and 1 um gave -42.59 dBm at slow_cold, -43.73 dBm at typical and -49.50 dBm at slow_hot, with adjacent phases crossing at 0.82 of the swing. The pulse then falls for most of the LO period, its top drops (1.443 to 1.313 V at slow_cold) and cg_vds at slow_hot falls from 0.273 to 0.221 V, 11 mV above its limit. A faster rise (pull-up from 12.5 to 20 um per device) gave only 1 dB. Extra capacitance on the drains (0.5 pF on D_CS, 0.2 pF on D_CG) filtered the ripple by 3.7 dB at typical, but it takes RF current from the switches and cost 1.07 dB of gain. A cascode on the CS NMOS (two 240 um devices, gate on VB_CG) removed most of the CS NMOS path (-42.54 dBm at typical) but lifted the ripple on VB_CG from 0.9 to 2.7 mV, which the CG device passes to RFIN. With its gate fed from VB_CG through a 5 um rppd and a 30 um cap_cmim, it gave -43.15 dBm at slow_cold, but there the VDD power fell from 4.55 to 3.56 mW, as the cascode's low source leaves the CS NMOS at the edge of saturation, and the gain fell by 1.04 dB. That cascode together with the 2 um pull-down gave -46.59 dBm at slow_cold and 13.54 dB of gain. No trial met -47 dBm at slow_cold while keeping the other rows' margins, so none was kept, and the row stays on the pending list. The two levers that reach the figure lie in the LO generator (the overlap at the crossovers) and in the transconductor (a CS cascode with a bias of its own, which the bias network would have to supply), and each costs gain and CG headroom that must be won back.
+
 Attempts on rows still missed
 -----------------------------
 
@@ -484,3 +568,35 @@ Attempts on rows still missed
      - 3
      - Same network with its cold balance moved toward the MN8 branch: R7 20 um, R8 70 um, MP6 13.5 um, R6 11 um (signoff sim of conversion at the eight crossings and the four sign-off corners, work tree of commit 3eed42b)
      - 0.215 V at ff and 0.227 V at fs, every crossing and sign-off corner at 0.215 V or more (extracted core)
+   * - rf_port_emission
+     - before
+     - Design as signed off (signoff sim of conversion at the four corners, work tree of commits a6cb2c7 and 6d46d0a, which differ only in the configuration)
+     - -33.60 dBm at slow_cold, -36.14 at typical, -34.15 at slow_hot, -40.94 at fast_hot, all at 4 f_LO (extracted core)
+   * - rf_port_emission
+     - 1a
+     - LO overlap: lobuf pull-down 2 um per device instead of 3.5 um (scratch copy of the conversion deck, signoff sim on the work tree of commit 6d46d0a, extracted core)
+     - -37.65 dBm at slow_cold, gain 14.61 dB, cg_vds 0.344 V; not kept
+   * - rf_port_emission
+     - 1b
+     - LO edges: lobuf pull-up 20 um per device instead of 12.5 um (scratch copy of the conversion deck, signoff sim on the work tree of commit 6d46d0a, extracted core)
+     - -34.65 dBm at slow_cold, gain 14.62 dB; not kept
+   * - rf_port_emission
+     - 1c
+     - LO overlap: lobuf pull-down 1 um per device (scratch copy of the conversion deck, signoff sim on the work tree of commit 6d46d0a, extracted core)
+     - -42.59 dBm at slow_cold, -43.73 at typical, -49.50 at slow_hot; gain 14.28, 15.10 and 14.81 dB; cg_vds 0.221 V at slow_hot; not kept
+   * - rf_port_emission
+     - 2
+     - Drain capacitance: 0.5 pF from D_CS and 0.2 pF from D_CG to VSS (scratch copy of the conversion deck, signoff sim on the work tree of commit 6d46d0a, extracted core)
+     - -39.88 dBm at typical, gain 14.37 dB (15.44 before); not kept
+   * - rf_port_emission
+     - 3a
+     - CS reverse path: cascode of two 240 um NMOS between the CS NMOS and D_CS, gate on VB_CG (scratch copy of the conversion deck, signoff sim on the work tree of commit 6d46d0a, extracted core)
+     - -42.54 dBm at typical, gain 15.12 dB, VB_CG ripple 2.7 mV at 4 f_LO; not kept
+   * - rf_port_emission
+     - 3b
+     - As 3a with the cascode gate fed from VB_CG through a 5 um rppd and a 30 um cap_cmim (scratch copy of the conversion deck, signoff sim on the work tree of commit 6d46d0a, extracted core)
+     - -43.15 dBm at slow_cold, gain 13.57 dB (14.61 before); not kept
+   * - rf_port_emission
+     - 3c
+     - 3b together with 1a (scratch copy of the conversion deck, signoff sim on the work tree of commit 6d46d0a, extracted core)
+     - -46.59 dBm at slow_cold, gain 13.54 dB; not kept, the row stays pending

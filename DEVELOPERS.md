@@ -54,7 +54,7 @@ Device sizes must equal the schematic's, because LVS compares them within 1%. `m
 
 ## Band sweep
 
-`make band` runs band/run.sh, which runs the conversion bench and the s11 bench of signoff/wakiq.toml at every sign-off corner with the LO at 0.4, 0.9, 1.8 and 2.4 GHz (`--at flo=...`, three runs at a time, or JOBS=N). Each bench is one `signoff sim` run into build/band/BENCH, and build/band/summary.log collects every run's figures, verdicts and exit status and ends with the commit. A run that fails or a row that is missed makes the script exit non-zero, and the sweep goes on. `python3 band/record.py` then reads build/band/ and writes doc/band.csv (gain, power, worst S11 and the status of each corner and LO) and doc/band_s11.csv (the S11 curves). It stops with a message on a missing folder, file or figure, and a run that gave no value is listed in the status column. The record is doc/band.rst. CI does not run the sweep.
+`make band` runs band/run.sh, which runs the conversion bench and the s11 bench of signoff/wakiq.toml at every sign-off corner with the LO at 0.4, 0.9, 1.8 and 2.4 GHz (`--at flo=...`, three runs at a time, or JOBS=N). Each bench is one `signoff sim` run into build/band/BENCH, and build/band/summary.log collects every run's figures, verdicts and exit status and ends with the commit. A run that fails or a row that is missed makes the script exit non-zero, and the sweep goes on. `python3 band/record.py` then reads build/band/ and writes doc/band.csv (gain, power, worst S11 and the status of each corner and LO), doc/band_s11.csv (the S11 curves) and doc/band_emission.csv (the RF port emission and the LO harmonic that gives it). It stops with a message on a missing folder, file or figure, and a run that gave no value is listed in the status column. The record is doc/band.rst. CI does not run the sweep.
 
 ## Datasheet
 

@@ -73,6 +73,8 @@ Against the first cut, five margins were lost. s11 at slow_cold lost 0.75 dB to 
 
 `signoff run signoff/wakiq.toml` ends in SIGNOFF PASS (every row at every corner, the model bench at every corner, and two planted faults caught), and `signoff run signoff/wakiq_core.toml` ends in SIGNOFF PASS (DRC, LVS, extraction, core_s11 at every corner, and the planted layout fault caught). signoff/pending is empty. Three planted faults are caught: a quad gate strap drawn to the wrong LO phase (lvs), the slave latch wired with the master's clock order (divider_start), and the CS coupling capacitor drawn with a dropped digit, 4.5 um against 45 um (nf_dsb, 8.41 to 9.23 dB). That last slip also moves the model: at typical the model's gain falls from 15.91 to 11.45 dB and its noise figure rises from 4.92 to 8.41 dB (design notes, Planted faults). That whole `.ci/run` took 16 min 35 s of wall time and 108.6 CPU-minutes (108.0 user, 0.6 system) on eight cores, so it fits CI's 120 minutes on two cores.
 
+Since that run, the conversion bench also prints the power that each LO harmonic up to 12.75 GHz delivers back into the 50-ohm source, and the own row rf_port_emission holds the largest to -47 dBm, the receiver spurious-emission figure of radio regulations from 1 to 12.75 GHz (ETSI EN 300 328). It is missed at every corner with a 2.4 GHz LO, worst at slow_cold with -33.60 dBm at 4 f_LO (signoff sim of the conversion bench on commit 6d46d0a, not a CI run), so it stands in signoff/pending and `signoff run signoff/wakiq.toml` would end in SIGNOFF OPEN. The design notes (RF port emission) trace it to the commutation ripple at the switch sources, which reaches RFIN mostly through the CS NMOS gate-drain capacitance.
+
 ## Set-up
 
 The project needs the IHP SG13G2 PDK under PDK_ROOT, ngspice, xschem, KLayout with its Python module, Magic and netgen (which signoff runs for LVS and extraction), Verilator (for the real-number model), Python 3 with numpy, pytest and matplotlib, and signoff, the sign-off command of this workplace. Only SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF OPEN would mean that every failure is on the list in signoff/pending.
