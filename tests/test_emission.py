@@ -16,14 +16,14 @@ def peak_current(dbm):
     return math.sqrt(2 * 1e-3 * 10 ** (dbm / 10) / OHM)
 
 
-def write_run(run, tones, lo=LO_HZ, stop=STOP, step=1e-12):
+def write_run(run, tones, lo=LO_HZ, stop=STOP, step=1e-12, intermediate="20e6"):
     # tones maps a frequency to its level in dBm into the source resistor
     time = run.uneven_time(STOP, step)
     current = 2e-4 + np.where(time < START, 1e-3, 0.0)
     for frequency, dbm in tones.items():
         current = current + peak_current(dbm) * np.cos(2 * math.pi * frequency * time + 0.7)
     run.table("emission.dat", time, {"source_a": current})
-    run.log(lo_hz=lo, if_hz="20e6", source_ohm=OHM, window_start_s=START, window_stop_s=stop)
+    run.log(lo_hz=lo, if_hz=intermediate, source_ohm=OHM, window_start_s=START, window_stop_s=stop)
 
 
 def test_known_tones(run):
@@ -65,6 +65,12 @@ def test_rf_tone_is_no_harmonic(run):
 def test_window_of_partial_lo_periods(run):
     write_run(run, {LO_HZ: -50.0}, lo=2.41e9)
     with pytest.raises(MeasureError, match="LO periods"):
+        emission.figures(str(run.path))
+
+
+def test_window_of_partial_if_periods(run):
+    write_run(run, {LO_HZ: -50.0}, intermediate="30e6")
+    with pytest.raises(MeasureError, match="IF periods"):
         emission.figures(str(run.path))
 
 
