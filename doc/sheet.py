@@ -44,6 +44,7 @@ SOURCES = {
     "s11_dc_error": Source(WHOLE),
     "cg_vds": Source(WHOLE),
     "lo_loop_phase_margin": Source("extracted core frozen in two phases, schematic bias and VB_LO loop"),
+    "rf_port_emission": Source(WHOLE),
 }
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
