@@ -40,7 +40,7 @@ cifq_n ifq_n 0 1p
 .control
 save v(vdd) v(xdut.lo_ip) v(xdut.vb_lo) v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) i(vdd) i(vddlo) v(xdut.d_cg) v(xdut.xcore.d_cs) v(rfin) v(xdut.xcore.mid_ip) v(xdut.xcore.mid_in)
 save i(vrf)
-tran 2p 60n 9.9n 4p
+tran 2p 75n 24.9n 4p
 
 * if outputs
 let vi = v(ifi_p) - v(ifi_n)
@@ -55,30 +55,31 @@ wrdata emission.dat source_a
 print lo_hz
 echo "source_ohm = 50"
 
-* window of one if period after 10 ns, started at the running levels
+* window of one if period after 25 ns from the running levels, because the coupled gates keep about
+* 30 mV of their start after 10 ns and 6 mV after 25 ns
 echo "rf_incident_v = 3.1623e-3"
 echo "if_hz = 20e6"
-echo "window_start_s = 10e-9"
-echo "window_stop_s = 60e-9"
+echo "window_start_s = 25e-9"
+echo "window_stop_s = 75e-9"
 
 * supply currents, and the lowest switch sources over the whole window
-meas tran supply_v avg v(vdd) from=10n to=60n
-meas tran idd_avg_a avg i(vdd) from=10n to=60n
-meas tran iddlo_avg_a avg i(vddlo) from=10n to=60n
-meas tran dcg_min_v min v(xdut.d_cg) from=10n to=60n
-meas tran dcs_min_v min v(xdut.xcore.d_cs) from=10n to=60n
+meas tran supply_v avg v(vdd) from=25n to=75n
+meas tran idd_avg_a avg i(vdd) from=25n to=75n
+meas tran iddlo_avg_a avg i(vddlo) from=25n to=75n
+meas tran dcg_min_v min v(xdut.d_cg) from=25n to=75n
+meas tran dcs_min_v min v(xdut.xcore.d_cs) from=25n to=75n
 
 * switch-gate pulse, whose top must stay under the thin-oxide limit
-meas tran lo_top_v max v(xdut.lo_ip) from=10n to=60n
-meas tran lo_bottom_v min v(xdut.lo_ip) from=10n to=60n
-meas tran vb_lo_v avg v(xdut.vb_lo) from=10n to=60n
+meas tran lo_top_v max v(xdut.lo_ip) from=25n to=75n
+meas tran lo_bottom_v min v(xdut.lo_ip) from=25n to=75n
+meas tran vb_lo_v avg v(xdut.vb_lo) from=25n to=75n
 
 * running means, compared with the frozen benches
-meas tran rfin_mean_v avg v(rfin) from=10n to=60n
-meas tran dcg_mean_v avg v(xdut.d_cg) from=10n to=60n
-meas tran dcs_mean_v avg v(xdut.xcore.d_cs) from=10n to=60n
-meas tran out_mean_v avg v(ifi_p) from=10n to=60n
-meas tran mid_mean_v avg v(xdut.xcore.mid_ip) from=10n to=60n
+meas tran rfin_mean_v avg v(rfin) from=25n to=75n
+meas tran dcg_mean_v avg v(xdut.d_cg) from=25n to=75n
+meas tran dcs_mean_v avg v(xdut.xcore.d_cs) from=25n to=75n
+meas tran out_mean_v avg v(ifi_p) from=25n to=75n
+meas tran mid_mean_v avg v(xdut.xcore.mid_ip) from=25n to=75n
 
 * drain-source voltage of the cg device
 let cg_vds_v = dcg_mean_v - rfin_mean_v

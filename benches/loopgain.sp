@@ -9,7 +9,7 @@ xref pbias nbias vdd 0 cgm_ref
 xbias vb_cg vb_sink vb_csn vb_csp pbias nbias vdd 0 biasnet
 
 * loop amplifier, its output apart from the vb_lo net so that the loop can be broken there
-xlevel vb_amp d_cg rfin pbias vdd 0 lolevel
+xlevel vb_amp d_cg rfin pbias vdd 0 lo_ip lo_qp lo_in lo_qn lolevel
 vinj vb_lo vb_amp dc 0 ac 1
 iinj 0 vb_lo dc 0 ac 0
 

@@ -36,12 +36,13 @@ cifq_n ifq_n 0 1p
 .include "lolevel.inc"
 
 .control
-let lophase_vector = 10e-9 + 5 * $lolevel_tlo
+* the coupled gates leave about 30 mV of their start behind after 10 ns and 6 mV after 25 ns
+let lophase_vector = 25e-9 + 5 * $lolevel_tlo
 set lophase_stop = $&lophase_vector
-let lophase_vector = 10e-9 + $lolevel_tlo
+let lophase_vector = 25e-9 + $lolevel_tlo
 set lophase_from = $&lophase_vector
 save v(vddlo) i(vddlo) v(xdut.d_cg) v(rfin) v(xdut.lo_ip) v(xdut.lo_qp) v(xdut.lo_in) v(xdut.lo_qn) v(xdut.vb_lo) v(xdut.xlevel.y) v(xdut.xlevel.x) v(xdut.xlogen.d_ip) v(xdut.xlogen.d_qp) v(xdut.xlogen.d_in) v(xdut.xlogen.d_qn)
-tran 1p $lophase_stop 10n 5p
+tran 1p $lophase_stop 25n 5p
 let lo_ip = v(xdut.lo_ip)
 let lo_qp = v(xdut.lo_qp)
 let lo_in = v(xdut.lo_in)

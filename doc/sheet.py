@@ -45,6 +45,7 @@ SOURCES = {
     "cg_vds": Source(WHOLE),
     "lo_loop_phase_margin": Source("extracted core frozen in two phases, schematic bias and VB_LO loop"),
     "rf_port_emission": Source(WHOLE),
+    "lo_start_top": Source(WHOLE),
 }
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]

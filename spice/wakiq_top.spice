@@ -8,7 +8,7 @@ xref PBIAS NBIAS VDD VSS cgm_ref
 xbias VB_CG VB_SINK VB_CSN VB_CSP PBIAS NBIAS VDD VSS biasnet
 
 * vb_lo holds the running cg drain-source voltage, through the sense line from the core
-xlevel VB_LO D_CG RFIN PBIAS VDD VSS lolevel
+xlevel VB_LO D_CG RFIN PBIAS VDD VSS LO_IP LO_QP LO_IN LO_QN lolevel
 
 * vddlo decoupling, because the bondwire leaves the lo generator's supply ripple in the pulse timing
 xdecap_lo1 VDDLO VSS cap_cmim w=60u l=60u m=1

@@ -64,29 +64,65 @@ C {devices/lab_pin.sym} 380 600 0 0 {name=l28 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l29 sig_type=std_logic lab=NT}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l30 sig_type=std_logic lab=VDD}
 T {5 uA tail, 1:4 of pbias} 460 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 820 570 0 1 {name=l31 sig_type=std_logic lab=VB_LO}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l32 sig_type=std_logic lab=NC}
-C {devices/lab_pin.sym} 820 630 0 1 {name=l33 sig_type=std_logic lab=NC}
-C {devices/lab_pin.sym} 820 600 0 1 {name=l34 sig_type=std_logic lab=VB_LO}
-T {clamp diode, off below rfin + 2 vt} 860 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M7 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 1220 570 0 1 {name=l35 sig_type=std_logic lab=NC}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l36 sig_type=std_logic lab=RFIN}
-C {devices/lab_pin.sym} 1220 630 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1220 600 0 1 {name=l38 sig_type=std_logic lab=NC}
-T {holds vb_lo down while the lo is held} 1260 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C3 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l39 sig_type=std_logic lab=VB_LO}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {dominant pole, 1 mhz loop} 60 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M8 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l101 sig_type=std_logic lab=STOP}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l102 sig_type=std_logic lab=LO_IP}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l104 sig_type=std_logic lab=VSS}
+T {one per phase, long for low leakage when held} 60 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=M9 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 420 1170 0 1 {name=l105 sig_type=std_logic lab=STOP}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l106 sig_type=std_logic lab=LO_QP}
+C {devices/lab_pin.sym} 420 1230 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 1200 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {one per phase, long for low leakage when held} 460 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=M10 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 820 1170 0 1 {name=l109 sig_type=std_logic lab=STOP}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l110 sig_type=std_logic lab=LO_IN}
+C {devices/lab_pin.sym} 820 1230 0 1 {name=l111 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 1200 0 1 {name=l112 sig_type=std_logic lab=VSS}
+T {one per phase, long for low leakage when held} 860 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=M11 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 1220 1170 0 1 {name=l113 sig_type=std_logic lab=STOP}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l114 sig_type=std_logic lab=LO_QN}
+C {devices/lab_pin.sym} 1220 1230 0 1 {name=l115 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 1200 0 1 {name=l116 sig_type=std_logic lab=VSS}
+T {one per phase, long for low leakage when held} 1260 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M12 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l117 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l118 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l119 sig_type=std_logic lab=STOP}
+C {devices/lab_pin.sym} 20 1500 0 1 {name=l120 sig_type=std_logic lab=VDD}
+T {pull-up, 2.5 uA, against the off detectors} 60 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=M13 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {devices/lab_pin.sym} 420 1470 0 1 {name=l121 sig_type=std_logic lab=VB_LO}
+C {devices/lab_pin.sym} 380 1500 0 0 {name=l122 sig_type=std_logic lab=STOP}
+C {devices/lab_pin.sym} 420 1530 0 1 {name=l123 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 1500 0 1 {name=l124 sig_type=std_logic lab=VSS}
+T {holds vb_lo low while the lo is stopped} 460 1540 0 0 0.2 0.2 {}
 C {devices/opin.sym} -300 0 0 0 {name=p1 lab=VB_LO}
 C {devices/ipin.sym} -300 30 0 0 {name=p2 lab=D_CG}
 C {devices/ipin.sym} -300 60 0 0 {name=p3 lab=RFIN}
 C {devices/ipin.sym} -300 90 0 0 {name=p4 lab=PBIAS}
 C {devices/iopin.sym} -300 120 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -300 150 0 0 {name=p6 lab=VSS}
+C {devices/ipin.sym} -300 180 0 0 {name=p7 lab=LO_IP}
+C {devices/ipin.sym} -300 210 0 0 {name=p8 lab=LO_QP}
+C {devices/ipin.sym} -300 240 0 0 {name=p9 lab=LO_IN}
+C {devices/ipin.sym} -300 270 0 0 {name=p10 lab=LO_QN}
