@@ -7,14 +7,15 @@ wakiq lo phase error and lo drive, whole circuit with the lo running and no rf, 
 .param tlo={1/flo}
 .param tedge=30p
 .param skew=0
+.param duty=0.5
 
 * supplies
 vdd vdd 0 {vdd}
 vddlo vddlo 0 {vdd}
 
 * 2xLO clock, 50 ohm each side
-vclkp clk_src_p 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
-vclkn clk_src_n 0 pulse({vdd} 0 {skew} {tedge} {tedge} {tclk/2-tedge} {tclk})
+vclkp clk_src_p 0 pulse(0 {vdd} 0 {tedge} {tedge} {duty*tclk-tedge} {tclk})
+vclkn clk_src_n 0 pulse({vdd} 0 {skew} {tedge} {tedge} {duty*tclk-tedge} {tclk})
 rclkp clk_src_p clk2x_p 50
 rclkn clk_src_n clk2x_n 50
 

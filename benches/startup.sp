@@ -27,10 +27,16 @@ cifi_n ifi_n 0 1p
 cifq_p ifq_p 0 1p
 cifq_n ifq_n 0 1p
 
+* run to 3.5 us after the ramp ends
+vstop startup_stop 0 {tramp+3.5u}
+
 .control
 set num_threads=1
+op
+let startup_vector = v(startup_stop)
+set startup_stop = $&startup_vector
 save v(vdd) v(xdut.vb_cg) v(xdut.vb_sink) v(xdut.vb_csn) v(xdut.vb_csp) v(xdut.vb_lo) v(xdut.xref.rs)
-tran 5n 13.5u 0 5n
+tran 5n $startup_stop 0 5n
 
 * reference current from the drop on the cgm_ref resistor, at its typical value
 let rref = 4.95e3

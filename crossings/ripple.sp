@@ -3,11 +3,10 @@ wakiq lo phase error with 20 mv of vddlo ripple at the clock frequency, whole ci
 .include "../spice/wakiq_top.spice"
 
 .param vdd=1.2
-.param fclk=4.8g
+.param flo=2.4g
+.param fclk={2*flo}
 .param tclk={1/fclk} tlo={2*tclk} tedge=30p
 .param ripple=20m ripple_phase=0
-.param tsettle=40n
-.param tstop={tsettle+5*tlo}
 
 * core supply clean, vddlo through its bondwire with ripple at the package side
 vdd vdd 0 {vdd}
@@ -31,23 +30,19 @@ cifi_n ifi_n 0 1p
 cifq_p ifq_p 0 1p
 cifq_n ifq_n 0 1p
 
-* start near the running levels, with VB_LO from an operating point as the conversion bench takes it
-.param swing={0.9*vdd} vblo=0.7
-.param lo_low={vblo-0.25*swing}
-.ic v(xdut.xlogen.i)={vdd} v(xdut.xlogen.ib)=0 v(xdut.xlogen.q)={vdd} v(xdut.xlogen.qb)=0
-.ic v(xdut.lo_ip)={lo_low+swing} v(xdut.lo_qp)={lo_low} v(xdut.lo_in)={lo_low} v(xdut.lo_qn)={lo_low}
-
-.meas tran lo_period_ps avg par('1e12*tlo') from={tstop-4*tlo} to={tstop}
-.meas tran vddlo_ripple_v pp v(vddlo) from={tstop-4*tlo} to={tstop}
-
-.tran 1p {tstop} {tsettle} 1p
+* start at the balance of the vb_lo loop
+.include "../benches/lolevel.inc"
 
 .control
-op
-let vb_lo_op = v(xdut.vb_lo)
-alterparam vblo = $&vb_lo_op
-reset
-run
+let ripple_vector = 25e-9 + 5 * $lolevel_tlo
+set ripple_stop = $&ripple_vector
+let ripple_vector = 25e-9 + $lolevel_tlo
+set ripple_from = $&ripple_vector
+save v(vddlo)
+tran 1p $ripple_stop 25n 1p
+meas tran vddlo_ripple_v pp v(vddlo) from=$ripple_from to=$ripple_stop
+let ripple_vector = 1e12 * $lolevel_tlo
+echo "lo_period_ps = $&ripple_vector"
 let lo_ip = v(xdut.lo_ip)
 let lo_qp = v(xdut.lo_qp)
 let lo_in = v(xdut.lo_in)
