@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from measure import MeasureError, read_rows as read_columns  # noqa: E402
 import numpy as np  # noqa: E402
 
-COMMAND = re.compile(r"^== (\w+): signoff sim (\S+) (\w+) --corner (\S+) --at flo=(\S+)\s*$")
+COMMAND = re.compile(r"^== (\w+): signoff sim (\S+) (\w+) --corner (\S+) --at flo=(\S+)(?: --.*)?\s*$")
 COMMIT = re.compile(r"^commit ([0-9a-f]{7,40})( with changes)?\s*$")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 

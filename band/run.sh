@@ -15,4 +15,7 @@ for bench in conversion s11; do
     run "$bench" "$bench" --corner "$corners" --at "flo=$lo"
 done
 
+# lo drive at both ends of the supply range
+run lophase lophase --corner "$corners" --at "flo=$lo" --samples 0 --at vdd=1.08,1.32
+
 sweep_end
