@@ -40,7 +40,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         commit = read_summary(Path(args.sweep))[1]
-        rows = lodrive_rows(read_values(Path(args.sweep) / "lophase"))
+        rows = lodrive_rows(read_values(Path(args.sweep) / "headroom"))
     except RecordError as error:
         print(f"lodrive: {error}", file=sys.stderr)
         return 1

@@ -16,6 +16,6 @@ for bench in conversion s11; do
 done
 
 # lo drive at both ends of the supply range
-run lophase lophase --corner "$corners" --at "flo=$lo" --samples 0 --at vdd=1.08,1.32
+run headroom headroom --corner "$corners" --at "flo=$lo" --at vdd=1.08,1.32
 
 sweep_end

@@ -1,42 +1,46 @@
 wakiq i/q gain imbalance, core frozen in one phase at a time
 
-.include "../spice/wakiq_top.spice"
+.include "../spice/wakiq_logen.spice"
 .include "frozen.inc"
 .param vdd=1.2
 .param flo=2.4g
 .param tclk={0.5/flo} tedge=30p
 
-* running circuit with a quiet source, for the pulse top and bottom
+* running lo into a dummy quad, for the pulse top, bottom and widths
+* vb_lo comes from a source at the loop's running level at slow_cold, the one corner of this row,
+* because the pulse levels only set the held levels and a running loop would cost a whole circuit a sample
+.param vblo=0.57 swing={0.83*vdd}
 vclkp clkp_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
 vclkn clkn_src 0 pulse({vdd} 0 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclkp clkp_src clk2x_p 50
 rclkn clkn_src clk2x_n 50
-xdut rfin_run clk2x_p clk2x_n ifi_p_run ifi_n_run ifq_p_run ifq_n_run vdd vddlo 0 wakiq_top
-rsrc_run 0 rfa_run 50
-cext_run rfa_run rfb_run 100p
-lbond_run rfb_run rfin_run 1n
-cpad_run rfin_run 0 0.2p
-cifi_p_run ifi_p_run 0 1p
-cifi_n_run ifi_n_run 0 1p
-cifq_p_run ifq_p_run 0 1p
-cifq_n_run ifq_n_run 0 1p
-
-* started at the balance of the vb_lo loop
-.include "lolevel.inc"
+vbias vb_src 0 {vblo}
+rbias vb_src vb_lo 1k
+cbias vb_lo 0 10p
+xlogen clk2x_p clk2x_n vb_lo lo_ip lo_qp lo_in lo_qn vddlo 0 wakiq_logen
+xlodummy lod_cg lod_cs lo_ip lo_qp lo_in lo_qn vdd vdd vdd vdd vdd vdd vdd vdd 0 quad
+vlod_cg lod_cg 0 0.55
+vlod_cs lod_cs 0 0.55
+cw_lo_ip lo_ip 0 30f
+cw_lo_qp lo_qp 0 30f
+cw_lo_in lo_in 0 30f
+cw_lo_qn lo_qn 0 30f
+.ic v(xlogen.i)={vdd} v(xlogen.ib)=0 v(xlogen.q)={vdd} v(xlogen.qb)=0
+.ic v(lo_ip)={vblo+0.75*swing} v(lo_qp)={vblo-0.25*swing} v(lo_in)={vblo-0.25*swing} v(lo_qn)={vblo-0.25*swing}
 
 .control
-save v(vdd) v(xdut.lo_ip) v(xdut.lo_qp) v(xdut.lo_in) v(xdut.lo_qn) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(mid_ip) v(mid_in) v(mid_qp) v(mid_qn) v(d_cg) v(d_cs)
+save v(vdd) v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(mid_ip) v(mid_in) v(mid_qp) v(mid_qn) v(d_cg) v(d_cs)
 tran 1p 12.5n 10n 5p
-meas tran lo_top_v max v(xdut.lo_ip) from=12.083n to=12.5n
-meas tran lo_bottom_v min v(xdut.lo_ip) from=12.083n to=12.5n
+meas tran lo_top_v max v(lo_ip) from=12.083n to=12.5n
+meas tran lo_bottom_v min v(lo_ip) from=12.083n to=12.5n
 
 * pulse widths of the same sample, for the gain ratio they cause
 set wr_singlescale
 set wr_vecnames
-let lo_ip = v(xdut.lo_ip)
-let lo_qp = v(xdut.lo_qp)
-let lo_in = v(xdut.lo_in)
-let lo_qn = v(xdut.lo_qn)
+let lo_ip = v(lo_ip)
+let lo_qp = v(lo_qp)
+let lo_in = v(lo_in)
+let lo_qn = v(lo_qn)
 wrdata lophase.dat lo_ip lo_qp lo_in lo_qn
 echo "lo_period_ps = 416.667"
 

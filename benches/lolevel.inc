@@ -1,4 +1,5 @@
-* running levels of the lo drive for decks that run wakiq_top as xdut with the lo on
+* running levels of the lo drive for decks that run wakiq_top as xdut with the lo on, and set
+* lolevel_passes to 1 or 2
 * the vb_lo loop settles in about 1 us, so two short passes find its balance instead: each runs a whole
 * number of lo periods, reads the loop amplifier's inputs over the last two, and restarts vb_lo, the
 * coupled gates and the amplifier's inputs from their running levels moved by the correction
@@ -7,6 +8,7 @@
 .param lolevel_tpass={ceil(12.5n*flo)/flo}
 vlolevel_tlo lolevel_tlo 0 {lolevel_tlo}
 vlolevel_tpass lolevel_tpass 0 {lolevel_tpass}
+vlolevel_passes lolevel_passes 0 {lolevel_passes}
 
 * first estimates, corrected by the passes
 .param vblo=0.62 swing={0.83*vdd}
@@ -22,12 +24,18 @@ let lolevel_vector = v(lolevel_tpass)
 set lolevel_tp = $&lolevel_vector
 let lolevel_vector = v(lolevel_tpass) - 2 * v(lolevel_tlo)
 set lolevel_from = $&lolevel_vector
+let lolevel_vector = v(lolevel_passes)
+set lolevel_passes = $&lolevel_vector
 let lolevel_vector = v(lolevel_tlo)
 set lolevel_tlo = $&lolevel_vector
 * amplifier input against vb_lo: the switch follower's 0.85
 set lolevel_slope = 0.85
 save v(xdut.lo_ip) v(xdut.lo_qp) v(xdut.lo_in) v(xdut.lo_qn) v(xdut.vb_lo) v(xdut.xlevel.y) v(xdut.xlevel.x)
+* the second pass also gives the slope, where a deck asks for it
 foreach lolevel_pass 1 2
+  if $lolevel_pass > $lolevel_passes
+    break
+  end
   tran 2p $lolevel_tp 0 4p
   meas tran lolevel_y avg v(xdut.xlevel.y) from=$lolevel_from to=$lolevel_tp
   meas tran lolevel_x avg v(xdut.xlevel.x) from=$lolevel_from to=$lolevel_tp
@@ -37,8 +45,8 @@ foreach lolevel_pass 1 2
     let lolevel_step = lolevel_vb - $lolevel_last_vb
     if abs(lolevel_step) > 2e-3
       let lolevel_secant = (lolevel_error - $lolevel_last_error) / lolevel_step
-      if lolevel_secant > 0.5
-        if lolevel_secant < 1.2
+      if lolevel_secant > 0.1
+        if lolevel_secant < 1.5
           set lolevel_slope = $&lolevel_secant
         end
       end

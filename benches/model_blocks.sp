@@ -43,24 +43,25 @@ vout_b out_b 0 dc 0.9 ac 1
 xload_b vdd mid_b out_b load
 
 * running circuit started at the balance of the vb_lo loop
+.param lolevel_passes=2
 .include "lolevel.inc"
 
 .control
 save v(vdd) v(rfin_run) v(xdut.d_cg) v(xdut.xcore.d_cs) v(ifi_p) v(xdut.xcore.mid_ip) v(xdut.lo_ip) v(xdut.lo_qp) v(xdut.lo_in) v(xdut.lo_qn) v(xdut.vb_cg) v(xdut.vb_sink) v(xdut.vb_csn) v(xdut.vb_csp) v(hold_ip) v(hold_in) v(vload_ip) v(rfin) v(d_cg) v(d_cs) v(out_ip) v(mid_in)
-tran 2p 40n 0 4p
+tran 2p 25n 0 4p
 
 * running means, from the conversion bench's settling time to the end of the run
-meas tran rfin_running_v avg v(rfin_run) from=10n to=40n
-meas tran dcg_running_v avg v(xdut.d_cg) from=10n to=40n
-meas tran dcs_running_v avg v(xdut.xcore.d_cs) from=10n to=40n
-meas tran out_running_v avg v(ifi_p) from=10n to=40n
-meas tran mid_running_v avg v(xdut.xcore.mid_ip) from=10n to=40n
-meas tran vb_cg_v avg v(xdut.vb_cg) from=10n to=40n
-meas tran vb_sink_v avg v(xdut.vb_sink) from=10n to=40n
-meas tran vb_csn_v avg v(xdut.vb_csn) from=10n to=40n
-meas tran vb_csp_v avg v(xdut.vb_csp) from=10n to=40n
-meas tran lo_top_v max v(xdut.lo_ip) from=39.583n to=40n
-meas tran lo_bottom_v min v(xdut.lo_ip) from=39.583n to=40n
+meas tran rfin_running_v avg v(rfin_run) from=10n to=25n
+meas tran dcg_running_v avg v(xdut.d_cg) from=10n to=25n
+meas tran dcs_running_v avg v(xdut.xcore.d_cs) from=10n to=25n
+meas tran out_running_v avg v(ifi_p) from=10n to=25n
+meas tran mid_running_v avg v(xdut.xcore.mid_ip) from=10n to=25n
+meas tran vb_cg_v avg v(xdut.vb_cg) from=10n to=25n
+meas tran vb_sink_v avg v(xdut.vb_sink) from=10n to=25n
+meas tran vb_csn_v avg v(xdut.vb_csn) from=10n to=25n
+meas tran vb_csp_v avg v(xdut.vb_csp) from=10n to=25n
+meas tran lo_top_v max v(xdut.lo_ip) from=24.583n to=25n
+meas tran lo_bottom_v min v(xdut.lo_ip) from=24.583n to=25n
 
 * lo pulses at the switch gates of the running core
 set wr_singlescale

@@ -44,19 +44,20 @@ cln_p ln_p 0 1p
 cln_n ln_n 0 1p
 
 * running circuit started at the balance of the vb_lo loop
+.param lolevel_passes=2
 .include "lolevel.inc"
 
 .control
 save v(vdd) v(rfin_run) v(xdut.d_cg) v(xdut.xcore.d_cs) v(ifi_p) v(xdut.lo_ip) v(hold_ip) v(hold_in) v(vload_ip) v(rfin) v(d_cg) v(d_cs) v(out_ip) v(mid_in) v(y) v(zt_out) v(zt_out2) v(ln_p) v(ln_n)
-tran 2p 40n 0 4p
+tran 2p 25n 0 4p
 
 * running means, from the conversion bench's settling time to the end of the run
-meas tran rfin_running_v avg v(rfin_run) from=10n to=40n
-meas tran dcg_running_v avg v(xdut.d_cg) from=10n to=40n
-meas tran dcs_running_v avg v(xdut.xcore.d_cs) from=10n to=40n
-meas tran out_running_v avg v(ifi_p) from=10n to=40n
-meas tran lo_top_v max v(xdut.lo_ip) from=39n to=40n
-meas tran lo_bottom_v min v(xdut.lo_ip) from=39n to=40n
+meas tran rfin_running_v avg v(rfin_run) from=10n to=25n
+meas tran dcg_running_v avg v(xdut.d_cg) from=10n to=25n
+meas tran dcs_running_v avg v(xdut.xcore.d_cs) from=10n to=25n
+meas tran out_running_v avg v(ifi_p) from=10n to=25n
+meas tran lo_top_v max v(xdut.lo_ip) from=24n to=25n
+meas tran lo_bottom_v min v(xdut.lo_ip) from=24n to=25n
 set rfin_target = $&rfin_running_v
 set dcg_target = $&dcg_running_v
 set dcs_target = $&dcs_running_v

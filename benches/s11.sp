@@ -47,20 +47,21 @@ lbond rfb rfin 1n
 cpad rfin 0 0.2p
 
 * running circuit started at the balance of the vb_lo loop
+.param lolevel_passes=2
 .include "lolevel.inc"
 
 .control
 save v(rfin_run) v(xdut.d_cg) v(xdut.xcore.d_cs) v(ifi_p) v(xdut.lo_ip) v(hold_ip) v(hold_in) v(rfin) v(d_cg) v(xcore.d_cs) v(out_ip) v(xcore.mid_in) v(rfa)
-tran 2p 40n 0 4p
+tran 2p 25n 0 4p
 
 * running means, from the conversion bench's settling time to the end of the run
-meas tran rfin_running_v avg v(rfin_run) from=10n to=40n
-meas tran dcg_running_v avg v(xdut.d_cg) from=10n to=40n
-meas tran dcs_running_v avg v(xdut.xcore.d_cs) from=10n to=40n
-meas tran out_running_v avg v(ifi_p) from=10n to=40n
+meas tran rfin_running_v avg v(rfin_run) from=10n to=25n
+meas tran dcg_running_v avg v(xdut.d_cg) from=10n to=25n
+meas tran dcs_running_v avg v(xdut.xcore.d_cs) from=10n to=25n
+meas tran out_running_v avg v(ifi_p) from=10n to=25n
 * pulse levels over the last 2.5 ns, one whole period at the lowest lo of the band
-meas tran lo_top_v max v(xdut.lo_ip) from=37.5n to=40n
-meas tran lo_bottom_v min v(xdut.lo_ip) from=37.5n to=40n
+meas tran lo_top_v max v(xdut.lo_ip) from=22.5n to=25n
+meas tran lo_bottom_v min v(xdut.lo_ip) from=22.5n to=25n
 set rfin_target = $&rfin_running_v
 set dcg_target = $&dcg_running_v
 set dcs_target = $&dcs_running_v

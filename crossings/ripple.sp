@@ -31,6 +31,7 @@ cifq_p ifq_p 0 1p
 cifq_n ifq_n 0 1p
 
 * start at the balance of the vb_lo loop
+.param lolevel_passes=2
 .include "../benches/lolevel.inc"
 
 .control
