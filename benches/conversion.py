@@ -1,7 +1,7 @@
 import math
 import sys
 
-from measure import MeasureError, main, read_log, read_table, wrap_degrees
+from measure import MeasureError, check_window, main, read_log, read_table, wrap_degrees
 import numpy as np
 
 
@@ -25,14 +25,7 @@ def figures(folder):
     # window checks
     if incident <= 0 or frequency <= 0:
         raise MeasureError("rf_incident_v and if_hz must be positive")
-    if stop <= start:
-        raise MeasureError("window_stop_s is not after window_start_s")
-    periods = (stop - start) * frequency
-    if round(periods) < 1 or abs(periods - round(periods)) > 1e-3:
-        raise MeasureError(f"the window holds {periods:.4f} IF periods, not a whole number")
-    slack = 1e-6 * (stop - start)
-    if time[0] > start + slack or time[-1] < stop - slack:
-        raise MeasureError(f"data from {time[0]:.4g} s to {time[-1]:.4g} s do not cover the window")
+    check_window(time, start, stop, {"IF": frequency})
 
     in_phase = if_phasor(time, columns["vi"], start, stop, frequency)
     quadrature = if_phasor(time, columns["vq"], start, stop, frequency)

@@ -1,7 +1,7 @@
 import math
 import sys
 
-from measure import MeasureError, main, read_log, read_table
+from measure import MeasureError, check_window, main, read_log, read_table
 import numpy as np
 
 # top of the band in which radio regulations limit a receiver's spurious emission
@@ -30,15 +30,7 @@ def figures(folder):
     # window checks
     if lo <= 0 or intermediate <= 0 or resistance <= 0:
         raise MeasureError("lo_hz, if_hz and source_ohm must be positive")
-    if stop <= start:
-        raise MeasureError("window_stop_s is not after window_start_s")
-    for name, frequency in (("LO", lo), ("IF", intermediate)):
-        periods = (stop - start) * frequency
-        if round(periods) < 1 or abs(periods - round(periods)) > 1e-3:
-            raise MeasureError(f"the window holds {periods:.4f} {name} periods, not a whole number")
-    slack = 1e-6 * (stop - start)
-    if time[0] > start + slack or time[-1] < stop - slack:
-        raise MeasureError(f"data from {time[0]:.4g} s to {time[-1]:.4g} s do not cover the window")
+    check_window(time, start, stop, {"LO": lo, "IF": intermediate})
 
     orders = range(1, math.floor(TOP_HZ / lo * (1 + 1e-9)) + 1)
     if not orders:

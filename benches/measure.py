@@ -113,6 +113,19 @@ def read_table(folder, filename, names):
     return time, columns
 
 
+def check_window(time, start, stop, frequencies):
+    # the window must hold whole periods of every named frequency and lie inside the data
+    if stop <= start:
+        raise MeasureError("window_stop_s is not after window_start_s")
+    for name, frequency in frequencies.items():
+        periods = (stop - start) * frequency
+        if round(periods) < 1 or abs(periods - round(periods)) > 1e-3:
+            raise MeasureError(f"the window holds {periods:.4f} {name} periods, not a whole number")
+    slack = 1e-6 * (stop - start)
+    if time[0] > start + slack or time[-1] < stop - slack:
+        raise MeasureError(f"data from {time[0]:.4g} s to {time[-1]:.4g} s do not cover the window")
+
+
 def crossings(time, values, level, band=0.0):
     # a pass counts once the signal gets beyond level +- band, so ringing near the level is ignored
     state = np.where(values > level + band, 1, np.where(values < level - band, -1, 0))
