@@ -82,6 +82,7 @@ def main(argv=None):
     parser.add_argument("--lophase-run", required=True, help="folder of the lophase samples of the same corner")
     parser.add_argument("--work", required=True, help="scratch folder for the model runs")
     parser.add_argument("--out", required=True, help="csv record")
+    parser.add_argument("--run", required=True, help="the runs that made the inputs, for the record's first line")
     args = parser.parse_args(argv)
     try:
         base = read_parameters(args.model_params)
@@ -97,6 +98,7 @@ def main(argv=None):
         print(f"iip2_spread: {error}", file=sys.stderr)
         return 1
     with open(args.out, "w", newline="") as handle:
+        handle.write(f"# written by doc/iip2_spread.py from {args.run}\n")
         writer = csv.writer(handle)
         writer.writerow(["case", *(f"window_{name}_ps" for name in PHASES), "iip2_dbm"])
         for row in rows:
