@@ -10,7 +10,7 @@ corners=fast_hot_low,fast_cold_high,slow_cold_high,slow_hot_high,typical_hot_hig
 sweep_start
 
 # shortest bench of each block at every crossing
-for bench in conversion s11 noise lophase divstart startup; do
+for bench in conversion s11 noise headroom divstart startup; do
     run "$bench" "$bench" --corner "$corners" --samples 0
 done
 
