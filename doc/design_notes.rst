@@ -267,13 +267,19 @@ Loop amplifier in triode at the hot corners
    The first amplifier took both inputs through dividers from VDD up to about 0.8 V into an NMOS pair. The loop-gain bench read 3.4 dB of DC loop gain at fast_hot and an amplifier input 16 mV off balance at slow_hot, and its operating point at typical showed the tail at 0.579 V under an output of 0.638 V, 59 mV of VDS on the output device. The pair's VGS falls to about 0.3 V at the hot corners in weak inversion, so the tail rises with the input and meets the output. A PMOS pair now takes D_CG unshifted, and the loop gain reads 25.9 to 29.5 dB.
 
 Clamp conducting at the running level
-   A single PMOS from VB_LO to VSS with its gate at RFIN was meant to act only with the clock held. At typical the loop-gain bench read 0.3 of loop gain at 1 kHz with VB_LO at 0.617 V and RFIN near 0.22 V, 0.4 V of gate drive against a threshold of about 0.4 V. Two stacked PMOS diodes now set the clamp at about RFIN plus two thresholds.
+   A single PMOS from VB_LO to VSS with its gate at RFIN was meant to act only with the clock held. At typical the loop-gain bench read 0.3 of loop gain at 1 kHz with VB_LO at 0.617 V and RFIN near 0.22 V, 0.4 V of gate drive against a threshold of about 0.4 V. Two stacked PMOS diodes then set the clamp at about RFIN plus two thresholds. That clamp still left the held level near 0.9 to 1.0 V and the first pulses after a held clock near 2 V, so it was replaced by the stop detector that holds VB_LO near ground while the LO is stopped (LO drive over the supply range, Start-up and hazards).
 
 LO bench restarted from the end of its pass
    The first balance passes restarted each coupled gate from its value at the end of the pass. At that instant, a whole number of LO periods from the start, LO_QN is still high and LO_IP low, while the divider's .ic makes LO_IP the phase that is high, so each coupling capacitor started with the wrong charge. lophase at slow_hot and 1.32 V read a LO_QN top of 1.92 V and 28.7 degrees of phase error. The gates now restart about the corrected VB_LO with the pulse shape measured in the pass, LO_IP at its top and the others at their bottoms.
 
 LO_IP gate off its running level after 10 ns
    With that restart LO_IP still read a mean 42 mV above VB_LO and a top 45 mV above the other phases at slow_hot and 1.32 V, decaying with the coupling network's 7.5 ns, and the conversion bench at typical read 15.44 dB on I against 15.19 dB on Q. Each gate now starts further from its running level by the offset its mean showed in the pass before, which brings LO_IP to about 20 mV above the others. The pulse top is read on the highest of the four phases, so that residue reads the top high.
+
+Held VB_LO half way up at typical
+   The first stop detector used 0.13 um gate detectors and a 0.3 uA pull-up. From the held operating point the lostart bench read VB_LO at 0.367 V at typical and 1.32 V, because the detectors' gates sit at VB_LO and leaked against the weak pull-up, so STOP and the hold settled half way. The detectors are now 0.5 um long and the pull-up 2.5 uA, and the held VB_LO reads 9 to 15 mV.
+
+Balance passes misled at the hot corners at 1.08 V
+   The slope of the amplifier's input against VB_LO is about 0.3 at ss and ff, 85 C, 1.08 V against the 0.85 assumed, so one correction left the headroom bench with 12 to 20 mV at the amplifier's input, and a 6 ns first pass, tried to save time, read an error of the wrong size because the input filter had not settled. The bench now runs two passes of 12.5 ns and takes the slope of the second correction from them.
 
 Frozen S11 core read D_CG by its inner name
    With D_CG a port of wakiq_core, the S11 bench's v(xcore.d_cg) no longer existed and the bench stopped in its held-level search. It reads v(d_cg) now.

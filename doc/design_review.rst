@@ -300,13 +300,13 @@ The fix (LO drive over the supply range) was reviewed before it was built by one
    * - D4
      - When the LO starts after a held clock, three drivers rest low, so their gates first step up by the whole swing from the held VB_LO. With the built amplifier and clamp the first pulses at ss, 1.32 V, 85 C reach 2.04 V and still 1.74 V at 40 ns, above the thin oxide's 1.65 V. The signed-off design reached 1.91 V from the same state.
      - high
-     - Open. Resting all four drivers high while the clock is stopped, or holding VB_LO low until the LO runs, are the fixes to weigh.
-     - Listed in signoff/pending. An LO-start bench from the held-clock operating point at every corner at 1.32 V would cover it, at about 1.2 to 1.8 CPU-minutes a run.
+     - Fixed. Four small NMOS on the switch gates pull a node STOP low while any LO phase pulses, and a 2.5 uA pull-up lets STOP rise when the clock stops, which turns on an NMOS that holds VB_LO near ground. The stacked clamp is gone. From the held state VB_LO sits at 9 to 15 mV and the first pulses reach 1.00 to 1.05 V at typical and fast_hot at 1.32 V.
+     - Own row lo_start_top (at most 1.55 V) at both supply ends at every corner, from the lostart bench.
    * - D5
      - A bench that corrects VB_LO to the ideal balance (amplifier inputs equal) prints figures at a level the circuit never reaches, because the amplifier's finite gain leaves a static error, and the first slope estimate (0.43) was off the measured 0.28 to 0.38 of that amplifier.
      - high
-     - Fixed. The bench takes the slope from its two passes, prints the amplifier's remaining input difference and the VB_LO drift over its window, and the drift reads under 1 mV in every run, so the window sits at the loop's own balance.
-     - loop_input_mv and vb_lo_drift_mv on the lophase bench at every corner and supply end.
+     - Fixed. The headroom bench takes the slope from its two passes and prints the amplifier's remaining input difference. It reads -13 to 0 mV, against -6 to -10 mV of static error in the operating point of the loop-gain bench, so the window sits within a few millivolts of the loop's own balance, which lies below the ideal one. The VB_LO drift over the short window is printed too, but it is too small to show a balance by itself.
+     - loop_input_mv on the headroom bench at every corner and supply end. The loop-gain bench's loop_input_mv.
    * - D6
      - Only the CG switches are widened, but the loop lowers VB_LO for all eight gates, so the lowest D_CS at ss, 1.08 V, -40 C falls from 0.43 to 0.29 V, below the plan's 0.30 V crossover target.
      - low

@@ -75,19 +75,19 @@ The loop-gain bench (loopgain) breaks the loop at the amplifier output with the 
 Start-up and hazards
 --------------------
 
-The tail current slews VB_LO by about 1 V/us, so the loop follows the 10 us supply ramp, and the start-up bench reads 0.73 us at typical with VB_LO among the bias lines. With the clock held, every coupled gate sits at VB_LO and all four switches share the current, so the loop drives VB_LO up towards RFIN + V_T + VGS. Two stacked PMOS diodes from VB_LO to VSS, the lower one gated by RFIN, limit that level to about RFIN plus two thresholds and stay off at every running level. That is not low enough: when the LO starts after a held clock, three of the four drivers rest low, so their gates first step up by the whole swing from the held VB_LO. At ss, 1.32 V, 85 C the first pulses reach about 2.0 V and are still above 1.7 V after 40 ns, against the thin oxide's 1.65 V (review of this fix, LO start from the held-clock operating point). This case stays open. Resting all four drivers high while the clock is stopped, or holding VB_LO low until the LO runs, are the fixes to weigh.
+The tail current slews VB_LO by about 1 V/us, so the loop follows the 10 us supply ramp. With the clock held, every coupled gate sits at VB_LO and all four switches share the current, so the loop would drive VB_LO up towards RFIN + V_T + VGS. When the LO then started, three of the four drivers, which rest low, would step their gates up by the whole swing from that level, about 2 V at ss, 1.32 V, 85 C (review of this fix, D4). VB_LO is therefore held near ground while the LO is stopped. Four small NMOS (0.5 by 0.5 um), one on each switch gate, pull a node STOP low whenever any phase pulses, which with the overlapping phases is always, and a 2.5 uA pull-up from PBIAS lets STOP rise when the clock stops. STOP then turns on an NMOS that holds VB_LO near ground, which keeps the gate detectors off, so the held state holds itself. When the clock starts, the first pulses reach VB_LO plus the swing, about 1.05 V, the detectors pull STOP down within a pulse, and the loop takes VB_LO up to its running level in about 0.6 us, during which the pulses are low and the gain is reduced. The lostart bench holds the clock for 1 ns from the held operating point and reads the highest gate over the next 15 ns (own row lo_start_top, at most 1.55 V, at both supply ends). The start-up bench, with the clock held, reads 0.41 us at typical and 0.84 us at fast_hot.
 
-The divider to RFIN draws about 7 uA from VDD, 0.5% of the CG current. The amplifier draws 5 uA.
+The divider to RFIN draws about 7 uA from VDD, 0.5% of the CG current. The amplifier draws 5 uA and the stop pull-up 2.5 uA.
 
 Benches
 -------
 
-The loop settles in about 1 us, far longer than the short benches can run, and an operating point with the clock held gives the start-up level of VB_LO, not the running one. Each bench that runs the LO with the core therefore includes benches/lolevel.inc, which runs two passes of about 12.5 ns (a whole number of LO periods) from .ic levels, measures the amplifier's inputs over the last two periods, and moves VB_LO and the four coupled gates by the difference over the measured slope of Y against VB_LO. The bench's own window then starts 10 ns after the last correction. The loop itself moves VB_LO by well under a millivolt in that window, so each LO bench prints the amplifier's remaining input difference (loop_input_mv) and the VB_LO drift over its window (vb_lo_drift_mv). A drift near zero means that the amplifier's output current is near zero, so the window sits at the loop's own balance with its finite-gain error, and not at the ideal one. The settling of the loop itself is shown by the start-up bench and its stability by the loop-gain bench (own row lo_loop_phase_margin, at least 45 degrees at every corner).
+The loop settles in about 1 us, far longer than the short benches can run, and an operating point with the clock held gives the held level of VB_LO, not the running one. Each bench that runs the LO with the core therefore includes benches/lolevel.inc, which runs one or two passes of about 12.5 ns (a whole number of LO periods) from .ic levels, measures the amplifier's inputs over the last two periods, and moves VB_LO and the four coupled gates by the difference over the slope of Y against VB_LO. The second pass measures that slope, which runs from about 0.3 at the hot corners at 1.08 V to 0.85 elsewhere. The headroom, conversion, noise, s11 and model benches take two passes. The lophase bench takes one, because the phase error hardly follows VB_LO and its 30 samples share this cost. The window of the headroom, lophase and conversion benches opens 25 ns after the last start: the coupled gates keep about 30 mV of their start after 10 ns and 6 mV after 25 ns (design notes), and the nominal phase error at slow_cold falls from 1.52 to 0.33 degrees between the two. Each LO bench prints the amplifier's remaining input difference (loop_input_mv), which reads -13 to 0 mV against -6 to -10 mV of static error in the loop-gain bench's operating point. The settling of the loop itself is shown by the start-up bench, and its stability by the loop-gain bench (own row lo_loop_phase_margin, at least 45 degrees at every corner).
 
 Results
 -------
 
-The lophase bench, LO generator and extracted core with the loop, no RF input, LO 2.4 GHz, reads (`signoff sim` of lophase at both supply ends, work tree of commit c6543f4, schematic LO generator, bias and loop, extracted core):
+The headroom bench (LO generator and extracted core with the loop, no RF input, LO 2.4 GHz) read, before the 25 ns window and the stop detector (`signoff sim` at both supply ends, work tree of commit c6543f4, schematic LO generator, bias and loop, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -147,4 +147,4 @@ The lophase bench, LO generator and extracted core with the loop, no RF input, L
      - 0.660
      - -0.2
 
-The pulse top is the highest of the four phases. LO_IP reads about 20 mV above the other three because its gate starts 10 ns before the window at its pulse top and has not fully settled, so the top is read high rather than low.
+The pulse top is the highest of the four phases. In these runs the window opened 10 ns after the start, and LO_IP read about 20 mV above the other three because its gate had not settled, so the top was read high. The README gives the figures of the CI run with the 25 ns window.
