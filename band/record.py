@@ -63,6 +63,30 @@ def read_summary(sweep):
     return runs, commit
 
 
+def read_summary_lines(sweep):
+    # run names in the order of the sweep, and its commit, for any sweep of benches/sweep.sh
+    path = sweep / "summary.log"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error.strerror}") from None
+    names, commit = [], None
+    for line in lines:
+        if line.startswith("== "):
+            match = re.match(r"^== (\w+): signoff sim ", line)
+            if not match:
+                raise RecordError(f"{path}: cannot parse the command line '{line}'")
+            names.append(match.group(1))
+        elif line.startswith("commit "):
+            match = COMMIT.match(line)
+            if not match:
+                raise RecordError(f"{path}: cannot parse the commit line '{line}'")
+            commit = match.group(1) + (" with changes" if match.group(2) else "")
+    if commit is None:
+        raise RecordError(f"{path}: no commit line, so the sweep did not finish")
+    return names, commit
+
+
 def read_rows(config):
     rows, pending = {}, [ROOT / config]
     while pending:
