@@ -39,7 +39,7 @@ let ripple_vector = 25e-9 + 5 * $lolevel_tlo
 set ripple_stop = $&ripple_vector
 let ripple_vector = 25e-9 + $lolevel_tlo
 set ripple_from = $&ripple_vector
-save v(vddlo)
+save v(vddlo) v(xdut.lo_ip) v(xdut.lo_qp) v(xdut.lo_in) v(xdut.lo_qn)
 tran 1p $ripple_stop 25n 1p
 meas tran vddlo_ripple_v pp v(vddlo) from=$ripple_from to=$ripple_stop
 let ripple_vector = 1e12 * $lolevel_tlo

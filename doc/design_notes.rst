@@ -278,6 +278,9 @@ LO_IP gate off its running level after 10 ns
 Held VB_LO half way up at typical
    The first stop detector used 0.13 um gate detectors and a 0.3 uA pull-up. From the held operating point the lostart bench read VB_LO at 0.367 V at typical and 1.32 V, because the detectors' gates sit at VB_LO and leaked against the weak pull-up, so STOP and the hold settled half way. The detectors are now 0.5 um long and the pull-up 2.5 uA, and the held VB_LO reads 9 to 15 mV.
 
+Stop detector latched on during a slow supply ramp
+   The first stop detectors were NMOS from STOP to VSS with their gates on the switch gates, so with the clock held they compared VB_LO itself with their threshold. The start-up crossing with a 1 ms ramp at fast_hot ended with VB_LO at 0.898 V and the clock held, because the loop raised VB_LO above the detectors' threshold before the pull-up had raised STOP, and from there the detectors kept the hold off. Each detector now sits between a phase and its opposite phase (source on LO_IN for the LO_IP detector, and so on), so a held clock, with every gate at VB_LO, leaves every detector off at any VB_LO. Running, STOP sits near the bottom of the pulses (0.3 to 0.45 V), so two inverters, the first with a strong PMOS that trips well above that level, drive the hold device. With a 100 us ramp VB_LO now stays below 62 mV with the clock held at typical and fast_hot.
+
 Balance passes misled at the hot corners at 1.08 V
    The slope of the amplifier's input against VB_LO is about 0.3 at ss and ff, 85 C, 1.08 V against the 0.85 assumed, so one correction left the headroom bench with 12 to 20 mV at the amplifier's input, and a 6 ns first pass, tried to save time, read an error of the wrong size because the input filter had not settled. The bench now runs two passes of 12.5 ns and takes the slope of the second correction from them.
 

@@ -300,7 +300,7 @@ The fix (LO drive over the supply range) was reviewed before it was built by one
    * - D4
      - When the LO starts after a held clock, three drivers rest low, so their gates first step up by the whole swing from the held VB_LO. With the built amplifier and clamp the first pulses at ss, 1.32 V, 85 C reach 2.04 V and still 1.74 V at 40 ns, above the thin oxide's 1.65 V. The signed-off design reached 1.91 V from the same state.
      - high
-     - Fixed. Four small NMOS on the switch gates pull a node STOP low while any LO phase pulses, and a 2.5 uA pull-up lets STOP rise when the clock stops, which turns on an NMOS that holds VB_LO near ground. The stacked clamp is gone. From the held state VB_LO sits at 9 to 15 mV and the first pulses reach 1.00 to 1.05 V at typical and fast_hot at 1.32 V.
+     - Fixed. Four small NMOS, each between one switch gate and the opposite phase's, pull a node STOP down while the LO runs, and a pull-up lets STOP rise when the clock stops, which through two inverters turns on an NMOS that holds VB_LO near ground. The stacked clamp is gone. From the held state VB_LO sits at 9 to 15 mV and the first pulses reach 1.00 to 1.05 V at typical and fast_hot at 1.32 V.
      - Own row lo_start_top (at most 1.55 V) at both supply ends at every corner, from the lostart bench.
    * - D5
      - A bench that corrects VB_LO to the ideal balance (amplifier inputs equal) prints figures at a level the circuit never reaches, because the amplifier's finite gain leaves a static error, and the first slope estimate (0.43) was off the measured 0.28 to 0.38 of that amplifier.

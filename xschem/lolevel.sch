@@ -71,51 +71,83 @@ T {dominant pole, 1 mhz loop} 60 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M8 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l101 sig_type=std_logic lab=STOP}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l102 sig_type=std_logic lab=LO_IP}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l103 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {one per phase, long for low leakage when held} 60 1240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l201 sig_type=std_logic lab=STOP}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l202 sig_type=std_logic lab=LO_IP}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l203 sig_type=std_logic lab=LO_IN}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l204 sig_type=std_logic lab=VSS}
+T {on while its phase is above its opposite} 60 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=M9 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 420 1170 0 1 {name=l105 sig_type=std_logic lab=STOP}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l106 sig_type=std_logic lab=LO_QP}
-C {devices/lab_pin.sym} 420 1230 0 1 {name=l107 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 1200 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {one per phase, long for low leakage when held} 460 1240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 1170 0 1 {name=l205 sig_type=std_logic lab=STOP}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l206 sig_type=std_logic lab=LO_IN}
+C {devices/lab_pin.sym} 420 1230 0 1 {name=l207 sig_type=std_logic lab=LO_IP}
+C {devices/lab_pin.sym} 420 1200 0 1 {name=l208 sig_type=std_logic lab=VSS}
+T {on while its phase is above its opposite} 460 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=M10 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 820 1170 0 1 {name=l109 sig_type=std_logic lab=STOP}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l110 sig_type=std_logic lab=LO_IN}
-C {devices/lab_pin.sym} 820 1230 0 1 {name=l111 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 1200 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {one per phase, long for low leakage when held} 860 1240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 1170 0 1 {name=l209 sig_type=std_logic lab=STOP}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l210 sig_type=std_logic lab=LO_QP}
+C {devices/lab_pin.sym} 820 1230 0 1 {name=l211 sig_type=std_logic lab=LO_QN}
+C {devices/lab_pin.sym} 820 1200 0 1 {name=l212 sig_type=std_logic lab=VSS}
+T {on while its phase is above its opposite} 860 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=M11 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 1220 1170 0 1 {name=l113 sig_type=std_logic lab=STOP}
-C {devices/lab_pin.sym} 1180 1200 0 0 {name=l114 sig_type=std_logic lab=LO_QN}
-C {devices/lab_pin.sym} 1220 1230 0 1 {name=l115 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1220 1200 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {one per phase, long for low leakage when held} 1260 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M12 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {devices/lab_pin.sym} 1220 1170 0 1 {name=l213 sig_type=std_logic lab=STOP}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l214 sig_type=std_logic lab=LO_QN}
+C {devices/lab_pin.sym} 1220 1230 0 1 {name=l215 sig_type=std_logic lab=LO_QP}
+C {devices/lab_pin.sym} 1220 1200 0 1 {name=l216 sig_type=std_logic lab=VSS}
+T {on while its phase is above its opposite} 1260 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M12 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l217 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l218 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l219 sig_type=std_logic lab=STOP}
+C {devices/lab_pin.sym} 20 1500 0 1 {name=l220 sig_type=std_logic lab=VDD}
+T {pull-up, about 1 uA} 60 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 420 1470 0 1 {name=l221 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 380 1500 0 0 {name=l222 sig_type=std_logic lab=STOP}
+C {devices/lab_pin.sym} 420 1530 0 1 {name=l223 sig_type=std_logic lab=RUN}
+C {devices/lab_pin.sym} 420 1500 0 1 {name=l224 sig_type=std_logic lab=VDD}
+T {strong pmos, trips well above the low stop level} 460 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 820 1470 0 1 {name=l225 sig_type=std_logic lab=RUN}
+C {devices/lab_pin.sym} 780 1500 0 0 {name=l226 sig_type=std_logic lab=STOP}
+C {devices/lab_pin.sym} 820 1530 0 1 {name=l227 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 1500 0 1 {name=l228 sig_type=std_logic lab=VSS}
+T {inverter} 860 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 20 1470 0 1 {name=l117 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 1500 0 0 {name=l118 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 20 1530 0 1 {name=l119 sig_type=std_logic lab=STOP}
-C {devices/lab_pin.sym} 20 1500 0 1 {name=l120 sig_type=std_logic lab=VDD}
-T {pull-up, 2.5 uA, against the off detectors} 60 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=M13 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {devices/lab_pin.sym} 1220 1470 0 1 {name=l229 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=l230 sig_type=std_logic lab=RUN}
+C {devices/lab_pin.sym} 1220 1530 0 1 {name=l231 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 1220 1500 0 1 {name=l232 sig_type=std_logic lab=VDD}
+T {inverter} 1260 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l233 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l234 sig_type=std_logic lab=RUN}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l235 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=l236 sig_type=std_logic lab=VSS}
+T {inverter} 60 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1800 0 0 {name=M13 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 420 1470 0 1 {name=l121 sig_type=std_logic lab=VB_LO}
-C {devices/lab_pin.sym} 380 1500 0 0 {name=l122 sig_type=std_logic lab=STOP}
-C {devices/lab_pin.sym} 420 1530 0 1 {name=l123 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 1500 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {holds vb_lo low while the lo is stopped} 460 1540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 1770 0 1 {name=l237 sig_type=std_logic lab=VB_LO}
+C {devices/lab_pin.sym} 380 1800 0 0 {name=l238 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 420 1830 0 1 {name=l239 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 1800 0 1 {name=l240 sig_type=std_logic lab=VSS}
+T {holds vb_lo low while the lo is stopped} 460 1840 0 0 0.2 0.2 {}
 C {devices/opin.sym} -300 0 0 0 {name=p1 lab=VB_LO}
 C {devices/ipin.sym} -300 30 0 0 {name=p2 lab=D_CG}
 C {devices/ipin.sym} -300 60 0 0 {name=p3 lab=RFIN}
