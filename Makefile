@@ -19,7 +19,7 @@ build/netlist/wakiq_core.spice: build/netlist/gm.spice build/netlist/quad.spice 
 
 layout: build/gds/wakiq_core.gds
 
-build/gds/wakiq_core.gds: layout/wakiq_core.py
+build/gds/wakiq_core.gds: layout/wakiq_core.py layout/canvas.py
 	@mkdir -p build/gds
 	klayout -zz -rd gds=$@ -r layout/wakiq_core.py
 

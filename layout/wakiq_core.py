@@ -3,113 +3,16 @@ import sys
 
 import pya
 
-LAYERS = {
-    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
-    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
-    "topvia1": (125, 0), "tm1": (126, 0), "topvia2": (133, 0), "tm2": (134, 0),
-}
-METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
-
-# cut size, cut space, enclosure by the metal below and by the metal above
-CUTS = {
-    "via1": (0.19, 0.29, 0.06, 0.06), "via2": (0.19, 0.29, 0.06, 0.06),
-    "via3": (0.19, 0.29, 0.06, 0.06), "via4": (0.19, 0.29, 0.06, 0.06),
-    "topvia1": (0.42, 0.42, 0.1, 0.42), "topvia2": (0.9, 1.06, 0.5, 0.5),
-}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from canvas import Canvas, Mos, strip_centre  # noqa: E402
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 top = layout.create_cell("wakiq_core")
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x0, y0, x1, y1):
-    box = pya.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
-    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
-    return box
-
-
-def cut_array(cut, x0, y0, x1, y1):
-    size, space, _, _ = CUTS[cut]
-    pitch = size + space
-    nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
-    ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-    sx = x0 + (x1 - x0 - (nx - 1) * pitch - size) / 2
-    sy = y0 + (y1 - y0 - (ny - 1) * pitch - size) / 2
-    for i in range(nx):
-        for j in range(ny):
-            rect(cut, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
-
-
-def stack(x0, y0, x1, y1, lower, upper):
-    # metal on every level from lower to upper, cuts inside the largest enclosure
-    first, last = METALS.index(lower), METALS.index(upper)
-    for level in range(first, last + 1):
-        rect(METALS[level], x0, y0, x1, y1)
-    cuts = ["via1", "via2", "via3", "via4", "topvia1", "topvia2"]
-    for level in range(first, last):
-        cut = cuts[level]
-        margin = max(CUTS[cut][2], CUTS[cut][3])
-        cut_array(cut, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
-
-
-def label(layer, x, y, text, half=0.15):
-    number = LAYERS[layer][0]
-    box = pya.DBox(snap(x - half), snap(y - half), snap(x + half), snap(y + half))
-    top.shapes(layout.layer(number, 2)).insert(box)
-    top.shapes(layout.layer(number, 2)).insert(pya.DText(text, pya.DTrans(pya.DVector(snap(x), snap(y)))))
-    top.shapes(layout.layer(number, 25)).insert(pya.DText(text, pya.DTrans(pya.DVector(snap(x), snap(y)))))
-
-
-def pcell(name, params, x, y):
-    # a pcell as its own cell at (x, y); returns a lookup of its boxes on one layer
-    cell = layout.create_cell(name, "SG13_dev", params)
-    if cell is None:
-        sys.exit(f"pcell {name} {params} not made")
-    trans = pya.DTrans(pya.DVector(x, y))
-    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
-
-    def shapes(layer):
-        boxes = set()
-        for shape in cell.shapes(layout.layer(*LAYERS[layer])).each():
-            if shape.is_box():
-                box = shape.dbox.transformed(trans)
-                boxes.add((box.left, box.bottom, box.right, box.top))
-        return sorted(boxes)
-    return shapes
-
-
-class Mos:
-    def __init__(self, kind, w, l, ng, x, y):
-        self.shapes = pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)}, x, y)
-        self.finger = w / ng
-        self.x0, self.y0 = x, y
-        self.y1 = y + self.finger
-        self.strips = [s for s in self.shapes("m1") if abs((s[3] - s[1]) - self.finger) < 1e-3]
-        self.gates = self.shapes("gatpoly")
-        self.x1 = self.strips[-1][2] + 0.07
-
-    def gate_strap(self, side, ends=0.6):
-        # poly bar across the gate ends, contacted at every finger, with a metal1 bar over it
-        if side > 0:
-            p0, p1 = self.y1 + 0.18, self.y1 + 0.58
-        else:
-            p0, p1 = self.y0 - 0.58, self.y0 - 0.18
-        rect("gatpoly", self.gates[0][0] - 0.1, p0, self.gates[-1][2] + 0.1, p1)
-        mid = (p0 + p1) / 2
-        for gate in self.gates:
-            centre = (gate[0] + gate[2]) / 2
-            rect("cont", centre - 0.08, mid - 0.08, centre + 0.08, mid + 0.08)
-        return rect("m1", self.x0 - ends, mid - 0.13, self.x1 + ends, mid + 0.13)
-
-
-def strip_centre(strip):
-    return (strip[0] + strip[2]) / 2
+canvas = Canvas(layout, top)
+rect, cut_array, stack, label, pcell, tap = (canvas.rect, canvas.cut_array, canvas.stack, canvas.label,
+                                             canvas.pcell, canvas.tap)
 
 
 # switch quad
@@ -157,7 +60,7 @@ def switch_group(x0, seg, drain_of):
     positions = [x0 + k * (seg_w + gap) for k in range(6)]
     for row, y in ((0, y_row0), (1, y_row1)):
         for k, x in enumerate(positions):
-            device = Mos("nmos", seg["w"], 0.13, seg["ng"], x, y)
+            device = Mos(canvas, "nmos", seg["w"], 0.13, seg["ng"], x, y)
             outer = 1 if row == 0 else -1
             strap = device.gate_strap(outer, ends=-0.05)
             if k in (0, 5):
@@ -215,10 +118,6 @@ def switch_group(x0, seg, drain_of):
     return taps
 
 
-def tap(x, y, w, l):
-    pcell("ptap1", {"w": f"{snap(w)}u", "l": f"{snap(l)}u"}, x, y)
-
-
 # transconductor
 DEVICE_Y = 20.0
 LOWER = DEVICE_Y + 0.3
@@ -227,7 +126,7 @@ RFIN_Y = (14.0, 15.0)
 
 
 def gm_device(kind, w, l, ng, x, left_end, right_end):
-    device = Mos(kind, w, l, ng, x, DEVICE_Y)
+    device = Mos(canvas, kind, w, l, ng, x, DEVICE_Y)
     for side in (1, -1):
         strap = device.gate_strap(side)
         rect("m1", left_end, strap.bottom, right_end, strap.top)
