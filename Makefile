@@ -11,17 +11,24 @@ export KLAYOUT_PATH
 
 all: netlists layout pex model
 
-netlists: $(NETLISTS) build/netlist/wakiq_core.spice
+netlists: $(NETLISTS) build/netlist/wakiq_core.spice build/netlist/wakiq_logen.spice
 
 # the drawn core's schematic for lvs: its leaves and the level above them
 build/netlist/wakiq_core.spice: build/netlist/gm.spice build/netlist/quad.spice build/netlist/load.spice spice/wakiq_core.spice
 	cat $^ >$@
 
-layout: build/gds/wakiq_core.gds
+build/netlist/wakiq_logen.spice: build/netlist/ckbuf.spice build/netlist/latch.spice build/netlist/nand2.spice build/netlist/lobuf.spice build/netlist/locpl.spice spice/wakiq_logen.spice
+	cat $^ >$@
+
+layout: build/gds/wakiq_core.gds build/gds/wakiq_logen.gds
 
 build/gds/wakiq_core.gds: layout/wakiq_core.py layout/canvas.py
 	@mkdir -p build/gds
 	klayout -zz -rd gds=$@ -r layout/wakiq_core.py
+
+build/gds/wakiq_logen.gds: layout/wakiq_logen.py layout/canvas.py
+	@mkdir -p build/gds
+	klayout -zz -rd gds=$@ -r layout/wakiq_logen.py
 
 # magic keeps every finger as its own device, which makes a whole-circuit run four times slower, so the
 # main configuration simulates this copy with each device's fingers merged back and every capacitance kept

@@ -1,5 +1,3 @@
-import sys
-
 import pya
 
 LAYERS = {
@@ -69,7 +67,8 @@ class Canvas:
         # a pcell as its own cell at (x, y); returns a lookup of its boxes on one layer
         cell = self.layout.create_cell(name, "SG13_dev", params)
         if cell is None:
-            sys.exit(f"pcell {name} {params} not made")
+            # klayout ends a script's sys.exit with status 0, so raise
+            raise RuntimeError(f"pcell {name} {params} not made")
         trans = pya.DTrans(pya.DVector(x, y))
         self.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
@@ -90,10 +89,11 @@ class Mos:
     def __init__(self, canvas, kind, w, l, ng, x, y):
         self.canvas = canvas
         self.shapes = canvas.pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)}, x, y)
-        self.finger = w / ng
+        # the pcell rounds a finger to its grid, so take the drawn height
+        self.strips = [s for s in self.shapes("m1") if abs((s[3] - s[1]) - w / ng) < 0.01]
         self.x0, self.y0 = x, y
-        self.y1 = y + self.finger
-        self.strips = [s for s in self.shapes("m1") if abs((s[3] - s[1]) - self.finger) < 1e-3]
+        self.y1 = self.strips[0][3]
+        self.finger = self.y1 - y
         self.gates = self.shapes("gatpoly")
         self.x1 = self.strips[-1][2] + 0.07
 

@@ -27,24 +27,4 @@ xcouple_qp D_QP VB_LO LO_QP VSS locpl
 xcouple_in D_IN VB_LO LO_IN VSS locpl
 xcouple_qn D_QN VB_LO LO_QN VSS locpl
 
-* wire loads
-cw_ck CK VSS 20f
-cw_ckb CKB VSS 20f
-cw_i I VSS 5f
-cw_ib IB VSS 5f
-cw_q Q VSS 5f
-cw_qb QB VSS 5f
-cw_g_ip G_IP VSS 5f
-cw_g_in G_IN VSS 5f
-cw_g_qp G_QP VSS 5f
-cw_g_qn G_QN VSS 5f
-cw_d_ip D_IP VSS 20f
-cw_d_qp D_QP VSS 20f
-cw_d_in D_IN VSS 20f
-cw_d_qn D_QN VSS 20f
-cw_lo_ip LO_IP VSS 5f
-cw_lo_qp LO_QP VSS 5f
-cw_lo_in LO_IN VSS 5f
-cw_lo_qn LO_QN VSS 5f
-
 .ends wakiq_logen
