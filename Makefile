@@ -32,12 +32,13 @@ build/gds/wakiq_logen.gds: layout/wakiq_logen.py layout/canvas.py
 
 # magic keeps every finger as its own device, which makes a whole-circuit run four times slower, so the
 # main configuration simulates this copy with each device's fingers merged back and every capacitance kept
-pex: build/pex/wakiq_core.spice
+pex: build/pex/wakiq_core.spice build/pex/wakiq_logen.spice
 
-build/pex/wakiq_core.spice: build/gds/wakiq_core.gds build/netlist/wakiq_core.spice layout/merge_fingers.py
+# the schematic splits each set of fingers among its own devices on those nets, one mismatch draw each
+build/pex/%.spice: build/gds/%.gds build/netlist/%.spice layout/merge_fingers.py
 	@mkdir -p build/pex
-	signoff extract signoff/wakiq_core.toml wakiq_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/wakiq_core.spice $@
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@ build/netlist/$*.spice
 
 model: build/model/tb_wakiq
 
@@ -57,7 +58,7 @@ build/netlist/%.spice: xschem/%.sch
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	@grep -q '^\.subckt $* ' $@
 
-test: netlists model
+test: netlists model pex
 	$(PYTHON) -m pytest -q tests
 
 conversion: netlists layout pex

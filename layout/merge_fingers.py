@@ -34,7 +34,75 @@ def device(line):
     return name, drain, gate, source, bulk, model, params
 
 
-def merge(lines):
+def nanometres(length):
+    return round(length * 1e9, 3)
+
+
+def subcircuits(lines):
+    found, body = {}, None
+    for line in lines:
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        if tokens[0].lower() == ".subckt":
+            body = []
+            found[tokens[1].lower()] = ([pin.lower() for pin in tokens[2:] if "=" not in pin], body)
+        elif tokens[0].lower() == ".ends":
+            body = None
+        elif body is not None:
+            if tokens[0] == "+" or tokens[0].startswith("+"):
+                body[-1] = body[-1] + " " + line.lstrip("+ ")
+            else:
+                body.append(line)
+    return found
+
+
+def flatten(lines, top):
+    # every mos under top, with nets named as in the extraction (instance x1, net n: x1_n)
+    cells = subcircuits(lines)
+    if top.lower() not in cells:
+        raise ExtractError(f"the schematic holds no subcircuit {top}")
+    devices = []
+
+    def expand(cell, nets, prefix):
+        ports, body = cells[cell]
+        for line in body:
+            tokens = line.split()
+            if tokens[0][:1] not in "Xx":
+                continue
+            positional = [token for token in tokens[1:] if "=" not in token]
+            model, pins = positional[-1].lower(), [nets.get(pin.lower(), prefix + pin.lower())
+                                                   for pin in positional[:-1]]
+            if model in MOS:
+                params = dict(token.lower().split("=", 1) for token in tokens[1:] if "=" in token)
+                if len(pins) != 4 or "w" not in params or "l" not in params:
+                    raise ExtractError(f"unreadable schematic device: {line}")
+                if params.get("m", "1") != "1":
+                    raise ExtractError(f"m other than 1 on a schematic device: {line}")
+                devices.append({"name": prefix + tokens[0], "model": model, "pins": pins,
+                                "w": value(params["w"], line), "l": value(params["l"], line)})
+            elif model in cells:
+                inner = cells[model][0]
+                if len(inner) != len(pins):
+                    raise ExtractError(f"{len(pins)} pins on an instance of {model}, which has {len(inner)}: {line}")
+                expand(model, dict(zip(inner, pins)), prefix + tokens[0].lower() + "_")
+
+    ports = cells[top.lower()][0]
+    expand(top.lower(), {port: port for port in ports}, "")
+    return devices
+
+
+def schematic_index(devices):
+    index = {}
+    for found in devices:
+        drain, gate, source, bulk = found["pins"]
+        first, second = sorted((drain, source))
+        key = (found["model"], first, second, gate, bulk, nanometres(found["l"]))
+        index.setdefault(key, []).append(found)
+    return index
+
+
+def merge(lines, schematic=None):
     groups, order, kept = {}, [], []
     for line in lines:
         if not line[:1] in "Xx" or len(line.split()) < 6 or line.split()[5] not in MOS:
@@ -62,6 +130,7 @@ def merge(lines):
                            ("second", drain_area if swapped else source_area)):
             group[side] = [total + extra for total, extra in zip(group[side], area)]
 
+    index = None if schematic is None else schematic_index(schematic)
     out = []
     for _, item in kept:
         if isinstance(item, str):
@@ -69,22 +138,60 @@ def merge(lines):
             continue
         model, first, second, gate, bulk, length = item
         group = groups[item]
-        out.append(f"{group['name']} {first} {gate} {second} {bulk} {model} w={group['w'] * 1e6:.6g}u l={length} "
-                   f"ng={group['ng']} ad={group['first'][0] * 1e12:.6g}p pd={group['first'][1] * 1e6:.6g}u "
-                   f"as={group['second'][0] * 1e12:.6g}p ps={group['second'][1] * 1e6:.6g}u")
+        shares = [(group["name"], 1.0)]
+        if index is not None:
+            shares = split(index, item, group)
+        for name, share in shares:
+            ng = round(group["ng"] * share)
+            out.append(f"{name} {first} {gate} {second} {bulk} {model} w={group['w'] * share * 1e6:.6g}u "
+                       f"l={length} ng={ng} ad={group['first'][0] * share * 1e12:.6g}p "
+                       f"pd={group['first'][1] * share * 1e6:.6g}u as={group['second'][0] * share * 1e12:.6g}p "
+                       f"ps={group['second'][1] * share * 1e6:.6g}u")
+    if index:
+        missing = sorted(found["name"] for devices in index.values() for found in devices)
+        raise ExtractError(f"schematic devices with no fingers in the layout: {' '.join(missing)}")
     return out
 
 
+def split(index, item, group):
+    # fingers on one set of nets go back to the schematic devices on those nets, each with its own
+    # mismatch draw, in the proportion of their widths
+    model, first, second, gate, bulk, length = item
+    key = (model, *sorted((first.lower(), second.lower())), gate.lower(), bulk.lower(),
+           nanometres(value(length, length)))
+    devices = index.pop(key, None)
+    if devices is None:
+        raise ExtractError(f"fingers of {model} on {first} {gate} {second} {bulk}, l={length}, "
+                           "match no schematic device")
+    total = sum(found["w"] for found in devices)
+    if abs(group["w"] - total) > 0.01 * total:
+        raise ExtractError(f"fingers on {first} {gate} {second} {bulk} add up to {group['w'] * 1e6:.4g} um, "
+                           f"the schematic devices there to {total * 1e6:.4g} um")
+    shares = []
+    for found in sorted(devices, key=lambda entry: entry["name"]):
+        share = found["w"] / total
+        if abs(group["ng"] * share - round(group["ng"] * share)) > 1e-6 or round(group["ng"] * share) < 1:
+            raise ExtractError(f"{group['ng']} fingers on {first} {gate} {second} {bulk} do not divide "
+                               f"among the schematic devices there")
+        shares.append(("X" + found["name"].replace(".", "_"), share))
+    return shares
+
+
 def main(argv):
-    if len(argv) != 3:
-        print("usage: merge_fingers.py EXTRACTED MERGED", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: merge_fingers.py EXTRACTED MERGED [SCHEMATIC]", file=sys.stderr)
         return 2
     try:
         with open(argv[1]) as source:
             lines = source.read().splitlines()
-        if not any(line.lower().startswith(".subckt") for line in lines):
+        tops = [line.split()[1] for line in lines if line.lower().startswith(".subckt") and len(line.split()) > 1]
+        if not tops:
             raise ExtractError(f"{argv[1]} holds no subcircuit")
-        merged = merge(lines)
+        schematic = None
+        if len(argv) == 4:
+            with open(argv[3]) as source:
+                schematic = flatten(source.read().splitlines(), tops[0])
+        merged = merge(lines, schematic)
     except (OSError, ExtractError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1

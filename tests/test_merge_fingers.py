@@ -81,3 +81,89 @@ def test_missing_or_empty_input_fails(tmp_path):
     assert merge_fingers.main(["merge_fingers.py", str(tmp_path / "none.spice"), str(tmp_path / "out")]) == 1
     status, _ = merged(tmp_path, ["* nothing here"])
     assert status == 1
+
+
+# fingers split back among parallel schematic devices
+PARALLEL = ROOT / "tests" / "cases" / "parallel_extracted.spice"
+PARALLEL_SCHEMATIC = ROOT / "tests" / "cases" / "parallel_schematic.spice"
+
+
+def split_run(tmp_path, lines=None, schematic=PARALLEL_SCHEMATIC):
+    source = tmp_path / "extracted.spice"
+    source.write_text("\n".join(lines or PARALLEL.read_text().splitlines()) + "\n")
+    target = tmp_path / "merged.spice"
+    status = merge_fingers.main(["merge_fingers.py", str(source), str(target), str(schematic)])
+    return status, target
+
+
+def test_parallel_devices_keep_their_own_draws(tmp_path):
+    status, target = split_run(tmp_path)
+    assert status == 0
+    found = devices(target)
+    assert sorted(found) == ["Xxone_XMNa", "Xxone_XMNb", "Xxone_XMNc", "Xxone_XMPa", "Xxone_XMPb"]
+    widths = {name: (params["w"], params["ng"]) for name, (_, params) in found.items()}
+    assert widths["Xxone_XMNa"] == ("2u", "2") and widths["Xxone_XMNb"] == ("2u", "2")
+    assert widths["Xxone_XMNc"] == ("4u", "4")
+
+    # the out side of the eight fingers is 1.6 pf of junction, shared as the widths are
+    pins, params = found["Xxone_XMNc"]
+    side = {pins[0]: params["ad"], pins[2]: params["as"]}
+    assert side["OUT"] == "0.8p" and side["VSS"] == "1.2p"
+    assert found["Xxone_XMPb"][0] == ["VDD", "IN", "xone_n", "VDD"]
+
+
+def test_missing_finger_fails(tmp_path):
+    lines = [line for line in PARALLEL.read_text().splitlines() if not line.startswith("X7 ")]
+    status, _ = split_run(tmp_path, lines)
+    assert status == 1
+
+
+def test_missing_schematic_device_fails(tmp_path):
+    lines = [line for line in PARALLEL.read_text().splitlines() if not line.startswith("X9 ")]
+    status, _ = split_run(tmp_path, lines)
+    assert status == 1
+
+
+def test_fingers_on_other_nets_fail(tmp_path):
+    lines = PARALLEL.read_text().replace("X9 xone_n IN VDD", "X9 xone_n OUT VDD").splitlines()
+    status, _ = split_run(tmp_path, lines)
+    assert status == 1
+
+
+def test_schematic_without_the_cell_fails(tmp_path):
+    schematic = tmp_path / "other.spice"
+    schematic.write_text(PARALLEL_SCHEMATIC.read_text().replace("buffer", "driver"))
+    status, _ = split_run(tmp_path, schematic=schematic)
+    assert status == 1
+
+
+# the drawn blocks: as many mos of each kind (nets, w, l) as the schematic
+def kinds(devices):
+    found = {}
+    for model, drain, gate, source, bulk, width, length in devices:
+        key = (model, *sorted((drain.lower(), source.lower())), gate.lower(), bulk.lower(), round(length * 1e9))
+        found.setdefault(key, []).append(width)
+    return {key: sorted(widths) for key, widths in found.items()}
+
+
+@pytest.mark.parametrize("cell", ["wakiq_core", "wakiq_logen"])
+def test_drawn_block_keeps_every_schematic_device(cell):
+    schematic = ROOT / "build" / "netlist" / f"{cell}.spice"
+    merged = ROOT / "build" / "pex" / f"{cell}.spice"
+    for path in (schematic, merged):
+        assert path.exists(), f"{path} is missing: run make netlists pex"
+
+    expected = kinds((device["model"], *device["pins"], device["w"], device["l"])
+                     for device in merge_fingers.flatten(schematic.read_text().splitlines(), cell))
+    drawn = []
+    for line in merged.read_text().splitlines():
+        tokens = line.split()
+        if tokens and tokens[0][0] in "Xx" and len(tokens) > 5 and tokens[5] in merge_fingers.MOS:
+            name, drain, gate, source, bulk, model, params = merge_fingers.device(line)
+            drawn.append((model, drain, gate, source, bulk, merge_fingers.value(params["w"], line),
+                          merge_fingers.value(params["l"], line)))
+    found = kinds(drawn)
+    assert sorted(found) == sorted(expected)
+    for key, widths in expected.items():
+        assert len(found[key]) == len(widths), key
+        assert found[key] == pytest.approx(widths, rel=0.01), key
