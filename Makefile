@@ -46,9 +46,9 @@ build/model/tb_wakiq: model/wakiq.sv model/tb_wakiq.sv
 	@mkdir -p build/model
 	verilator --binary --timing --top-module tb_wakiq -Mdir build/model -o tb_wakiq model/wakiq.sv model/tb_wakiq.sv >build/model/verilator.log 2>&1 || (cat build/model/verilator.log; false)
 
-plot: doc/wakiq_core_layout.png
+plot: doc/wakiq_core_layout.png doc/wakiq_logen_layout.png
 
-doc/wakiq_core_layout.png: build/gds/wakiq_core.gds layout/plot.py
+doc/%_layout.png: build/gds/%.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@
 
 # xschem comments out the top cell's .subckt, so restore it for decks run by hand

@@ -95,7 +95,7 @@ def power_taps(canvas, x_vss, x_vdd, vss, vdd):
 
 # phase path: nand2, lobuf and locpl, drawn once and placed four times
 PY = 6.4
-A_Y, S_Y = 4.6, 5.2
+A_Y, S_Y = 4.55, 5.45
 LO_Y = 2.1
 VB_X = 61.2
 OUT_X = 63.0
@@ -106,11 +106,11 @@ def phase_cell():
     cell = layout.create_cell("logen_phase")
     canvas = Canvas(layout, cell)
 
-    # nand2: clock devices on the left, select devices on the right
-    mna = Group(canvas, "nmos", 8, 4, 4, 1.0, 1.6, 1)
-    mns = Group(canvas, "nmos", 12, 6, 2, mna.x1 + 0.6, 1.6, 1)
-    mpa = Group(canvas, "pmos", 16, 8, 2, 1.0, PY, -1)
-    mps = Group(canvas, "pmos", 4, 2, 1, 15.6, PY, -1)
+    # nand2: select devices at the input edge, so that the select route stays short
+    mns = Group(canvas, "nmos", 12, 6, 2, 1.0, 1.6, 1)
+    mna = Group(canvas, "nmos", 8, 4, 4, mns.x1 + 0.6, 1.6, 1)
+    mps = Group(canvas, "pmos", 4, 2, 1, 1.0, PY, -1)
+    mpa = Group(canvas, "pmos", 16, 8, 2, mna.x0, PY, -1)
     # lobuf
     bn = Group(canvas, "nmos", 3.5, 2, 4, 20.6, 1.6, 1)
     bp = Group(canvas, "pmos", 12.5, 6, 4, 20.6, PY, -1)
@@ -137,13 +137,13 @@ def phase_cell():
     jump(canvas, x_gate, 4.9, "m1", "m3")
 
     # clock and select inputs on the left edge
-    for x in (1.6, 9.7):
+    for x in (mna.x0 + 0.6, mpa.x1 - 0.5):
         link(canvas, x, mna.gate.bottom, mpa.gate.top)
         canvas.rect("via1", x - 0.095, A_Y - 0.095, x + 0.095, A_Y + 0.095)
-    canvas.rect("m2", 0.0, A_Y - WIRE, 9.85, A_Y + WIRE)
-    link(canvas, 16.2, mns.gate.bottom, mps.gate.top)
-    canvas.rect("via1", 16.2 - 0.095, S_Y - 0.095, 16.2 + 0.095, S_Y + 0.095)
-    canvas.rect("m2", 0.0, S_Y - WIRE, 16.35, S_Y + WIRE)
+    canvas.rect("m2", 0.0, A_Y - WIRE, mpa.x1 - 0.35, A_Y + WIRE)
+    link(canvas, 1.6, mns.gate.bottom, mps.gate.top)
+    canvas.rect("via1", 1.6 - 0.095, S_Y - 0.095, 1.6 + 0.095, S_Y + 0.095)
+    canvas.rect("m2", 0.0, S_Y - WIRE, 1.75, S_Y + WIRE)
 
     # driver output to the coupling capacitor's bottom plate
     wire(canvas, [(x_drive, 2.475), (x_drive, 7.44)])
@@ -171,8 +171,9 @@ def phase_cell():
 
 
 # latch: the master as drawn, the slave mirrored
-LATCH_PY = 7.5
-TRACKS = {"ck": 4.2, "db": 4.2, "ckb": 4.8, "x": 5.4, "d": 6.0, "xb": 6.6}
+LATCH_PY = 8.7
+LATCH_VDD = 10.8
+TRACKS = {"ck": 4.2, "db": 4.2, "ckb": 5.4, "d": 5.4, "x": 6.6, "xb": 7.8}
 LATCH_WIDTH = 31.0
 LATCH_STRAPS = (14.4, 15.6)
 
@@ -180,25 +181,27 @@ LATCH_STRAPS = (14.4, 15.6)
 def latch_cell():
     cell = layout.create_cell("logen_latch")
     canvas = Canvas(layout, cell)
-    m1 = Group(canvas, "nmos", 9, 6, 1, 1.0, 1.6, 1)
-    m3 = Group(canvas, "nmos", 15, 10, 1, m1.x1 + 0.6, 1.6, 1)
-    m2 = Group(canvas, "nmos", 9, 6, 1, m3.x1 + 0.6, 1.6, 1)
-    m4 = Group(canvas, "nmos", 6, 6, 1, m2.x1 + 0.6, 1.6, 1)
+    # keeper pair on the left, input pair at the data pins on the right, the breaker between
+    m4 = Group(canvas, "nmos", 6, 6, 1, 1.0, 1.6, 1)
     m6 = Group(canvas, "nmos", 12, 8, 1, m4.x1 + 0.6, 1.6, 1)
     m5 = Group(canvas, "nmos", 6, 6, 1, m6.x1 + 0.6, 1.6, 1)
-    m7 = Group(canvas, "pmos", 4.5, 3, 1, 1.0, LATCH_PY, -1)
+    m1 = Group(canvas, "nmos", 9, 6, 1, m5.x1 + 3.6, 1.6, 1)
+    m3 = Group(canvas, "nmos", 15, 10, 1, m1.x1 + 0.6, 1.6, 1)
+    m2 = Group(canvas, "nmos", 9, 6, 1, m3.x1 + 0.6, 1.6, 1)
+    m7 = Group(canvas, "pmos", 4.5, 3, 1, m1.x0, LATCH_PY, -1)
     m8 = Group(canvas, "pmos", 4.5, 3, 1, m2.x0, LATCH_PY, -1)
-    rails(canvas, 0.6, LATCH_WIDTH - 0.6, 0.0, 9.6, 6.8)
+    rails(canvas, 0.6, LATCH_WIDTH - 0.6, 0.0, LATCH_VDD, 8.0)
     to_rail(canvas, m3.strips(0) + m6.strips(0), 0.8)
-    to_rail(canvas, m7.strips(0) + m8.strips(0), 9.7)
+    to_rail(canvas, m7.strips(0) + m8.strips(0), LATCH_VDD + 0.1)
 
     # tails s and h, outputs x and xb
     bar(canvas, m1.strips(0) + m3.strips(1) + m2.strips(0), 1.75)
     bar(canvas, m4.strips(0) + m6.strips(1) + m5.strips(0), 1.75)
     for group in (m1, m2, m4, m5):
         bar(canvas, group.strips(1), 2.45)
+    drain_p = LATCH_PY + 0.75
     for group in (m7, m8):
-        bar(canvas, group.strips(1), 8.25)
+        bar(canvas, group.strips(1), drain_p)
 
     def riser(group, y_from, track):
         x = strip_centre(group.strips(1)[-1])
@@ -218,8 +221,8 @@ def latch_cell():
     x7 = (strip_centre(m7.strips(1)[0]) + strip_centre(m7.strips(1)[1])) / 2
     x8 = (strip_centre(m8.strips(1)[0]) + strip_centre(m8.strips(1)[1])) / 2
     for x, track in ((x7, "x"), (x8, "xb")):
-        wire(canvas, [(x, 8.25), (x, TRACKS[track])])
-        for y in (8.25, TRACKS[track]):
+        wire(canvas, [(x, drain_p), (x, TRACKS[track])])
+        for y in (drain_p, TRACKS[track]):
             canvas.rect("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
     gate(m1, (m1.x0 + m1.x1) / 2, "d")
@@ -260,10 +263,10 @@ def latch_cell():
     canvas.rect("m2", 0.0, TRACKS["ckb"] - WIRE, (m6.x0 + m6.x1) / 2 + WIRE, TRACKS["ckb"] + WIRE)
     canvas.rect("m2", (m2.x0 + m2.x1) / 2 - WIRE, TRACKS["db"] - WIRE, LATCH_WIDTH, TRACKS["db"] + WIRE)
     canvas.rect("m2", (m1.x0 + m1.x1) / 2 - WIRE, TRACKS["d"] - WIRE, LATCH_WIDTH, TRACKS["d"] + WIRE)
-    canvas.rect("m2", x7 - WIRE, TRACKS["x"] - WIRE, LATCH_WIDTH, TRACKS["x"] + WIRE)
-    canvas.rect("m2", x8 - WIRE, TRACKS["xb"] - WIRE, LATCH_WIDTH, TRACKS["xb"] + WIRE)
+    canvas.rect("m2", strip_centre(m4.strips(1)[-1]) - WIRE, TRACKS["x"] - WIRE, LATCH_WIDTH, TRACKS["x"] + WIRE)
+    canvas.rect("m2", m4.x0 + 0.2 - WIRE, TRACKS["xb"] - WIRE, LATCH_WIDTH, TRACKS["xb"] + WIRE)
 
-    power_taps(canvas, *LATCH_STRAPS, 0.0, 9.6)
+    power_taps(canvas, *LATCH_STRAPS, 0.0, LATCH_VDD)
     return cell
 
 
@@ -326,19 +329,69 @@ def row_y(row, local):
     return row * PITCH + local if row < 2 else (row + 1) * PITCH - local
 
 
-# select channel, left of the rows
-X_B, X_FB, X_K, X_FK = -1.2, -2.0, -2.8, -3.6
-X_BUMP = (-5.2, -4.4)
-X_I, X_QB, X_Q = -6.0, -6.8, -7.6
+# select channel, left of the rows, at twice the minimum pitch to keep the coupling between routes low
+X_B, X_FB, X_K, X_FK = -1.4, -3.0, -4.6, -6.2
+X_BUMP = (-9.4, -7.8)
+X_I, X_QB, X_Q = -11.0, -12.6, -14.2
 MID_LOW, MID, MID_HIGH = 1.5 * PITCH, 2 * PITCH, 2.5 * PITCH
+lengths = {}
 
-# clock buffer halves around the middle, cKB from the lower half and ck from the upper
-X_CLOCK = -11.6 - CK_RISER
+# latches beside the channel, because the divider stalls at slow_hot under much more load on its outputs;
+# x and xb leave on two tracks around the level midway between their rows' selects
+X_LATCH = X_Q - 8.0 - LATCH_WIDTH
+latch_y = MID_LOW - (TRACKS["x"] + TRACKS["xb"]) / 2
+place(latch, X_LATCH, latch_y)
+place(latch, X_LATCH, 4 * PITCH - latch_y, mirror=True)
+edge = X_LATCH + LATCH_WIDTH
+
+
+def master(track):
+    return latch_y + TRACKS[track]
+
+
+def slave(track):
+    return 4 * PITCH - latch_y - TRACKS[track]
+
+
+# the master's pins sit nearer their rows than the slave's, which a bump in each master route makes up
+bump = (TRACKS["xb"] - TRACKS["x"]) / 2
+lengths["i"] = wire(sheet, [(edge, master("x")), (X_I, master("x")), (X_I, row_y(0, S_Y)), (X_BUMP[0], row_y(0, S_Y)),
+                            (X_BUMP[0], row_y(0, S_Y) + bump), (X_BUMP[1], row_y(0, S_Y) + bump),
+                            (X_BUMP[1], row_y(0, S_Y)), (0.0, row_y(0, S_Y))])
+lengths["ib"] = wire(sheet, [(edge, master("xb")), (X_I, master("xb")), (X_I, row_y(2, S_Y)),
+                             (X_BUMP[0], row_y(2, S_Y)), (X_BUMP[0], row_y(2, S_Y) - bump),
+                             (X_BUMP[1], row_y(2, S_Y) - bump), (X_BUMP[1], row_y(2, S_Y)), (0.0, row_y(2, S_Y))])
+lengths["q"] = wire(sheet, [(edge, slave("x")), (X_Q, slave("x")), (X_Q, row_y(1, S_Y)), (0.0, row_y(1, S_Y))])
+lengths["qb"] = wire(sheet, [(edge, slave("xb")), (X_QB, slave("xb")), (X_QB, row_y(3, S_Y)), (0.0, row_y(3, S_Y))])
+
+# divider loop between the latches
+cross = [edge + 1.6 * (k + 1) for k in range(4)]
+wire(sheet, [(edge, master("d")), (cross[0], master("d")), (cross[0], slave("x"))])
+wire(sheet, [(edge, master("db")), (cross[1], master("db")), (cross[1], slave("xb"))])
+wire(sheet, [(edge, slave("d")), (cross[2], slave("d")), (cross[2], master("xb"))])
+wire(sheet, [(edge, slave("db")), (cross[3], slave("db")), (cross[3], master("x"))])
+for x, y in ((cross[0], slave("x")), (cross[1], slave("xb")), (cross[2], master("xb")), (cross[3], master("x"))):
+    sheet.rect("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+# clock pins: the master clocks on clk2x_p, the slave on clk2x_n, the buffer halves take one each
+X_P, X_N = X_LATCH - 1.6, X_LATCH - 3.2
+pin_low = master("ck") - 3.0
+wire(sheet, [(X_LATCH, master("ck")), (X_P, master("ck")), (X_P, slave("ckb")), (X_LATCH, slave("ckb"))])
+wire(sheet, [(X_P, master("ck")), (X_P, pin_low)])
+wire(sheet, [(X_LATCH, master("ckb")), (X_N, master("ckb")), (X_N, slave("ck")), (X_LATCH, slave("ck"))])
+wire(sheet, [(X_N, master("ckb")), (X_N, pin_low)])
+sheet.label("m3", X_P, pin_low, "CLK2X_P")
+sheet.label("m3", X_N, pin_low, "CLK2X_N")
+
+# clock buffer halves left of the clock pins, ckb from the lower half and ck from the upper
+X_CLOCK = X_N - 4.0 - CK_RISER
 place(clock, X_CLOCK, MID - CK_HALF)
 place(clock, X_CLOCK, MID + CK_HALF, mirror=True)
+for x, y in ((X_P, MID - CK_HALF + IN_Y), (X_N, MID + CK_HALF - IN_Y)):
+    wire(sheet, [(x, y), (X_CLOCK + 10.5, y)])
+    sheet.rect("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 riser = X_CLOCK + CK_RISER
 EXIT = 6.2
-lengths = {}
 lengths["ckb_ip"] = wire(sheet, [(riser, MID - EXIT), (X_FB, MID - EXIT), (X_FB, MID_LOW), (X_B, MID_LOW),
                                  (X_B, row_y(0, A_Y)), (0.0, row_y(0, A_Y))])
 lengths["ckb_in"] = lengths["ckb_ip"] - (MID_LOW - row_y(0, A_Y)) + (row_y(2, A_Y) - MID_LOW)
@@ -357,56 +410,6 @@ for sign, x in ((1, X_KEEP[1]), (-1, X_KEEP[0])):
     wire(sheet, [(riser, start), (x, start), (x, MID - sign * KEEP_Y), (X_CLOCK + keep_local, MID - sign * KEEP_Y)])
     sheet.rect("via2", riser - 0.095, start - 0.095, riser + 0.095, start + 0.095)
 
-# latches: x and xb leave on two tracks around the level midway between their rows' selects
-X_LATCH = -43.4 - LATCH_WIDTH
-latch_y = MID_LOW - (TRACKS["x"] + TRACKS["xb"]) / 2
-place(latch, X_LATCH, latch_y)
-place(latch, X_LATCH, 4 * PITCH - latch_y, mirror=True)
-edge = X_LATCH + LATCH_WIDTH
-
-
-def master(track):
-    return latch_y + TRACKS[track]
-
-
-def slave(track):
-    return 4 * PITCH - latch_y - TRACKS[track]
-
-
-# the master's pins sit 2 x 0.6 um nearer their rows than the slave's, which a bump in each master route makes up
-bump = (TRACKS["xb"] - TRACKS["x"]) / 2
-lengths["i"] = wire(sheet, [(edge, master("x")), (X_I, master("x")), (X_I, row_y(0, S_Y)), (X_BUMP[0], row_y(0, S_Y)),
-                            (X_BUMP[0], row_y(0, S_Y) + bump), (X_BUMP[1], row_y(0, S_Y) + bump),
-                            (X_BUMP[1], row_y(0, S_Y)), (0.0, row_y(0, S_Y))])
-lengths["ib"] = wire(sheet, [(edge, master("xb")), (X_I, master("xb")), (X_I, row_y(2, S_Y)),
-                             (X_BUMP[0], row_y(2, S_Y)), (X_BUMP[0], row_y(2, S_Y) - bump),
-                             (X_BUMP[1], row_y(2, S_Y) - bump), (X_BUMP[1], row_y(2, S_Y)), (0.0, row_y(2, S_Y))])
-lengths["q"] = wire(sheet, [(edge, slave("x")), (X_Q, slave("x")), (X_Q, row_y(1, S_Y)), (0.0, row_y(1, S_Y))])
-lengths["qb"] = wire(sheet, [(edge, slave("xb")), (X_QB, slave("xb")), (X_QB, row_y(3, S_Y)), (0.0, row_y(3, S_Y))])
-
-# divider loop between the latches
-cross = [edge + 0.8 * (k + 1) for k in range(4)]
-wire(sheet, [(edge, master("d")), (cross[0], master("d")), (cross[0], slave("x"))])
-wire(sheet, [(edge, master("db")), (cross[1], master("db")), (cross[1], slave("xb"))])
-wire(sheet, [(edge, slave("d")), (cross[2], slave("d")), (cross[2], master("xb"))])
-wire(sheet, [(edge, slave("db")), (cross[3], slave("db")), (cross[3], master("x"))])
-for x, y in ((cross[0], slave("x")), (cross[1], slave("xb")), (cross[2], master("xb")), (cross[3], master("x"))):
-    sheet.rect("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-# clock pins: the master clocks on clk2x_p, the slave on clk2x_n, the buffer halves take one each
-X_P, X_N = X_LATCH - 0.8, X_LATCH - 1.6
-pin_low, pin_high = master("ck") - 3.0, slave("ck") + 0.6
-wire(sheet, [(X_LATCH, master("ck")), (X_P, master("ck")), (X_P, slave("ckb")), (X_LATCH, slave("ckb"))])
-wire(sheet, [(X_P, master("ck")), (X_P, pin_low)])
-wire(sheet, [(X_P, MID - CK_HALF + IN_Y), (X_CLOCK, MID - CK_HALF + IN_Y)])
-sheet.rect("via2", X_P - 0.095, MID - CK_HALF + IN_Y - 0.095, X_P + 0.095, MID - CK_HALF + IN_Y + 0.095)
-wire(sheet, [(X_LATCH, master("ckb")), (X_N, master("ckb")), (X_N, slave("ck")), (X_LATCH, slave("ck"))])
-wire(sheet, [(X_N, master("ckb")), (X_N, pin_low)])
-wire(sheet, [(X_N, MID + CK_HALF - IN_Y), (X_CLOCK, MID + CK_HALF - IN_Y)])
-sheet.rect("via2", X_N - 0.095, MID + CK_HALF - IN_Y - 0.095, X_N + 0.095, MID + CK_HALF - IN_Y + 0.095)
-sheet.label("m3", X_P, pin_low, "CLK2X_P")
-sheet.label("m3", X_N, pin_low, "CLK2X_N")
-
 # vb_lo along the resistor ends
 vb_rows = [row_y(row, vb_local) for row in range(4)]
 sheet.rect("m3", VB_X - WIRE, vb_rows[0] - 0.2, VB_X + WIRE, 4 * PITCH + 1.0)
@@ -417,7 +420,7 @@ for row, name in enumerate(("LO_IP", "LO_QP", "LO_IN", "LO_QN")):
 # supplies: metal4 straps down to a vss bus below and up to a vddlo bus above
 VSS_BUS = (-2.6, -1.4)
 VDD_BUS = (4 * PITCH + 1.4, 4 * PITCH + 2.6)
-left = X_N - 1.0
+left = X_CLOCK
 sheet.rect("m4", left, VSS_BUS[0], 35.4, VSS_BUS[1])
 sheet.rect("m4", left, VDD_BUS[0], 35.4, VDD_BUS[1])
 for x_vss, x_vdd in ROW_STRAPS:
