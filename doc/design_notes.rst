@@ -281,6 +281,14 @@ Gain lower on the extracted core
 Extracted core simulates slowly
    Magic extracts every finger as its own device, so the extracted core holds 276 MOS instances (dummies included) against 12 in the schematic. A conversion run at typical took 5 min 37 s on the extracted core against 1 min 56 s on the schematic, both measured as ngspice wall time on a shared machine, and the startup bench at typical took 15 s. The s11 bench, which runs the whole circuit and a frozen core, took 7 min 36 s at typical. The main configuration therefore simulates a copy of the extraction in which layout/merge_fingers.py joins the fingers of each device into one device with their summed width and junctions, drops the dummies whose four pins are all on VSS, and keeps every wiring capacitance. The s11 bench at typical then takes 1 min 38 s and reads -10.33 dB against -10.25 dB with the fingers apart, and its running D_CG and D_CS means move by 6 and 4 mV (signoff sim of the work tree after commit 4918618). The core configuration keeps Magic's netlist as it is.
 
+LO generator layout
+-------------------
+
+The LO generator is drawn with the KLayout API and checked by its own configuration. The figures below come from `signoff run` and `signoff sim` on the work tree of branch logen and from scratch decks with 6 ns of the divider alone, on the extracted layout unless marked schematic.
+
+Divider stalled at slow_hot under the routes of its outputs
+   The first drawn block placed the latches at the far left, beyond the clock buffer, so each select ran about 80 um to its NAND beside the divider loop at 0.8 um pitch, and the D and DB tracks ran between X and XB inside each latch. Extraction put 35 to 42 fF of wiring on I, IB, Q and QB, against 5 fF estimated before, 6 to 9 fF of it coupling between them. The row logen_phase_error then gave no value at slow_hot, because LO_IP held two whole pulses in its last four periods, and the waveforms showed I swinging only between 0.62 and 1.03 V without crossing its middle, while IB, Q and QB toggled every three clock periods. The schematic block with extra capacitors on those four nets divides regularly up to 20 fF each and toggles with 15 ps of period jitter at 30 fF (slow_hot, 140 fF at each output). The latches now sit beside the select channel, whose tracks run at 1.6 um pitch, each latch has its input pair at its data pins so that D and DB stay short, and its tracks run at 1.2 um pitch. The four nets then carry 23 to 25 fF, and the row reads 0.10, 0.18, 0.24 and 0.03 degrees at typical, slow_cold, slow_hot and fast_hot. The latch periods at slow_hot still vary by about 5 ps from cycle to cycle in the 6 ns deck, so the divider keeps little margin there.
+
 Benches and measurements
 ------------------------
 

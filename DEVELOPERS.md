@@ -5,16 +5,16 @@
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells, one xschem schematic each (gm, quad, load, ckbuf, latch, nand2, lobuf, locpl, cgm_ref, biasnet) |
-| spice/ | hand-written SPICE above the leaves: wakiq_core, wakiq_logen, wakiq_top, with estimated wire loads |
-| layout/ | the core's layout script (KLayout API), its plot script and the finger merge of its extraction |
+| spice/ | hand-written SPICE above the leaves: wakiq_core, wakiq_logen, wakiq_top, with estimated wire loads where a level is not drawn |
+| layout/ | the layout scripts of the core and the LO generator (KLayout API), their drawing helpers (canvas.py), the plot script and the finger merge of the extractions |
 | crossings/ | the configuration, decks and script of the crossing runs, outside CI |
 | benches/ | ngspice decks, one per bench, and the Python measurement that reads each deck's output; model.py is the model bench's command; sweep.sh is the run loop of the band and crossing sweeps |
 | model/ | the real-number model of the core (wakiq.sv) and its Verilator testbench (tb_wakiq.sv) |
 | tests/ | pytest tests of the measurements and scripts, planted faults in tests/faults/; inputs written here go in tests/cases/, files from elsewhere in tests/fixtures/ |
-| signoff/ | wakiq.toml (benches and cells), wakiq_core.toml (the drawn core), the copy of the locked wakiq.limits.toml, and pending |
+| signoff/ | wakiq.toml (benches and cells), wakiq_core.toml (the drawn core), wakiq_logen.toml (the drawn LO generator), the copy of the locked wakiq.limits.toml, and pending |
 | doc/ | datasheet and its generator, model description, design review, design notes, crossings and band records, layout plot |
 
-`make` builds the model with Verilator into build/model/tb_wakiq, netlists every leaf cell into build/netlist/CELL.spice with the kit's xschemrc, draws the core layout and writes the core's extraction for simulation (`make pex`). `make test` runs the tests.
+`make` builds the model with Verilator into build/model/tb_wakiq, netlists every leaf cell into build/netlist/CELL.spice with the kit's xschemrc, draws the core and the LO generator and writes their extractions for simulation (`make pex`). `make test` runs the tests.
 
 ## Schematics
 
@@ -26,7 +26,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 
 For a device of total width W and ng fingers, with 0.34 um end diffusions and 0.38 um shared ones, use as = ad = (W/ng)(0.34u + (ng-1)/2 0.38u) and ps = pd = 2((W/ng)((ng-1)/2 + 1) + 0.34u + (ng-1)/2 0.38u), rounded. A text item beside each device gives the reason for its size in a few words. m stays 1 on every device; parallel copies of a subcircuit are separate instances.
 
-Estimated wire loads sit in the SPICE level above the leaves (wakiq_core, wakiq_logen, wakiq_top), as plain capacitors named cw_NET, so that a drawn block can drop them.
+Estimated wire loads sit in the SPICE level above the leaves, as plain capacitors named cw_NET, so that a drawn block can drop them. wakiq_core and wakiq_logen are drawn and carry none, and wakiq_top keeps the loads of the routes between the blocks.
 
 ## Running a bench
 
@@ -46,7 +46,28 @@ Each switch group has two rows of six segments with a dummy at each end, tied to
 
 Device sizes must equal the schematic's, because LVS compares them within 1%. `make` writes build/netlist/wakiq_core.spice from the gm, quad and load netlists and spice/wakiq_core.spice, and LVS compares the layout with it. spice/wakiq_core.spice carries no wire loads, because extraction gives them.
 
-`signoff run signoff/wakiq_core.toml` runs DRC with the kit's KLayout deck, LVS with Magic and netgen, capacitance extraction, the core_s11 row at every corner and the planted layout fault. `signoff extract signoff/wakiq_core.toml` writes build/extracted/wakiq_core.spice in seconds. signoff/wakiq.toml gives wakiq_core its layout key and, as its extracted netlist, build/pex/wakiq_core.spice, which `make pex` writes from Magic's extraction with layout/merge_fingers.py. Magic keeps every finger as its own device, and the merged copy simulates about four times faster with every capacitance kept. Every deck that instantiates wakiq_core (conversion, s11, startup, and the running part of noise) therefore simulates the extracted core under the schematic LO generator. The noise and imbalance benches build a frozen core from the leaf cells through benches/frozen.inc and stay on the schematic.
+`signoff run signoff/wakiq_core.toml` runs DRC with the kit's KLayout deck, LVS with Magic and netgen, capacitance extraction, the core_s11 row at every corner and the planted layout fault. `signoff extract signoff/wakiq_core.toml` writes build/extracted/wakiq_core.spice in seconds. signoff/wakiq.toml gives wakiq_core its layout key and, as its extracted netlist, build/pex/wakiq_core.spice, which `make pex` writes from Magic's extraction with layout/merge_fingers.py. Magic keeps every finger as its own device, and the merged copy simulates about four times faster with every capacitance kept. Every deck that instantiates wakiq_core (conversion, s11, startup, and the running part of noise) therefore simulates the extracted core. The noise and imbalance benches build a frozen core from the leaf cells through benches/frozen.inc, which stays on the schematic.
+
+## LO generator layout
+
+The LO generator is drawn by layout/wakiq_logen.py with the same helpers (layout/canvas.py) and the same PCells. Each leaf is drawn as a cell of its own with the NMOS row over a substrate tie, the PMOS row under a well tie, the gate bars facing a channel of Metal2 tracks between the rows, and Metal3 risers to the drain bars. Parallel schematic devices on the same nets ("one of four") are separate PCells side by side on one gate bar. The top cell holds only placement and the routes between the cells.
+
+| Region | Contents |
+|---|---|
+| Right | Four phase paths (nand2, lobuf, the 18 um coupling capacitor and its rppd), one cell placed as LO_IP and LO_QP and mirrored above the middle as LO_IN and LO_QN. The outputs leave on Metal4 at the right edge in the core's order, LO_IP lowest, and VB_LO runs on Metal3 along the resistor ends |
+| Middle | The select and clock channel, Metal3 verticals at 1.6 um pitch |
+| Left of the channel | The master latch centred midway between the LO_IP and LO_IN selects and the slave mirrored from it about the middle, with the divider loop between their right edges |
+| Left | The two clock buffer halves mirrored about the middle on a shared VDDLO rail, with the clock pins CLK2X_P and CLK2X_N on Metal3 between the buffer and the latches |
+
+The routes that set the phases are matched by construction, and the script stops if they differ. CK and CKB each reach the middle of their distribution line, so every NAND sees the same length from its clock buffer output. The select routes from the latch outputs to the four NANDs are equal too: the slave is the master mirrored, so its pins sit 1.2 um farther from their rows, and each master route carries a bump that makes up the difference. Supplies run on Metal4 straps to a VSS bus below and a VDDLO bus above.
+
+Ports are labelled on metal in the top cell (CLK2X_P, CLK2X_N, VB_LO on Metal3, the LO pins, VDDLO and VSS on Metal4). `make` writes build/netlist/wakiq_logen.spice from the five leaf netlists and spice/wakiq_logen.spice for LVS, and `signoff run signoff/wakiq_logen.toml` runs DRC, LVS, extraction and the row logen_phase_error at every corner: the extracted block alone, each output into 140 fF, VB_LO from a source at its running level, measured by benches/lophase.py.
+
+The latch outputs set the layout's limits. The divider toggles at a 4.8 GHz clock at slow_hot with up to about 20 fF of wiring on each of I, IB, Q and QB (schematic, scratch deck), and the drawn block puts 23 to 25 fF there. Long or closely spaced routes on those four nets must be avoided.
+
+## Extraction for simulation
+
+signoff/wakiq.toml gives wakiq_core and wakiq_logen their layout and, as their extracted netlists, build/pex/wakiq_core.spice and build/pex/wakiq_logen.spice, so every bench that instantiates either block simulates it extracted. `make pex` writes both from `signoff extract` with layout/merge_fingers.py, which joins the fingers of each device and keeps every capacitance. Several leaves hold parallel devices on identical nets on purpose, each with its own mismatch draw, so the merge reads the schematic too: it flattens it with the extraction's net names (instance x1, net n: x1_n), and shares the fingers on each set of nets among the schematic devices on those nets in proportion to their widths, each taking its schematic name. It stops when the widths differ by more than 1%, when fingers match no schematic device or a schematic device has no fingers, or when the fingers do not divide. tests/test_merge_fingers.py checks this on a small case and, on the built files, that each block keeps as many MOS devices of each kind (nets, W, L) as its schematic.
 
 ## Crossings
 

@@ -21,7 +21,7 @@ Wakiq is an inductorless I/Q receive front end for sub-3 GHz IoT radios on IHP S
 | Switch quad | quad | xschem leaf |
 | IF load (four) | load | xschem leaf |
 | Core | wakiq_core | SPICE over gm, quad, load, drawn with the KLayout API and simulated extracted |
-| LO generator | wakiq_logen | SPICE over ckbuf, latch, nand2, lobuf, locpl (xschem leaves) |
+| LO generator | wakiq_logen | SPICE over ckbuf, latch, nand2, lobuf, locpl (xschem leaves), drawn with the KLayout API and simulated extracted |
 | Reference | cgm_ref | xschem leaf |
 | Bias network | biasnet | xschem leaf |
 | Top | wakiq_top | SPICE over the above, with the VDDLO decoupling |
@@ -41,7 +41,11 @@ The project has no synthesised logic. The divider runs from a 2xLO clock of up t
 
 ![Core layout](doc/wakiq_core_layout.png)
 
-The core (gm, quad and the four loads) is drawn by layout/wakiq_core.py with the KLayout API and the kit's PCells, 200 by 153 um. The eight switches sit in two common-centroid groups, the four CG switches together and the four CS switches together, each switch split in two segments placed IP QP IN QN in one row and QN IN QP IP in the other. The four loads sit above in the order IFI_P, IFI_N, IFQ_N, IFQ_P. The core passes the kit's DRC with no error and matches its schematic in LVS (signoff/wakiq_core.toml). The whole-circuit benches simulate its Magic extraction with the fingers of each device merged (`make pex`) under the schematic LO generator, reference and bias network.
+The core (gm, quad and the four loads) is drawn by layout/wakiq_core.py with the KLayout API and the kit's PCells, 200 by 153 um. The eight switches sit in two common-centroid groups, the four CG switches together and the four CS switches together, each switch split in two segments placed IP QP IN QN in one row and QN IN QP IP in the other. The four loads sit above in the order IFI_P, IFI_N, IFQ_N, IFQ_P. The core passes the kit's DRC with no error and matches its schematic in LVS (signoff/wakiq_core.toml). The whole-circuit benches simulate its Magic extraction with the fingers of each device merged (`make pex`).
+
+![LO generator layout](doc/wakiq_logen_layout.png)
+
+The LO generator is drawn by layout/wakiq_logen.py in the same way, 151 by 115 um, with its four phase paths as one cell mirrored about the middle, its outputs on the right in the core's order and its clock and select routes matched in length, and it passes DRC and LVS in signoff/wakiq_logen.toml. Every bench that instantiates it simulates its merged extraction, in which parallel schematic devices keep a mismatch draw each.
 
 ## Results
 
@@ -84,4 +88,4 @@ make conversion   # the whole circuit at typical: gain, power and IF phase
 make test         # the measurement tests
 ```
 
-`bash .ci/run` installs what it uses, builds every netlist and the model, draws and extracts the core, runs the tests and then `signoff run` on each configuration in signoff/. `make crossings` runs the crossing cases (doc/crossings.rst) and `make band` the band sweep (doc/band.rst), both outside CI. `make datasheet RUN="CI run of COMMIT"` regenerates the datasheet's table and plots from a sign-off run. The datasheet is doc/datasheet.rst, the model is described in doc/model.rst, and DEVELOPERS.md describes the layout of the repository and how a bench is run by hand.
+`bash .ci/run` installs what it uses, builds every netlist and the model, draws and extracts the core and the LO generator, runs the tests and then `signoff run` on each configuration in signoff/. `make crossings` runs the crossing cases (doc/crossings.rst) and `make band` the band sweep (doc/band.rst), both outside CI. `make datasheet RUN="CI run of COMMIT"` regenerates the datasheet's table and plots from a sign-off run. The datasheet is doc/datasheet.rst, the model is described in doc/model.rst, and DEVELOPERS.md describes the layout of the repository and how a bench is run by hand.
