@@ -1,3 +1,5 @@
+import os
+
 import pya
 
 LAYERS = {
@@ -14,6 +16,19 @@ CUTS = {
     "via3": (0.19, 0.29, 0.06, 0.06), "via4": (0.19, 0.29, 0.06, 0.06),
     "topvia1": (0.42, 0.42, 0.1, 0.42), "topvia2": (0.9, 1.06, 0.5, 0.5),
 }
+
+
+def start(name):
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    return layout, top, Canvas(layout, top)
+
+
+def finish(layout, path):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    layout.write(path)
 
 
 def snap(value):

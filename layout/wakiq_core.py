@@ -1,16 +1,10 @@
 import os
 import sys
 
-import pya
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from canvas import Canvas, Mos, strip_centre  # noqa: E402
+from canvas import Mos, finish, start, strip_centre  # noqa: E402
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("wakiq_core")
-canvas = Canvas(layout, top)
+layout, top, canvas = start("wakiq_core")
 rect, cut_array, stack, label, pcell, tap = (canvas.rect, canvas.cut_array, canvas.stack, canvas.label,
                                              canvas.pcell, canvas.tap)
 
@@ -341,6 +335,4 @@ rect("tm2", 139.6, 16.5, 142.4, 40.0)
 label("tm2", 100.0, sum(RAIL_Y) / 2, "VDD")
 label("m4", 60.0, sum(VSS_Y) / 2, "VSS")
 
-out = globals().get("gds", "build/gds/wakiq_core.gds")
-os.makedirs(os.path.dirname(out), exist_ok=True)
-layout.write(out)
+finish(layout, globals().get("gds", "build/gds/wakiq_core.gds"))

@@ -4,13 +4,9 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from canvas import Canvas, Mos, strip_centre  # noqa: E402
+from canvas import Canvas, Mos, finish, start, strip_centre  # noqa: E402
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("wakiq_logen")
-sheet = Canvas(layout, top)
+layout, top, sheet = start("wakiq_logen")
 
 GAP = 0.3
 WIRE = 0.15
@@ -441,6 +437,4 @@ for first, second in (("ckb_ip", "ckb_in"), ("ckb_ip", "ck_qp"), ("ck_qp", "ck_q
     if abs(lengths[first] - lengths[second]) > 1e-6:
         raise RuntimeError(f"route {first} is {lengths[first]:.3f} um but {second} is {lengths[second]:.3f} um")
 
-out = globals().get("gds", "build/gds/wakiq_logen.gds")
-os.makedirs(os.path.dirname(out), exist_ok=True)
-layout.write(out)
+finish(layout, globals().get("gds", "build/gds/wakiq_logen.gds"))
