@@ -41,7 +41,7 @@ def bar(canvas, strips, y, left=None, right=None):
     centres = [strip_centre(strip) for strip in strips]
     for c in centres:
         canvas.rect("m1", c - 0.15, y - 0.15, c + 0.15, y + 0.15)
-        canvas.rect("via1", c - 0.095, y - 0.095, c + 0.095, y + 0.095)
+        cut(canvas, "via1", c, y)
     x0 = min(centres) - 0.15 if left is None else left
     x1 = max(centres) + 0.15 if right is None else right
     canvas.rect("m2", x0, y - 0.15, x1, y + 0.15)
@@ -55,7 +55,11 @@ def jump(canvas, x, y, lower, upper):
     for level in range(first, last + 1):
         canvas.rect(metals[level], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
     for level in range(first, last):
-        canvas.rect(cuts[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        cut(canvas, cuts[level], x, y)
+
+
+def cut(canvas, layer, x, y):
+    canvas.rect(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 def link(canvas, x, y0, y1):
@@ -71,8 +75,15 @@ def wire(canvas, points):
         length += abs(xb - xa) + abs(yb - ya)
     for (xa, ya), (xb, yb), (xc, yc) in zip(points, points[1:], points[2:]):
         if (ya == yb) != (yb == yc):
-            canvas.rect("via2", xb - 0.095, yb - 0.095, xb + 0.095, yb + 0.095)
+            cut(canvas, "via2", xb, yb)
     return length
+
+
+def riser(canvas, x, y0, y1):
+    # metal3 between two metal2 bars
+    wire(canvas, [(x, y0), (x, y1)])
+    for y in (y0, y1):
+        cut(canvas, "via2", x, y)
 
 
 def rails(canvas, x0, x1, vss, vdd, nwell_bottom):
@@ -124,9 +135,7 @@ def phase_cell():
     bar(canvas, bp.strips(1), 7.44, right=x_drive + 0.2)
 
     # nand output to the driver gates
-    wire(canvas, [(x_gate, 3.05), (x_gate, 7.4)])
-    for y in (3.05, 7.4):
-        canvas.rect("via2", x_gate - 0.095, y - 0.095, x_gate + 0.095, y + 0.095)
+    riser(canvas, x_gate, 3.05, 7.4)
     canvas.rect("m1", x_gate - WIRE, bn.gate.bottom, bn.x0, bn.gate.top)
     canvas.rect("m1", x_gate - WIRE, bp.gate.bottom, bp.x0, bp.gate.top)
     link(canvas, x_gate, bn.gate.bottom, bp.gate.top)
@@ -135,16 +144,14 @@ def phase_cell():
     # clock and select inputs on the left edge
     for x in (mna.x0 + 0.6, mpa.x1 - 0.5):
         link(canvas, x, mna.gate.bottom, mpa.gate.top)
-        canvas.rect("via1", x - 0.095, A_Y - 0.095, x + 0.095, A_Y + 0.095)
+        cut(canvas, "via1", x, A_Y)
     canvas.rect("m2", 0.0, A_Y - WIRE, mpa.x1 - 0.35, A_Y + WIRE)
     link(canvas, 1.6, mns.gate.bottom, mps.gate.top)
-    canvas.rect("via1", 1.6 - 0.095, S_Y - 0.095, 1.6 + 0.095, S_Y + 0.095)
+    cut(canvas, "via1", 1.6, S_Y)
     canvas.rect("m2", 0.0, S_Y - WIRE, 1.75, S_Y + WIRE)
 
     # driver output to the coupling capacitor's bottom plate
-    wire(canvas, [(x_drive, 2.475), (x_drive, 7.44)])
-    for y in (2.475, 7.44):
-        canvas.rect("via2", x_drive - 0.095, y - 0.095, x_drive + 0.095, y + 0.095)
+    riser(canvas, x_drive, 2.475, 7.44)
     canvas.stack(x_drive - 0.25, 4.5, x_drive + 0.25, 5.5, "m3", "m5")
     canvas.rect("m5", x_drive - 0.25, 4.5, 37.0, 5.5)
     canvas.pcell("cmim", {"w": "18u", "l": "18u"}, 37.4, 1.0)
@@ -167,9 +174,10 @@ def phase_cell():
 
 
 # latch: the master as drawn, the slave mirrored
-LATCH_PY = 8.7
-LATCH_VDD = 10.8
-TRACKS = {"ck": 4.2, "db": 4.2, "ckb": 5.4, "d": 5.4, "x": 6.6, "xb": 7.8}
+# x and xb 2 um apart, because each one's edge meets the other's opposite edge across any coupling
+LATCH_PY = 9.5
+LATCH_VDD = 11.6
+TRACKS = {"ck": 4.2, "db": 4.2, "ckb": 5.4, "d": 5.4, "x": 6.6, "xb": 8.6}
 LATCH_WIDTH = 31.0
 LATCH_STRAPS = (14.4, 15.6)
 
@@ -199,27 +207,14 @@ def latch_cell():
     for group in (m7, m8):
         bar(canvas, group.strips(1), drain_p)
 
-    def riser(group, y_from, track):
-        x = strip_centre(group.strips(1)[-1])
-        wire(canvas, [(x, y_from), (x, TRACKS[track])])
-        for y in (y_from, TRACKS[track]):
-            canvas.rect("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
     def gate(group, x, track):
         link(canvas, x, group.gate.bottom, TRACKS[track] + WIRE)
-        y = TRACKS[track]
-        canvas.rect("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        cut(canvas, "via1", x, TRACKS[track])
 
-    riser(m1, 2.45, "x")
-    riser(m4, 2.45, "x")
-    riser(m2, 2.45, "xb")
-    riser(m5, 2.45, "xb")
-    x7 = (strip_centre(m7.strips(1)[0]) + strip_centre(m7.strips(1)[1])) / 2
-    x8 = (strip_centre(m8.strips(1)[0]) + strip_centre(m8.strips(1)[1])) / 2
-    for x, track in ((x7, "x"), (x8, "xb")):
-        wire(canvas, [(x, drain_p), (x, TRACKS[track])])
-        for y in (drain_p, TRACKS[track]):
-            canvas.rect("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for group, track in ((m1, "x"), (m4, "x"), (m2, "xb"), (m5, "xb")):
+        riser(canvas, strip_centre(group.strips(1)[-1]), 2.45, TRACKS[track])
+    for group, track in ((m7, "x"), (m8, "xb")):
+        riser(canvas, sum(strip_centre(strip) for strip in group.strips(1)) / 2, drain_p, TRACKS[track])
 
     gate(m1, (m1.x0 + m1.x1) / 2, "d")
     gate(m3, (m3.x0 + m3.x1) / 2, "ck")
@@ -248,11 +243,10 @@ def latch_cell():
     canvas.rect("m1", pads10[1][0], 0.8, pads10[1][2], pads10[1][3])
     canvas.rect("m1", m5.x1 + 0.28, pads9[0][1], pads9[0][2], pads9[0][3])
     link(canvas, m5.x1 + 0.43, pads9[0][1], TRACKS["xb"] + WIRE)
-    canvas.rect("via1", m5.x1 + 0.335, TRACKS["xb"] - 0.095, m5.x1 + 0.525, TRACKS["xb"] + 0.095)
+    cut(canvas, "via1", m5.x1 + 0.43, TRACKS["xb"])
     for centre, track in ((gate9, "x"), (gate10, "xb")):
         link(canvas, centre, 2.52, TRACKS[track] + WIRE)
-        y = TRACKS[track]
-        canvas.rect("via1", centre - 0.095, y - 0.095, centre + 0.095, y + 0.095)
+        cut(canvas, "via1", centre, TRACKS[track])
 
     # tracks: clocks in from the left, data in and outputs at the right
     canvas.rect("m2", 0.0, TRACKS["ck"] - WIRE, (m3.x0 + m3.x1) / 2 + WIRE, TRACKS["ck"] + WIRE)
@@ -288,17 +282,15 @@ def clock_half():
 
     bar(canvas, main_n.strips(1) + keep_n.strips(1), 2.35, right=CK_RISER + 0.2)
     bar(canvas, main_p.strips(1) + keep_p.strips(1), 6.55, right=CK_RISER + 0.2)
-    wire(canvas, [(CK_RISER, 2.35), (CK_RISER, 6.55)])
-    for y in (2.35, 6.55):
-        canvas.rect("via2", CK_RISER - 0.095, y - 0.095, CK_RISER + 0.095, y + 0.095)
+    riser(canvas, CK_RISER, 2.35, 6.55)
 
     for x in (1.6, 10.5):
         link(canvas, x, main_n.gate.bottom, main_p.gate.top)
-        canvas.rect("via1", x - 0.095, IN_Y - 0.095, x + 0.095, IN_Y + 0.095)
+        cut(canvas, "via1", x, IN_Y)
     canvas.rect("m2", 0.0, IN_Y - WIRE, 10.65, IN_Y + WIRE)
     x_keep = keep_n.x0 + 0.6
     link(canvas, x_keep, keep_n.gate.bottom, keep_p.gate.top)
-    canvas.rect("via1", x_keep - 0.095, KEEP_Y - 0.095, x_keep + 0.095, KEEP_Y + 0.095)
+    cut(canvas, "via1", x_keep, KEEP_Y)
 
     power_taps(canvas, *CK_STRAPS, 0.0, 8.3)
     return cell, x_keep
@@ -367,7 +359,7 @@ wire(sheet, [(edge, master("db")), (cross[1], master("db")), (cross[1], slave("x
 wire(sheet, [(edge, slave("d")), (cross[2], slave("d")), (cross[2], master("xb"))])
 wire(sheet, [(edge, slave("db")), (cross[3], slave("db")), (cross[3], master("x"))])
 for x, y in ((cross[0], slave("x")), (cross[1], slave("xb")), (cross[2], master("xb")), (cross[3], master("x"))):
-    sheet.rect("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    cut(sheet, "via2", x, y)
 
 # clock pins: the master clocks on clk2x_p, the slave on clk2x_n, the buffer halves take one each
 X_P, X_N = X_LATCH - 1.6, X_LATCH - 3.2
@@ -385,26 +377,24 @@ place(clock, X_CLOCK, MID - CK_HALF)
 place(clock, X_CLOCK, MID + CK_HALF, mirror=True)
 for x, y in ((X_P, MID - CK_HALF + IN_Y), (X_N, MID + CK_HALF - IN_Y)):
     wire(sheet, [(x, y), (X_CLOCK + 10.5, y)])
-    sheet.rect("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-riser = X_CLOCK + CK_RISER
+    cut(sheet, "via2", x, y)
+# each clock reaches the middle of the line between its two nands
+x_out = X_CLOCK + CK_RISER
 EXIT = 6.2
-lengths["ckb_ip"] = wire(sheet, [(riser, MID - EXIT), (X_FB, MID - EXIT), (X_FB, MID_LOW), (X_B, MID_LOW),
-                                 (X_B, row_y(0, A_Y)), (0.0, row_y(0, A_Y))])
-lengths["ckb_in"] = lengths["ckb_ip"] - (MID_LOW - row_y(0, A_Y)) + (row_y(2, A_Y) - MID_LOW)
-wire(sheet, [(X_B, MID_LOW), (X_B, row_y(2, A_Y)), (0.0, row_y(2, A_Y))])
-lengths["ck_qp"] = wire(sheet, [(riser, MID + EXIT), (X_FK, MID + EXIT), (X_FK, MID_HIGH), (X_K, MID_HIGH),
-                                (X_K, row_y(1, A_Y)), (0.0, row_y(1, A_Y))])
-lengths["ck_qn"] = lengths["ck_qp"] - (MID_HIGH - row_y(1, A_Y)) + (row_y(3, A_Y) - MID_HIGH)
-wire(sheet, [(X_K, MID_HIGH), (X_K, row_y(3, A_Y)), (0.0, row_y(3, A_Y))])
+feed_ckb = [(x_out, MID - EXIT), (X_FB, MID - EXIT), (X_FB, MID_LOW), (X_B, MID_LOW)]
+feed_ck = [(x_out, MID + EXIT), (X_FK, MID + EXIT), (X_FK, MID_HIGH), (X_K, MID_HIGH)]
+for name, feed, row in (("ckb_ip", feed_ckb, 0), ("ckb_in", feed_ckb, 2), ("ck_qp", feed_ck, 1), ("ck_qn", feed_ck, 3)):
+    x_line = feed[-1][0]
+    lengths[name] = wire(sheet, feed + [(x_line, row_y(row, A_Y)), (0.0, row_y(row, A_Y))])
 for y in (MID - EXIT, MID + EXIT):
-    sheet.rect("via2", riser - 0.095, y - 0.095, riser + 0.095, y + 0.095)
+    cut(sheet, "via2", x_out, y)
 
 # keepers: each half's output to the other half's keeper gate
-X_KEEP = (riser + 0.8, riser + 1.6)
+X_KEEP = (x_out + 0.8, x_out + 1.6)
 for sign, x in ((1, X_KEEP[1]), (-1, X_KEEP[0])):
     start = MID + sign * 4.0
-    wire(sheet, [(riser, start), (x, start), (x, MID - sign * KEEP_Y), (X_CLOCK + keep_local, MID - sign * KEEP_Y)])
-    sheet.rect("via2", riser - 0.095, start - 0.095, riser + 0.095, start + 0.095)
+    wire(sheet, [(x_out, start), (x, start), (x, MID - sign * KEEP_Y), (X_CLOCK + keep_local, MID - sign * KEEP_Y)])
+    cut(sheet, "via2", x_out, start)
 
 # vb_lo along the resistor ends
 vb_rows = [row_y(row, vb_local) for row in range(4)]
@@ -427,7 +417,7 @@ sheet.rect("m4", x_vss, VSS_BUS[0], x_vss + 0.8, MID + CK_HALF)
 sheet.rect("m4", x_vdd, MID - 1.2, x_vdd + 0.8, VDD_BUS[1])
 x_vss, x_vdd = (X_LATCH + x for x in LATCH_STRAPS)
 sheet.rect("m4", x_vss, VSS_BUS[0], x_vss + 0.8, 4 * PITCH - latch_y)
-sheet.rect("m4", x_vdd, latch_y + 9.6, x_vdd + 0.8, VDD_BUS[1])
+sheet.rect("m4", x_vdd, latch_y + LATCH_VDD, x_vdd + 0.8, VDD_BUS[1])
 sheet.label("m4", left + 1.0, sum(VSS_BUS) / 2, "VSS")
 sheet.label("m4", left + 1.0, sum(VDD_BUS) / 2, "VDDLO")
 
