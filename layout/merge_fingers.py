@@ -58,7 +58,7 @@ def subcircuits(lines):
 
 
 def flatten(lines, top):
-    # every mos under top, with nets named as in the extraction (instance x1, net n: x1_n)
+    # every device under top in netlist order, with nets named as in the extraction (instance x1, net n: x1_n)
     cells = subcircuits(lines)
     if top.lower() not in cells:
         raise ExtractError(f"the schematic holds no subcircuit {top}")
@@ -73,7 +73,12 @@ def flatten(lines, top):
             positional = [token for token in tokens[1:] if "=" not in token]
             model, pins = positional[-1].lower(), [nets.get(pin.lower(), prefix + pin.lower())
                                                    for pin in positional[:-1]]
-            if model in MOS:
+            if model in cells:
+                inner = cells[model][0]
+                if len(inner) != len(pins):
+                    raise ExtractError(f"{len(pins)} pins on an instance of {model}, which has {len(inner)}: {line}")
+                expand(model, dict(zip(inner, pins)), prefix + tokens[0].lower() + "_")
+            elif model in MOS:
                 params = dict(token.lower().split("=", 1) for token in tokens[1:] if "=" in token)
                 if len(pins) != 4 or "w" not in params or "l" not in params:
                     raise ExtractError(f"unreadable schematic device: {line}")
@@ -81,20 +86,26 @@ def flatten(lines, top):
                     raise ExtractError(f"m other than 1 on a schematic device: {line}")
                 devices.append({"name": prefix + tokens[0], "model": model, "pins": pins,
                                 "w": value(params["w"], line), "l": value(params["l"], line)})
-            elif model in cells:
-                inner = cells[model][0]
-                if len(inner) != len(pins):
-                    raise ExtractError(f"{len(pins)} pins on an instance of {model}, which has {len(inner)}: {line}")
-                expand(model, dict(zip(inner, pins)), prefix + tokens[0].lower() + "_")
+            else:
+                devices.append({"name": prefix + tokens[0], "model": model, "pins": pins})
 
     ports = cells[top.lower()][0]
     expand(top.lower(), {port: port for port in ports}, "")
     return devices
 
 
+def terminals(model, pins):
+    # a resistor's or capacitor's first two pins in either order
+    return (model, *sorted(pin.lower() for pin in pins[:2]), *(pin.lower() for pin in pins[2:]))
+
+
 def schematic_index(devices):
     index = {}
-    for found in devices:
+    for order, found in enumerate(devices):
+        found["order"] = order
+        if found["model"] not in MOS:
+            index.setdefault(terminals(found["model"], found["pins"]), []).append(found)
+            continue
         drain, gate, source, bulk = found["pins"]
         first, second = sorted((drain, source))
         key = (found["model"], first, second, gate, bulk, nanometres(found["l"]))
@@ -131,26 +142,54 @@ def merge(lines, schematic=None):
             group[side] = [total + extra for total, extra in zip(group[side], area)]
 
     index = None if schematic is None else schematic_index(schematic)
-    out = []
+    out, placed, first_device = [], [], None
     for _, item in kept:
         if isinstance(item, str):
-            out.append(item)
+            renamed = None if index is None else other_device(index, item)
+            if renamed is None:
+                out.append(item)
+                continue
+            first_device = len(out) if first_device is None else first_device
+            placed.append(renamed)
             continue
         model, first, second, gate, bulk, length = item
         group = groups[item]
-        shares = [(group["name"], 1.0)]
+        shares = [(group["name"], 1.0, len(placed))]
         if index is not None:
             shares = split(index, item, group)
-        for name, share in shares:
+        first_device = len(out) if first_device is None else first_device
+        for name, share, position in shares:
             ng = round(group["ng"] * share)
-            out.append(f"{name} {first} {gate} {second} {bulk} {model} w={group['w'] * share * 1e6:.6g}u "
-                       f"l={length} ng={ng} ad={group['first'][0] * share * 1e12:.6g}p "
-                       f"pd={group['first'][1] * share * 1e6:.6g}u as={group['second'][0] * share * 1e12:.6g}p "
-                       f"ps={group['second'][1] * share * 1e6:.6g}u")
+            placed.append((position, f"{name} {first} {gate} {second} {bulk} {model} w={group['w'] * share * 1e6:.6g}u "
+                                     f"l={length} ng={ng} ad={group['first'][0] * share * 1e12:.6g}p "
+                                     f"pd={group['first'][1] * share * 1e6:.6g}u "
+                                     f"as={group['second'][0] * share * 1e12:.6g}p "
+                                     f"ps={group['second'][1] * share * 1e6:.6g}u"))
     if index:
         missing = sorted(found["name"] for devices in index.values() for found in devices)
-        raise ExtractError(f"schematic devices with no fingers in the layout: {' '.join(missing)}")
-    return out
+        raise ExtractError(f"schematic devices with no counterpart in the layout: {' '.join(missing)}")
+
+    # devices in the schematic's order, so that each takes the mismatch draw of its schematic device
+    devices = [line for _, line in sorted(placed, key=lambda entry: entry[0])]
+    if first_device is None:
+        return out
+    return out[:first_device] + devices + out[first_device:]
+
+
+def other_device(index, line):
+    # a resistor or capacitor of the extraction under its schematic name, with the schematic's position
+    tokens = line.split()
+    positional = [token for token in tokens if "=" not in token]
+    if not line[:1] in "Xx" or len(positional) < 4:
+        return None
+    key = terminals(positional[-1].lower(), positional[1:-1])
+    devices = index.get(key)
+    if not devices:
+        raise ExtractError(f"no schematic device matches: {line}")
+    found = devices.pop(0)
+    if not devices:
+        del index[key]
+    return found["order"], " ".join(["X" + found["name"], *tokens[1:]])
 
 
 def split(index, item, group):
@@ -173,7 +212,7 @@ def split(index, item, group):
         if abs(group["ng"] * share - round(group["ng"] * share)) > 1e-6 or round(group["ng"] * share) < 1:
             raise ExtractError(f"{group['ng']} fingers on {first} {gate} {second} {bulk} do not divide "
                                f"among the schematic devices there")
-        shares.append(("X" + found["name"].replace(".", "_"), share))
+        shares.append(("X" + found["name"], share, found["order"]))
     return shares
 
 

@@ -112,6 +112,30 @@ def test_parallel_devices_keep_their_own_draws(tmp_path):
     assert found["Xxone_XMPb"][0] == ["VDD", "IN", "xone_n", "VDD"]
 
 
+def test_devices_follow_the_schematic_order(tmp_path):
+    # the pmos and the resistor come first in the extraction, last in the schematic
+    lines = PARALLEL.read_text().splitlines()
+    pmos = [line for line in lines if "sg13_lv_pmos" in line]
+    lines = [line for line in lines if line not in pmos]
+    lines[2:2] = pmos + ["X10 VDD OUT VSS rppd l=5u w=0.5u b=0"]
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(PARALLEL_SCHEMATIC.read_text().replace(".ends\n", "XR1 Y VDD VSS rppd w=0.5u l=5u m=1 b=0\n.ends\n", 1))
+    status, target = split_run(tmp_path, lines, schematic)
+    assert status == 0
+    names = [line.split()[0] for line in target.read_text().splitlines() if line.startswith("X")]
+    assert names == ["Xxone_XMNa", "Xxone_XMNb", "Xxone_XMNc", "Xxone_XMPa", "Xxone_XMPb", "Xxone_XR1"]
+    assert "Xxone_XR1 VDD OUT VSS rppd" in target.read_text()
+
+
+def test_resistor_on_other_nets_fails(tmp_path):
+    lines = PARALLEL.read_text().splitlines()
+    lines.insert(2, "X10 VDD IN VSS rppd l=5u w=0.5u b=0")
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(PARALLEL_SCHEMATIC.read_text().replace(".ends\n", "XR1 Y VDD VSS rppd w=0.5u l=5u m=1 b=0\n.ends\n", 1))
+    status, _ = split_run(tmp_path, lines, schematic)
+    assert status == 1
+
+
 def test_missing_finger_fails(tmp_path):
     lines = [line for line in PARALLEL.read_text().splitlines() if not line.startswith("X7 ")]
     status, _ = split_run(tmp_path, lines)
@@ -154,7 +178,8 @@ def test_drawn_block_keeps_every_schematic_device(cell):
         assert path.exists(), f"{path} is missing: run make netlists pex"
 
     expected = kinds((device["model"], *device["pins"], device["w"], device["l"])
-                     for device in merge_fingers.flatten(schematic.read_text().splitlines(), cell))
+                     for device in merge_fingers.flatten(schematic.read_text().splitlines(), cell)
+                     if device["model"] in merge_fingers.MOS)
     drawn = []
     for line in merged.read_text().splitlines():
         tokens = line.split()

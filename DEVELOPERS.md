@@ -59,7 +59,7 @@ The LO generator is drawn by layout/wakiq_logen.py with the same helpers (layout
 | Left of the channel | The master latch centred midway between the LO_IP and LO_IN selects and the slave mirrored from it about the middle, with the divider loop between their right edges |
 | Left | The two clock buffer halves mirrored about the middle on a shared VDDLO rail, with the clock pins CLK2X_P and CLK2X_N on Metal3 between the buffer and the latches |
 
-The routes that set the phases are matched by construction, and the script stops if they differ. CK and CKB each reach the middle of their distribution line, so every NAND sees the same length from its clock buffer output. The select routes from the latch outputs to the four NANDs are equal too: the slave is the master mirrored, so its pins sit 1.2 um farther from their rows, and each master route carries a bump that makes up the difference. Supplies run on Metal4 straps to a VSS bus below and a VDDLO bus above.
+The routes that set the phases are matched by construction, and the script stops if they differ. CK and CKB each reach the middle of their distribution line, so every NAND sees the same length from its clock buffer output. The select routes from the latch outputs to the four NANDs are equal too: the slave is the master mirrored, so its pins sit 2 um farther from their rows, and each master route carries a bump that makes up the difference. Supplies run on Metal4 straps to a VSS bus below and a VDDLO bus above.
 
 Ports are labelled on metal in the top cell (CLK2X_P, CLK2X_N, VB_LO on Metal3, the LO pins, VDDLO and VSS on Metal4). `make` writes build/netlist/wakiq_logen.spice from the five leaf netlists and spice/wakiq_logen.spice for LVS, and `signoff run signoff/wakiq_logen.toml` runs DRC, LVS, extraction and the row logen_phase_error at every corner: the extracted block alone, each output into 140 fF, VB_LO from a source at its running level, measured by benches/lophase.py.
 
