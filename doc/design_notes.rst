@@ -287,7 +287,10 @@ LO generator layout
 The LO generator is drawn with the KLayout API and checked by its own configuration. The figures below come from `signoff run` and `signoff sim` on the work tree of branch logen and from scratch decks with 6 ns of the divider alone, on the extracted layout unless marked schematic.
 
 Divider stalled at slow_hot under the routes of its outputs
-   The first drawn block placed the latches at the far left, beyond the clock buffer, so each select ran about 80 um to its NAND beside the divider loop at 0.8 um pitch, and the D and DB tracks ran between X and XB inside each latch. Extraction put 35 to 42 fF of wiring on I, IB, Q and QB, against 5 fF estimated before, 6 to 9 fF of it coupling between them. The row logen_phase_error then gave no value at slow_hot, because LO_IP held two whole pulses in its last four periods, and the waveforms showed I swinging only between 0.62 and 1.03 V without crossing its middle, while IB, Q and QB toggled every three clock periods. The schematic block with extra capacitors on those four nets divides regularly up to 20 fF each and toggles with 15 ps of period jitter at 30 fF (slow_hot, 140 fF at each output). The latches now sit beside the select channel, whose tracks run at 1.6 um pitch, each latch has its input pair at its data pins so that D and DB stay short, and its tracks run at 1.2 um pitch. The four nets then carry 23 to 25 fF, and the row reads 0.10, 0.18, 0.24 and 0.03 degrees at typical, slow_cold, slow_hot and fast_hot. The divider is still settling in the first 6 ns, where its periods at slow_hot vary by about 5 ps, but from 20 ns on every LO edge of the row's run repeats at 416.7 ps within 0.1 ps. The margin against the 20 fF found on the schematic is small, so the four nets must not take more wiring.
+   The first drawn block placed the latches at the far left, beyond the clock buffer, so each select ran about 80 um to its NAND beside the divider loop at 0.8 um pitch, and the D and DB tracks ran between X and XB inside each latch. Extraction put 35 to 42 fF of wiring on I, IB, Q and QB, against 5 fF estimated before, 6 to 9 fF of it coupling between them. The row logen_phase_error then gave no value at slow_hot, because LO_IP held two whole pulses in its last four periods, and the waveforms showed I swinging only between 0.62 and 1.03 V without crossing its middle, while IB, Q and QB toggled every three clock periods. The schematic block with extra capacitors on those four nets divides regularly up to 20 fF each and toggles with 15 ps of period jitter at 30 fF (slow_hot, 140 fF at each output). The latches now sit beside the select channel, whose tracks run at 1.6 um pitch, each latch has its input pair at its data pins so that D and DB stay short, and its tracks run at 1.2 um pitch with X and XB 2 um apart. The four nets then carry 23 to 25 fF, and the row reads 0.10, 0.18, 0.22 and 0.03 degrees at typical, slow_cold, slow_hot and fast_hot. The divider is still settling in the first 6 ns, where its periods at slow_hot vary by about 5 ps, but from 20 ns on every LO edge of the row's run repeats at 416.7 ps within 0.1 ps. The margin against the 20 fF found on the schematic is small, so the four nets must not take more wiring.
+
+Phase spread doubled by the select wiring (open)
+   With the drawn LO generator, lophase at slow_cold reads 0.18 to 2.28 degrees in 30 mismatch samples (sigma 0.57), against 0.22 to 1.48 degrees (sigma 0.30) on the schematic without wire loads, run on the same work tree. The merged extraction lists its devices in the schematic's order, so each sample draws the same values on both, and the two sets correlate by 0.91 sample by sample. The nominal run reads 0.15 against 0.03 degrees. The waveforms of the nominal run show why: each select reaches 90% of its swing 28 to 29 ps after the clock edge that opens its NAND's window, against 8 ps on the schematic, and its low level rises from 0.31 to 0.50 V, because the 23 to 25 fF of wiring on I, IB, Q and QB slow the ratioed latch's pull-up. The NAND output then falls 54 ps after the clock edge instead of 47 ps, and the latch's own mismatch enters the pulse rise (the note on the rising select above). The row is still met with 0.7 degrees of margin. About 150 um of wire hangs on each select net: 48 um inside the latch, 60 um to its NAND and 40 um to the other latch. A row pitch of about 21 um instead of 27 um, with the coupling resistor laid across the top of its capacitor, and a latch in two tiers of half the width would each take about 14 um off every net, roughly 2 fF each. Neither was tried.
 
 Benches and measurements
 ------------------------

@@ -67,7 +67,7 @@ The latch outputs set the layout's limits. The divider toggles at a 4.8 GHz cloc
 
 ## Extraction for simulation
 
-signoff/wakiq.toml gives wakiq_core and wakiq_logen their layout and, as their extracted netlists, build/pex/wakiq_core.spice and build/pex/wakiq_logen.spice, so every bench that instantiates either block simulates it extracted. `make pex` writes both from `signoff extract` with layout/merge_fingers.py, which joins the fingers of each device and keeps every capacitance. Several leaves hold parallel devices on identical nets on purpose, each with its own mismatch draw, so the merge reads the schematic too: it flattens it with the extraction's net names (instance x1, net n: x1_n), and shares the fingers on each set of nets among the schematic devices on those nets in proportion to their widths, each taking its schematic name. It stops when the widths differ by more than 1%, when fingers match no schematic device or a schematic device has no fingers, or when the fingers do not divide. tests/test_merge_fingers.py checks this on a small case and, on the built files, that each block keeps as many MOS devices of each kind (nets, W, L) as its schematic.
+signoff/wakiq.toml gives wakiq_core and wakiq_logen their layout and, as their extracted netlists, build/pex/wakiq_core.spice and build/pex/wakiq_logen.spice, so every bench that instantiates either block simulates it extracted. `make pex` writes both from `signoff extract` with layout/merge_fingers.py, which joins the fingers of each device and keeps every capacitance. Several leaves hold parallel devices on identical nets on purpose, each with its own mismatch draw, so the merge reads the schematic too: it flattens it with the extraction's net names (instance x1, net n: x1_n), and shares the fingers on each set of nets among the schematic devices on those nets in proportion to their widths. Every device, resistors and capacitors too, takes its schematic name and its place in the schematic's order, so that a mismatch sample draws the same values for a device as the schematic run of that sample. It stops when the widths differ by more than 1%, when fingers match no schematic device or a schematic device has no fingers, or when the fingers do not divide. tests/test_merge_fingers.py checks this on a small case and, on the built files, that each block keeps as many MOS devices of each kind (nets, W, L) as its schematic.
 
 ## Crossings
 
