@@ -63,7 +63,7 @@ The routes that set the phases are matched by construction, and the script stops
 
 Ports are labelled on metal in the top cell (CLK2X_P, CLK2X_N, VB_LO on Metal3, the LO pins, VDDLO and VSS on Metal4). `make` writes build/netlist/wakiq_logen.spice from the five leaf netlists and spice/wakiq_logen.spice for LVS, and `signoff run signoff/wakiq_logen.toml` runs DRC, LVS, extraction and the row logen_phase_error at every corner: the extracted block alone, each output into 140 fF, VB_LO from a source at its running level, measured by benches/lophase.py.
 
-The latch outputs set the layout's limits. The divider toggles at a 4.8 GHz clock at slow_hot with up to about 20 fF of wiring on each of I, IB, Q and QB (schematic, scratch deck), and the drawn block puts 23 to 25 fF there. Long or closely spaced routes on those four nets must be avoided.
+The latch outputs set the layout's limits. The divider toggles at a 4.8 GHz clock at slow_hot with up to about 20 fF of wiring on each of I, IB, Q and QB (schematic, scratch deck), and the drawn block puts 23 to 25 fF there, which also nearly doubles the mismatch spread of the I/Q phase at slow_cold (design notes, LO generator layout). Long or closely spaced routes on those four nets must be avoided.
 
 ## Extraction for simulation
 
