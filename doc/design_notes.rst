@@ -292,6 +292,9 @@ Divider stalled at slow_hot under the routes of its outputs
 Phase spread doubled by the select wiring (open)
    With the drawn LO generator, lophase at slow_cold reads 0.18 to 2.28 degrees in 30 mismatch samples (sigma 0.57), against 0.22 to 1.48 degrees (sigma 0.30) on the schematic without wire loads, run on the same work tree. The merged extraction lists its devices in the schematic's order, so each sample draws the same values on both, and the two sets correlate by 0.91 sample by sample. The nominal run reads 0.15 against 0.03 degrees. The waveforms of the nominal run show why: each select reaches 90% of its swing 28 to 29 ps after the clock edge that opens its NAND's window, against 8 ps on the schematic, and its low level rises from 0.31 to 0.50 V, because the 23 to 25 fF of wiring on I, IB, Q and QB slow the ratioed latch's pull-up. The NAND output then falls 54 ps after the clock edge instead of 47 ps, and the latch's own mismatch enters the pulse rise (the note on the rising select above). The row is still met with 0.7 degrees of margin. About 150 um of wire hangs on each select net: 48 um inside the latch, 60 um to its NAND and 40 um to the other latch. A row pitch of about 21 um instead of 27 um, with the coupling resistor laid across the top of its capacitor, and a latch in two tiers of half the width would each take about 14 um off every net, roughly 2 fF each. Neither was tried.
 
+Divider toggle limit lowered by the select wiring (open)
+   The divider alone at slow_hot (scratch deck, 140 fF at each output, 8 ns) divides a 5.0 GHz clock, the top of the band, with every latch period at 400 ps on the merged extraction, but at 5.2 GHz its periods vary from 380 to 389 ps, and at 5.5 GHz from 322 to 399 ps with the LO swing cut by a fifth. The schematic divides 5.5 GHz with every period at 364 ps. The drawn block therefore keeps none of the 10% toggle margin that the specification gives the divider, for the same reason as the phase spread above, and the crossing case at a 5.5 GHz clock would fail at slow_hot.
+
 Benches and measurements
 ------------------------
 
