@@ -11,26 +11,34 @@ export KLAYOUT_PATH
 
 all: netlists layout pex model
 
-netlists: $(NETLISTS) build/netlist/wakiq_core.spice
+netlists: $(NETLISTS) build/netlist/wakiq_core.spice build/netlist/wakiq_logen.spice
 
 # the drawn core's schematic for lvs: its leaves and the level above them
 build/netlist/wakiq_core.spice: build/netlist/gm.spice build/netlist/quad.spice build/netlist/load.spice spice/wakiq_core.spice
 	cat $^ >$@
 
-layout: build/gds/wakiq_core.gds
+build/netlist/wakiq_logen.spice: build/netlist/ckbuf.spice build/netlist/latch.spice build/netlist/nand2.spice build/netlist/lobuf.spice build/netlist/locpl.spice spice/wakiq_logen.spice
+	cat $^ >$@
 
-build/gds/wakiq_core.gds: layout/wakiq_core.py
+layout: build/gds/wakiq_core.gds build/gds/wakiq_logen.gds
+
+build/gds/wakiq_core.gds: layout/wakiq_core.py layout/canvas.py
 	@mkdir -p build/gds
 	klayout -zz -rd gds=$@ -r layout/wakiq_core.py
 
+build/gds/wakiq_logen.gds: layout/wakiq_logen.py layout/canvas.py
+	@mkdir -p build/gds
+	klayout -zz -rd gds=$@ -r layout/wakiq_logen.py
+
 # magic keeps every finger as its own device, which makes a whole-circuit run four times slower, so the
 # main configuration simulates this copy with each device's fingers merged back and every capacitance kept
-pex: build/pex/wakiq_core.spice
+pex: build/pex/wakiq_core.spice build/pex/wakiq_logen.spice
 
-build/pex/wakiq_core.spice: build/gds/wakiq_core.gds build/netlist/wakiq_core.spice layout/merge_fingers.py
+# the schematic splits each set of fingers among its own devices on those nets, one mismatch draw each
+build/pex/%.spice: build/gds/%.gds build/netlist/%.spice layout/merge_fingers.py
 	@mkdir -p build/pex
-	signoff extract signoff/wakiq_core.toml wakiq_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/wakiq_core.spice $@
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@ build/netlist/$*.spice
 
 model: build/model/tb_wakiq
 
@@ -38,9 +46,9 @@ build/model/tb_wakiq: model/wakiq.sv model/tb_wakiq.sv
 	@mkdir -p build/model
 	verilator --binary --timing --top-module tb_wakiq -Mdir build/model -o tb_wakiq model/wakiq.sv model/tb_wakiq.sv >build/model/verilator.log 2>&1 || (cat build/model/verilator.log; false)
 
-plot: doc/wakiq_core_layout.png
+plot: doc/wakiq_core_layout.png doc/wakiq_logen_layout.png
 
-doc/wakiq_core_layout.png: build/gds/wakiq_core.gds layout/plot.py
+doc/%_layout.png: build/gds/%.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@
 
 # xschem comments out the top cell's .subckt, so restore it for decks run by hand
@@ -50,7 +58,7 @@ build/netlist/%.spice: xschem/%.sch
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	@grep -q '^\.subckt $* ' $@
 
-test: netlists model
+test: netlists model pex
 	$(PYTHON) -m pytest -q tests
 
 conversion: netlists layout pex
