@@ -73,7 +73,7 @@ def read_summary_lines(sweep):
     names, commit = [], None
     for line in lines:
         if line.startswith("== "):
-            match = re.match(r"^== (\w+): signoff sim ", line)
+            match = re.match(r"^== (\S+): signoff sim ", line)
             if not match:
                 raise RecordError(f"{path}: cannot parse the command line '{line}'")
             names.append(match.group(1))

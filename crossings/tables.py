@@ -10,6 +10,8 @@ from record import RecordError, read_summary_lines, read_values  # noqa: E402
 
 def table(name, values):
     # one list-table a run of the sweep: its rows down, the places it ran across
+    if not values:
+        return [f"{name}: no row of the configuration was judged in this run.", ""]
     places = sorted({where for _, where in values})
     rows = sorted({row for row, _ in values})
     lines = [f"{name}:", "", ".. list-table::", "   :header-rows: 1", "", "   * - Row"]
