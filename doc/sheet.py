@@ -154,10 +154,14 @@ def check_coverage(row, entries, corners):
     if len({where for where, _, _ in entries}) != len(entries):
         raise SheetError(f"row {row['name']} has two values at one corner or sample")
 
+    # a row with at = {...} runs at every combination of its values at each corner
+    points = 1
+    for setting in row.get("at", {}).values():
+        points *= len(setting) if isinstance(setting, list) else 1
     for corner in wanted:
         count = counts.get(corner, 0)
-        if count != max(samples, 1):
-            expected = f"{samples} samples" if samples else "a value"
+        if count != max(samples, 1) * points:
+            expected = f"{samples} samples" if samples else ("a value" if points == 1 else f"{points} values")
             raise SheetError(f"row {row['name']} has {count} values at {corner}, not {expected}")
 
 

@@ -185,3 +185,15 @@ def test_model_figure_missing_at_one_corner_fails(tmp_path):
     write_model_runs(whole, corners)
     with pytest.raises(sheet.SheetError, match="cannot read"):
         sheet.read_model(whole, corners + ["fast_hot"])
+
+
+def test_supply_end_rows_need_a_value_at_each_end(tmp_path):
+    top = {"name": "gate_pulse_top", "max": 1.55, "unit": "V", "about": "top", "own": True,
+           "at": {"vdd": [1.08, 1.32]}}
+    both = [f"gate_pulse_top,{corner} vdd={vdd},1.4,V,schematic" for corner in CORNERS for vdd in (1.08, 1.32)]
+    header = "row,where,value,unit,netlist"
+    values = sheet.read_values(values_file(tmp_path, [header, *both]))
+    sheet.check_coverage(top, values["gate_pulse_top"], CORNERS)
+    values = sheet.read_values(values_file(tmp_path, [header, *both[:-1]]))
+    with pytest.raises(sheet.SheetError, match="1 values at fast_hot, not 2 values"):
+        sheet.check_coverage(top, values["gate_pulse_top"], CORNERS)

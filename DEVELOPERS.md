@@ -4,7 +4,7 @@
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells, one xschem schematic each (gm, quad, load, ckbuf, latch, nand2, lobuf, locpl, cgm_ref, biasnet) |
+| xschem/ | leaf cells, one xschem schematic each (gm, quad, load, ckbuf, latch, nand2, lobuf, locpl, cgm_ref, biasnet, lolevel) |
 | spice/ | hand-written SPICE above the leaves: wakiq_core, wakiq_logen, wakiq_top, with estimated wire loads where a level is not drawn |
 | layout/ | the layout scripts of the core and the LO generator (KLayout API), their drawing helpers (canvas.py), the plot script and the finger merge of the extractions |
 | crossings/ | the configuration, decks and script of the crossing runs, outside CI |
@@ -69,13 +69,17 @@ The latch outputs set the layout's limits. The divider toggles at a 4.8 GHz cloc
 
 signoff/wakiq.toml gives wakiq_core and wakiq_logen their layout and, as their extracted netlists, build/pex/wakiq_core.spice and build/pex/wakiq_logen.spice, so every bench that instantiates either block simulates it extracted. `make pex` writes both from `signoff extract` with layout/merge_fingers.py, which joins the fingers of each device and keeps every capacitance. Several leaves hold parallel devices on identical nets on purpose, each with its own mismatch draw, so the merge reads the schematic too: it flattens it with the extraction's net names (instance x1, net n: x1_n), and shares the fingers on each set of nets among the schematic devices on those nets in proportion to their widths. Every device, resistors and capacitors too, takes its schematic name and its place in the schematic's order, so that a mismatch sample draws the same values for a device as the schematic run of that sample. It stops when the widths differ by more than 1%, when fingers match no schematic device or a schematic device has no fingers, or when the fingers do not divide. tests/test_merge_fingers.py checks this on a small case and, on the built files, that each block keeps as many MOS devices of each kind (nets, W, L) as its schematic.
 
+## Benches with the VB_LO loop
+
+VB_LO comes from the loop in lolevel, which settles in about 1 us, so no short bench can wait for it, and an operating point with the clock held gives the held level (VB_LO near ground), not the running one. Every deck that runs wakiq_top with the LO on sets `.param lolevel_passes=1` or `2` and includes benches/lolevel.inc after its circuit. Its control block runs that many passes of about 12.5 ns (a whole number of LO periods), reads the loop amplifier's inputs over the last two periods, and sets .ic levels for VB_LO, the four coupled gates and the amplifier's inputs, moved by the correction, for the deck's own run. A deck then opens its window 25 ns (headroom, lophase, conversion) or 10 ns (the running part of noise, s11 and the model blocks) after its start and prints loop_input_mv, the amplifier's input difference left in the window. The headroom bench (pulse top and cg_vds, two passes) and the lophase bench (phase error, one pass) share benches/lorun.inc. The imbalance bench runs the LO generator alone with VB_LO from a source at its slow_cold running level, the one corner of its row. The loopgain bench breaks the loop at the amplifier output of a frozen core and prints the loop gain, unity-gain frequency and phase margin (benches/loopgain.py, voltage and current injection), and the lostart bench starts the clock after 1 ns from the held operating point.
+
 ## Crossings
 
-`make crossings` runs crossings/run.sh, which runs the shortest bench of each block once at every crossing corner of crossings/wakiq_crossings.toml (a configuration that includes signoff/wakiq.toml and adds its own corners), then the divider at a 5.5 GHz clock, a 3 ps clock-pin skew, the VDDLO ripple deck and the conversion bench at LO 0.4 and 2.5 GHz. It writes build/crossings/, and its figures are recorded in doc/crossings.rst. CI does not run it.
+`make crossings` runs crossings/run.sh, which runs the shortest bench of each block once at every crossing corner of crossings/wakiq_crossings.toml (a configuration that includes signoff/wakiq.toml and adds its own corners), then the divider at a 5.5 GHz clock, a 3 ps clock-pin skew, the VDDLO ripple deck, start-up from 0.1 us and 1 ms supply ramps, and the conversion bench at LO 0.4 and 2.5 GHz. `python3 crossings/tables.py` writes doc/crossings_tables.rst from build/crossings/. It writes build/crossings/, and its figures are recorded in doc/crossings.rst. CI does not run it.
 
 ## Band sweep
 
-`make band` runs band/run.sh, which runs the conversion bench and the s11 bench of signoff/wakiq.toml at every sign-off corner with the LO at 0.4, 0.9, 1.8 and 2.4 GHz (`--at flo=...`, three runs at a time, or JOBS=N). Each bench is one `signoff sim` run into build/band/BENCH, and build/band/summary.log collects every run's figures, verdicts and exit status and ends with the commit. A run that fails or a row that is missed makes the script exit non-zero, and the sweep goes on. `python3 band/record.py` then reads build/band/ and writes doc/band.csv (gain, power, worst S11 and the status of each corner and LO), doc/band_s11.csv (the S11 curves) and doc/band_emission.csv (the RF port emission and the LO harmonic that gives it). It stops with a message on a missing folder, file or figure, and a run that gave no value is listed in the status column. The record is doc/band.rst. CI does not run the sweep.
+`make band` runs band/run.sh, which runs the conversion, s11 and headroom benches of signoff/wakiq.toml at every sign-off corner with the LO at 0.4, 0.9, 1.8 and 2.4 GHz, the headroom bench at 1.08 and 1.32 V (`--at flo=...`, three runs at a time, or JOBS=N). Each bench is one `signoff sim` run into build/band/BENCH, and build/band/summary.log collects every run's figures, verdicts and exit status and ends with the commit. A run that fails or a row that is missed makes the script exit non-zero, and the sweep goes on. `python3 band/record.py` then reads build/band/ and writes doc/band.csv (gain, power, worst S11 and the status of each corner and LO), doc/band_s11.csv (the S11 curves) and doc/band_emission.csv (the RF port emission and the LO harmonic that gives it). It stops with a message on a missing folder, file or figure, and a run that gave no value is listed in the status column. `python3 band/lodrive.py` writes doc/band_lodrive.csv (pulse top and cg_vds at both supply ends), and `python3 band/tables.py` writes the tables of doc/band.rst from the four records. The record is doc/band.rst. CI does not run the sweep.
 
 ## Datasheet
 

@@ -50,35 +50,53 @@ The LO generator is drawn by layout/wakiq_logen.py in the same way, 151 by 115 u
 
 ## Results
 
-Every figure below was made by `bash .ci/run` on a clean clone of commit d55e528 with an empty HOME, whose `signoff run` wrote them to build/signoff/wakiq/spec/values.csv and build/signoff/wakiq_core/spec/values.csv. The source column says which netlist each figure comes from. "Extracted core" means the drawn core (extracted, fingers merged) under the schematic LO generator, reference and bias network. "Model" means the real-number model (doc/model.rst) with parameters from block simulations of the extracted core at the same corner. The first-cut column gives the worst figure of the CI run of commit ec839b0, all schematic, for comparison. The datasheet (doc/datasheet.rst) gives the same figures from the same run, and the band sweep (doc/band.rst) gives gain, power and S11 from 0.4 to 2.5 GHz.
+Every figure below was made by `bash .ci/run` on a clean clone of commit c40edd6 with an empty HOME, whose `signoff run` wrote them to build/signoff/NAME/spec/values.csv for wakiq, wakiq_core and wakiq_logen. "Extracted core and LO generator" means the drawn core and the drawn LO generator, each extracted with its fingers merged, under the schematic reference, bias network and VB_LO loop. "Model" means the real-number model (doc/model.rst) with parameters from block simulations of the schematic leaves at the same corner. The supply-end rows give the figure at 1.08 V and at 1.32 V for each corner. The earlier column gives the CI run of commit d55e528 (extracted core, schematic LO generator, VB_LO from a replica in the bias network, 16 um CG switches) for comparison.
 
-| Row | Limit | typical | slow_cold | slow_hot | fast_hot | Worst margin | First cut | Source |
+| Row | Limit | typical | slow_cold | slow_hot | fast_hot | Worst margin | Earlier (d55e528) | Source |
 |---|---|---|---|---|---|---|---|---|
-| conversion_gain_typical (dB) | at least 12 | 15.44 | | | | 3.44 | 15.09 | extracted core |
-| conversion_gain (dB) | at least 12 | 15.44 | 14.61 | 15.29 | 15.36 | 2.61 | 13.75 | extracted core |
-| nf_dsb (dB, estimate) | at most 6.5 | 4.92 | 4.37 | 5.36 | 5.55 | 0.95 | 5.53 | schematic frozen core, operating point from the running circuit with the extracted core |
-| s11 (dB) | at most -7 | -12.00 | -10.13 | -11.90 | -11.63 | 3.13 | -10.88 (schematic) | extracted core |
-| iq_phase_error (deg, 30 samples) | at most 3 | | 0.21 to 1.59 | | | 1.41 | 97.3 | schematic |
-| gain_imbalance (dB, 30 samples) | at most 0.5 | | 0.001 to 0.214 | | | 0.286 | 0.93 | schematic |
-| power (mW) | at most 32 at typical | 22.62 | 13.87 | 17.22 | 34.67 | 9.38 | 18.63 | extracted core |
-| startup (us) | at most 2 | 0.72 | 0 | 0 | 1.53 | 0.47 | 1.32 | extracted core |
-| model_agreement (dB) | at most 1 | 0.47 | 0.60 | 0.85 | 0.53 | 0.15 | | model against the extracted core |
-| iip3 (dBm, stretch) | at least -8 | 3.71 | 0.33 | 5.05 | 7.56 | 11.71 at typical | | model |
-| iip2 (dBm, stretch) | at least 20 | 78.68 | 76.09 | 77.86 | 82.08 | 58.68 at typical | | model |
-| divider_start (ns, own row) | at most 5 | 1.36 | 1.40 | 1.40 | 1.23 | 3.60 | 1.54 | schematic |
-| gate_pulse_top (V, own row) | at most 1.55 | 1.46 | 1.44 | 1.54 | 1.50 | 0.015 | 1.43 | extracted core |
-| cg_vds (V, own row) | at least 0.21 | 0.296 | 0.356 | 0.273 | 0.278 | 0.063 | 0.045 (not a row then) | extracted core |
-| noise_dc_error (V, own row) | at most 0.05 | 0.002 | 0.001 | 0.006 | 0.001 | 0.044 | | as nf_dsb |
-| s11_dc_error (V, own row) | at most 0.05 | 0.003 | 0.009 | 0.016 | 0.012 | 0.034 | | extracted core |
-| core_s11 (dB, core configuration) | at most -7 | -11.93 | -10.14 | -10.80 | -11.51 | 3.14 | | extracted core alone, bias held at the schematic levels |
+| conversion_gain_typical (dB) | at least 12 | 15.30 | | | | 3.30 | 15.44 | extracted core and LO generator |
+| conversion_gain (dB) | at least 12 | 15.30 | 14.17 | 15.30 | 15.32 | 2.17 | 14.61 worst | extracted core and LO generator |
+| nf_dsb (dB, estimate) | at most 6.5 | 4.97 | 4.47 | 5.41 | 5.58 | 0.92 | 5.55 worst | schematic frozen core, operating point from the running circuit with the extracted core and LO generator |
+| s11 (dB) | at most -7 | -11.99 | -10.22 | -11.86 | -11.48 | 3.22 | -10.13 worst | extracted core and LO generator |
+| iq_phase_error (deg, 30 samples) | at most 3 | | 0.30 to 2.61 | | | 0.39 | 0.21 to 1.59 (schematic LO generator) | extracted LO generator and core |
+| gain_imbalance (dB, 30 samples) | at most 0.5 | | 0.001 to 0.290 | | | 0.210 | 0.001 to 0.214 | schematic frozen core, pulse levels and widths from the extracted LO generator |
+| power (mW) | at most 32 at typical | 22.93 | 13.65 | 16.83 | 35.51 | 9.07 | 22.62 | extracted core and LO generator |
+| startup (us) | at most 2 | 0.41 | 0 | 0 | 0.84 | 1.16 | 0.72 / 0 / 0 / 1.53 | extracted core and LO generator |
+| model_agreement (dB) | at most 1 | 0.54 | 0.78 | 0.76 | 0.60 | 0.22 | 0.85 worst | model against the extracted core and LO generator |
+| iip3 (dBm, stretch) | at least -8 | 3.80 | 0.41 | 5.20 | 7.66 | 11.80 at typical | 3.71 at typical | model |
+| iip2 (dBm, stretch) | at least 20 | 58.25 | 51.19 | 56.35 | 69.07 | 38.25 at typical | 78.68 at typical | model |
+| divider_start (ns, own row) | at most 5 | 1.27 | 1.83 | 1.62 | 1.45 | 3.17 | 1.40 worst | extracted LO generator |
+| gate_pulse_top (V, own row, 1.08 / 1.32 V) | at most 1.55 | 1.270 / 1.381 | 1.240 / 1.349 | 1.353 / 1.468 | 1.314 / 1.404 | 0.082 | 1.535 worst, 1.08 V only | extracted core and LO generator |
+| cg_vds (V, own row, 1.08 / 1.32 V) | at least 0.21 | 0.250 / 0.314 | 0.259 / 0.329 | 0.232 / 0.302 | 0.244 / 0.317 | 0.022 | 0.273 worst, 1.08 V only | extracted core and LO generator |
+| lo_loop_phase_margin (deg, own row) | at least 45 | 87.2 | 87.5 | 89.1 | 86.9 | 41.9 | | extracted core frozen in two phases, schematic bias and loop |
+| lo_start_top (V, own row, 1.08 / 1.32 V) | at most 1.55 | 0.866 / 1.044 | 0.887 / 1.090 | 0.875 / 1.076 | 0.833 / 1.002 | 0.460 | | extracted core and LO generator |
+| rf_port_emission (dBm, own row) | at most -47 | -36.17 | -33.78 | -33.29 | -40.72 | missed by 13.71 | | extracted core and LO generator |
+| noise_dc_error (V, own row) | at most 0.05 | 0.008 | 0.006 | 0.010 | 0.017 | 0.033 | | as nf_dsb |
+| s11_dc_error (V, own row) | at most 0.05 | 0.008 | 0.010 | 0.011 | 0.017 | 0.033 | | extracted core and LO generator |
+| core_s11 (dB, core configuration) | at most -7 | -12.01 | -10.29 | -11.65 | -11.41 | 3.29 | -10.14 worst | extracted core alone, bias held at the schematic levels |
+| logen_phase_error (deg, LO generator configuration) | at most 3 | 0.10 | 0.18 | 0.22 | 0.03 | 2.78 | | extracted LO generator alone into fixed loads |
 
-The power row binds at typical only, and the stretch rows iip3 and iip2 are judged at typical only and gate nothing; their figures at the other corners come from the same model bench and are printed for information. The conversion runs print the power at every corner, and the fast_hot figure (34.7 mW, of which VDDLO takes 19.0 mW) is over the typical limit because the reference raises the currents there (design notes, Bias). VDDLO takes 13.8 mW at typical. The I/Q phase at IF reads 89.95, 89.95, 89.77 and 89.97 degrees at the four corners. The model reads 0.47 to 0.85 dB above the extracted core, mostly because its block simulations run the schematic leaves with estimated wire loads, while the LO windows come from the running circuit with the extracted core (doc/model.rst). Its IIP2 comes only from the systematic width difference between complementary LO windows, since the model has no mismatch, and doc/model.rst gives how IIP2 falls with that difference.
+The power row binds at typical only, and the stretch rows iip3 and iip2 are judged at typical only and gate nothing; their figures at the other corners come from the same model bench and are printed for information. The fast_hot power (35.5 mW, of which VDDLO takes 20.3 mW) is above the typical limit because the reference raises the currents there. The I/Q phase at IF reads 90.10, 89.90, 89.90 and 90.01 degrees at the four corners.
 
-Against the first cut, five margins were lost. s11 at slow_cold lost 0.75 dB to the extraction and to the frozen bench's move to the running operating point, and nf_dsb at fast_hot moved from 5.53 to 5.55 dB with that same move. gate_pulse_top lost 0.105 V, first when the LO swing was restored at the slow corners and then to the bias network's VB_LO shift, whose steeper supply slope lifts the CG headroom at the low-supply hot crossings (design notes, CG headroom at the low-supply hot crossings). startup lost 0.21 us to that same shift, because VB_LO now follows the supply ramp to its end; gate_pulse_top keeps 15 mV at slow_hot and 7 mV at slow_hot with a 1.8 GHz LO in the band sweep. The power at typical rose from 18.63 to 22.62 mW. The LO generator was redrawn between the two runs (the first cut's phase error read 97.3 degrees in mismatch), and the first cut's split between VDD and VDDLO was not recorded, so that rise is not traced to one block here. The crossings (doc/crossings.rst) meet every row of the specification and the own row cg_vds; their other columns come from commit aa65f8e, before the last bias network change, and were not rerun.
+The pulse top and the CG headroom now hold at both ends of the supply range. VB_LO is set by a loop (cell lolevel) that holds the running CG drain-source voltage at 0.286 of VDD less RFIN, and the CG switches were widened from 16 to 32 um, which lowers the share of the pulse top that the switch takes by about 0.14 V (doc/lo_drive.rst, LO drive over the supply range). While the clock is held the loop holds VB_LO near ground, so the first pulses after the clock starts stay near 1.0 V (lo_start_top). Against commit d55e528 three margins shrank. iq_phase_error lost 1.0 degree and gain_imbalance 0.08 dB when the LO generator moved from its schematic with estimated wire loads to its extraction, and divider_start grew from 1.40 to 1.83 ns at slow_cold for the same reason. conversion_gain at slow_cold fell from 14.61 to 14.17 dB, because the lower VB_LO also lowers D_CS by 0.12 to 0.15 V. The model's IIP2 at typical fell from 78.7 to 58.3 dBm with the windows of the extracted LO generator, and with the windows of the 30 mismatch samples at slow_cold it reads 40.3 to 88.6 dBm (datasheet, IIP2 with mismatch).
 
-`signoff run signoff/wakiq.toml` ends in SIGNOFF PASS (every row at every corner, the model bench at every corner, and two planted faults caught), and `signoff run signoff/wakiq_core.toml` ends in SIGNOFF PASS (DRC, LVS, extraction, core_s11 at every corner, and the planted layout fault caught). signoff/pending is empty. Three planted faults are caught: a quad gate strap drawn to the wrong LO phase (lvs), the slave latch wired with the master's clock order (divider_start), and the CS coupling capacitor drawn with a dropped digit, 4.5 um against 45 um (nf_dsb, 8.41 to 9.23 dB). That last slip also moves the model: at typical the model's gain falls from 15.91 to 11.45 dB and its noise figure rises from 4.92 to 8.41 dB (design notes, Planted faults). That whole `.ci/run` took 16 min 35 s of wall time and 108.6 CPU-minutes (108.0 user, 0.6 system) on eight cores, so it fits CI's 120 minutes on two cores.
+`signoff run signoff/wakiq.toml` ends in SIGNOFF OPEN: every row is met at every corner except the own row rf_port_emission, which stands in signoff/pending with its three recorded attempts (design notes, RF port emission), and the two planted faults are caught. `signoff run signoff/wakiq_core.toml` ends in SIGNOFF PASS (DRC, LVS, extraction, core_s11 at every corner, and the planted layout fault caught), and `signoff run signoff/wakiq_logen.toml` ends in SIGNOFF PASS (DRC, LVS, extraction and logen_phase_error at every corner). signoff/pending also lists the work that is not done: the model's block simulations still run the schematic leaves. The crossings (doc/crossings.rst) and the band sweep (doc/band.rst) hold gate_pulse_top and cg_vds at both supply ends. That whole `.ci/run` took 19 min 21 s of wall time and 100.9 CPU-minutes (100.3 user, 0.6 system) on eight cores, so it fits CI's 120 minutes on two cores.
 
-Since that run, the conversion bench also prints the power that each LO harmonic up to 12.75 GHz delivers back into the 50-ohm source, and the own row rf_port_emission holds the largest to -47 dBm, the receiver spurious-emission figure of radio regulations from 1 to 12.75 GHz (ETSI EN 300 328). It is missed at every corner with a 2.4 GHz LO, worst at slow_cold with -33.60 dBm at 4 f_LO (signoff sim of the conversion bench on commit 6d46d0a, not a CI run), so it stands in signoff/pending and `signoff run signoff/wakiq.toml` would end in SIGNOFF OPEN. The design notes (RF port emission) trace it to the commutation ripple at the switch sources, which reaches RFIN mostly through the CS NMOS gate-drain capacitance.
+| Bench | Runs in CI | CPU-minutes |
+|---|---|---|
+| lophase | 30 samples at slow_cold | 30.5 |
+| model | 4 corners, with its own transistor conversion and noise | 21.4 |
+| conversion | 4 corners | 12.9 |
+| headroom | 4 corners at 1.08 and 1.32 V | 11.0 |
+| imbalance | 30 samples at slow_cold | 8.9 |
+| divstart | 4 corners | 6.9 |
+| s11 | 4 corners | 6.8 |
+| noise | 4 corners | 6.4 |
+| lostart | 4 corners at 1.08 and 1.32 V | 2.3 |
+| startup | 4 corners | 0.5 |
+| loopgain | 4 corners | 0.1 |
+
+The CPU-minutes of each bench are the sums of its runs' times from the file times of their run folders in that CI run, so they include a run's wait for its files and read a little high (107.8 in all against 100.9 for the whole of .ci/run with the layout, the extractions, the tests and the planted faults).
 
 ## Set-up
 
