@@ -32,12 +32,17 @@ def hertz(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def read_summary(sweep):
+def summary_text(sweep):
     path = sweep / "summary.log"
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise RecordError(f"cannot read {path}: {error.strerror}") from None
+    return path, lines
+
+
+def read_summary(sweep):
+    path, lines = summary_text(sweep)
 
     runs, commit = {}, None
     for line in lines:
@@ -65,11 +70,7 @@ def read_summary(sweep):
 
 def read_summary_lines(sweep):
     # run names in the order of the sweep, and its commit, for any sweep of benches/sweep.sh
-    path = sweep / "summary.log"
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error.strerror}") from None
+    path, lines = summary_text(sweep)
     names, commit = [], None
     for line in lines:
         if line.startswith("== "):
