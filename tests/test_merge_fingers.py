@@ -84,7 +84,7 @@ def test_missing_or_empty_input_fails(tmp_path):
 
 
 # fingers split back among parallel schematic devices
-PARALLEL = ROOT / "tests" / "cases" / "parallel_extracted.spice"
+PARALLEL = ROOT / "tests" / "cases" / "parallel_fingers.spice"
 PARALLEL_SCHEMATIC = ROOT / "tests" / "cases" / "parallel_schematic.spice"
 
 

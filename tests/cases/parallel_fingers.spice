@@ -1,4 +1,4 @@
-* buffer, extracted by Magic
+* buffer written in the form of a magic extraction, one device a finger
 .subckt buffer IN OUT VDD VSS
 X0 OUT IN VSS VSS sg13_lv_nmos ad=0.2p pd=2u as=0.3p ps=2.6u w=1u l=0.13u pre_layout=0
 X1 VSS IN OUT VSS sg13_lv_nmos ad=0.3p pd=2.6u as=0.2p ps=2u w=1u l=0.13u pre_layout=0
