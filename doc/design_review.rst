@@ -295,8 +295,8 @@ The fix (LO drive over the supply range) was reviewed before it was built by one
    * - D3
      - A single PMOS clamp from VB_LO with its gate at RFIN conducts 0.57 to 1.47 uA at the running level at the hot corners and pulls cg_vds to 0.168 to 0.175 V.
      - high
-     - Fixed. Two stacked PMOS diodes, the lower one gated by RFIN, draw at most 0.13 uA at the running levels.
-     - cg_vds at both supply ends. loop_input_mv.
+     - Fixed. No clamp acts at the running level any more. Two stacked PMOS diodes were tried next and drew at most 0.13 uA there, but left the held level near 1 V (D4), so the clamp was replaced by the stop detector of D4, which is off whenever the LO runs.
+     - cg_vds at both supply ends. loop_input_mv. lo_start_top.
    * - D4
      - When the LO starts after a held clock, three drivers rest low, so their gates first step up by the whole swing from the held VB_LO. With the built amplifier and clamp the first pulses at ss, 1.32 V, 85 C reach 2.04 V and still 1.74 V at 40 ns, above the thin oxide's 1.65 V. The signed-off design reached 1.91 V from the same state.
      - high
