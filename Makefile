@@ -32,13 +32,17 @@ build/gds/wakiq_logen.gds: layout/wakiq_logen.py layout/canvas.py
 
 # magic keeps every finger as its own device, which makes a whole-circuit run four times slower, so the
 # main configuration simulates this copy with each device's fingers merged back and every capacitance kept
-pex: build/pex/wakiq_core.spice build/pex/wakiq_logen.spice
+pex: build/pex/wakiq_core.spice build/pex/wakiq_logen.spice build/pex/wakiq_core_frozen.spice
 
 # the schematic splits each set of fingers among its own devices on those nets, one mismatch draw each
 build/pex/%.spice: build/gds/%.gds build/netlist/%.spice layout/merge_fingers.py
 	@mkdir -p build/pex
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@ build/netlist/$*.spice
+
+# the drawn core with its switch outputs and load supplies on pins, for the benches that hold its phases
+build/pex/wakiq_core_frozen.spice: build/pex/wakiq_core.spice benches/frozen_core.py
+	$(PYTHON) benches/frozen_core.py $< $@
 
 model: build/model/tb_wakiq
 

@@ -2,6 +2,7 @@ wakiq i/q gain imbalance, core frozen in one phase at a time
 
 .include "../spice/wakiq_logen.spice"
 .include "frozen.inc"
+.include "frozen_drawn.inc"
 .param vdd=1.2
 .param flo=2.4g
 .param tclk={0.5/flo} tedge=30p

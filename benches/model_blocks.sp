@@ -2,6 +2,7 @@ wakiq model parameters, lo windows at the switch gates, gm transfer, frozen-phas
 
 .include "../spice/wakiq_top.spice"
 .include "frozen.inc"
+.include "frozen_drawn.inc"
 .param vdd=1.2
 .param flo=2.4g frf={flo+20meg}
 .param tclk={0.5/flo} tedge=30p
@@ -23,7 +24,9 @@ cifi_n ifi_n 0 1p
 cifq_p ifq_p 0 1p
 cifq_n ifq_n 0 1p
 
-* gm cell alone with its pins held at the running levels; sig moves rfin and both cs gates together
+* a second frozen copy of the drawn core, all switches off and their outputs held, for the transconductor
+* with its pins held at the running levels (sig moves rfin and both cs gates together) and for two loads,
+* one driven at mid and one at out with the other node held
 vsig sig 0 dc 0
 vrfin_dc rfin_dc sig dc 0.2
 vcsn_dc csn_dc sig dc 0.5
@@ -32,15 +35,13 @@ vcg_dc cg_dc 0 dc 0.7
 vsink_dc sink_dc 0 dc 0.5
 vdcg_dc dcg_dc 0 dc 0.5
 vdcs_dc dcs_dc 0 dc 0.5
-xgm_dc rfin_dc dcg_dc dcs_dc cg_dc sink_dc csn_dc csp_dc vdd 0 gm
-
-* two loads, one driven at mid and one at out, the other node held
+vsw_off sw_off 0 dc 0.9
 vmid_a mid_a 0 dc 1.0 ac 1
 vout_a out_a 0 dc 0.9 ac 0
-xload_a vdd mid_a out_a load
 vmid_b mid_b 0 dc 1.0 ac 0
 vout_b out_b 0 dc 0.9 ac 1
-xload_b vdd mid_b out_b load
+xblocks rfin_dc dcg_dc dcs_dc cg_dc sink_dc csn_dc csp_dc 0 0 0 0 out_a out_x out_b out_y mid_a mid_x mid_b mid_y
++ sw_off sw_off sw_off sw_off sw_off sw_off sw_off sw_off vdd vdd vdd vdd vdd 0 wakiq_core_frozen
 
 * running circuit started at the balance of the vb_lo loop
 .param lolevel_passes=2
@@ -166,8 +167,8 @@ let mid_admittance = -i(vmid_a)
 let out_admittance = -i(vout_b)
 let rf_rfin_re = real(v(rfin))
 let rf_rfin_im = imag(v(rfin))
-let rf_gate_re = real(v(xgm.gn))
-let rf_gate_im = imag(v(xgm.gn))
+let rf_gate_re = real(v(xfz.xgm_gn))
+let rf_gate_im = imag(v(xfz.xgm_gn))
 let rf_cg_re = real(pulled_cg)
 let rf_cg_im = imag(pulled_cg)
 let rf_cs_re = real(pulled_cs)
@@ -185,8 +186,8 @@ let mid_admittance = -i(vmid_a)
 let out_admittance = -i(vout_b)
 let if_rfin_re = real(v(rfin))
 let if_rfin_im = imag(v(rfin))
-let if_gate_re = real(v(xgm.gn))
-let if_gate_im = imag(v(xgm.gn))
+let if_gate_re = real(v(xfz.xgm_gn))
+let if_gate_im = imag(v(xfz.xgm_gn))
 let if_cg_re = real(pulled_cg)
 let if_cg_im = imag(pulled_cg)
 let if_cs_re = real(pulled_cs)

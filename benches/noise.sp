@@ -2,6 +2,7 @@ wakiq estimated dsb noise figure, core frozen in two adjacent phases at the runn
 
 .include "../spice/wakiq_top.spice"
 .include "frozen.inc"
+.include "frozen_leaves.inc"
 .param vdd=1.2
 .param flo=1g
 .param tclk={0.5/flo} tedge=30p

@@ -79,7 +79,7 @@ The bench model is a command (benches/model.py) that runs once at each corner. I
      - What it runs
      - What the model takes
    * - benches/model_blocks.sp
-     - the whole circuit running at LO 2.40 GHz for 70 ns with the extracted core; the core frozen in phase IP at the running operating point (schematic leaves with probes between switches and loads); the gm cell alone with its pins held at the running levels; two load cells alone
+     - the whole circuit running at LO 2.40 GHz for 70 ns with the extracted core; the extracted core frozen in phase IP at the running operating point, with a probe between each switch and its load (benches/frozen_core.py); a second frozen copy of the extracted core with its switches off, for the transconductor with its pins held at the running levels and for two loads alone
      - running levels, LO windows, RF transfer, transconductor polynomials, loads
    * - benches/noise.sp
      - the noise estimate at LO 1 GHz, as the noise bench

@@ -46,7 +46,7 @@ Each switch group has two rows of six segments with a dummy at each end, tied to
 
 Device sizes must equal the schematic's, because LVS compares them within 1%. `make` writes build/netlist/wakiq_core.spice from the gm, quad and load netlists and spice/wakiq_core.spice, and LVS compares the layout with it. spice/wakiq_core.spice carries no wire loads, because extraction gives them.
 
-`signoff run signoff/wakiq_core.toml` runs DRC with the kit's KLayout deck, LVS with Magic and netgen, capacitance extraction, the core_s11 row at every corner and the planted layout fault. `signoff extract signoff/wakiq_core.toml` writes build/extracted/wakiq_core.spice in seconds. signoff/wakiq.toml gives wakiq_core its layout key and, as its extracted netlist, build/pex/wakiq_core.spice, which `make pex` writes from Magic's extraction with layout/merge_fingers.py. Magic keeps every finger as its own device, and the merged copy simulates about four times faster with every capacitance kept. Every deck that instantiates wakiq_core (conversion, s11, startup, and the running part of noise) therefore simulates the extracted core. The noise and imbalance benches build a frozen core from the leaf cells through benches/frozen.inc, which stays on the schematic.
+`signoff run signoff/wakiq_core.toml` runs DRC with the kit's KLayout deck, LVS with Magic and netgen, capacitance extraction, the core_s11 row at every corner and the planted layout fault. `signoff extract signoff/wakiq_core.toml` writes build/extracted/wakiq_core.spice in seconds. signoff/wakiq.toml gives wakiq_core its layout key and, as its extracted netlist, build/pex/wakiq_core.spice, which `make pex` writes from Magic's extraction with layout/merge_fingers.py. Magic keeps every finger as its own device, and the merged copy simulates about four times faster with every capacitance kept. Every deck that instantiates wakiq_core (conversion, s11, startup, and the running part of noise) therefore simulates the extracted core. The benches that hold the core in one phase share benches/frozen.inc (supplies, bias, held phases, a 0 V probe between each switch output and its load, each load's own supply). The imbalance bench and the model's block deck put the drawn core between those nets through benches/frozen_drawn.inc: `make pex` writes build/pex/wakiq_core_frozen.spice from the merged extraction with benches/frozen_core.py, which moves each switch's baseband end (and the wiring from a switched drain to a baseband net) onto the probe's switch side and gives each load its own supply pin. The noise bench still builds its frozen core from the schematic leaves (benches/frozen_leaves.inc), because its shares name the leaf devices.
 
 ## LO generator layout
 
