@@ -98,6 +98,21 @@ The pulse top and the CG headroom now hold at both ends of the supply range. VB_
 
 The CPU-minutes of each bench are the sums of its runs' times from the file times of their run folders in that CI run, so they include a run's wait for its files and read a little high (107.8 in all against 100.9 for the whole of .ci/run with the layout, the extractions, the tests and the planted faults).
 
+## Harmonic-rejecting variant
+
+The variant wakiq_hr (signoff/wakiq_hr.toml) is built as first-cut transistors. Its benches were given a CPU budget before they were written, from the four-phase benches' costs in the CI run of commit c40edd6 scaled by the variant's device count and run length:
+
+| Bench | Runs in CI | Budget (CPU-minutes) |
+|---|---|---|
+| hr_conversion | 4 corners, LO 1.2 GHz, one pass of the VB_LO loop and one IF period | 16 |
+| hr_lo | 4 corners, eight-phase timing and the slices' frozen gains in one deck | 6 |
+| hr_noise | 4 corners | 6 |
+| hr_s11 | 4 corners | 6 |
+| hr_divstart | 4 corners | 6 |
+| hr_divtoggle | slow_hot | 1 |
+| hr_startup | 4 corners | 1 |
+| hr_system | typical, three tones at LO 0.433 GHz | 8 |
+
 ## Set-up
 
 The project needs the IHP SG13G2 PDK under PDK_ROOT, ngspice, xschem, KLayout with its Python module, Magic and netgen (which signoff runs for LVS and extraction), Verilator (for the real-number model), Python 3 with numpy, pytest and matplotlib, and signoff, the sign-off command of this workplace. Only SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF OPEN would mean that every failure is on the list in signoff/pending.
