@@ -71,6 +71,17 @@ def test_odd_phases_a_degree_late_leave_41_db():
     assert figures["hr5_db"] == pytest.approx(41.2, abs=0.05)
 
 
+@pytest.mark.parametrize("turn", [1.0, -1.0])
+def test_outer_gain_turned_a_degree(turn):
+    gains = weighted_gains()
+    gains["c"]["q"] = cmath.rect(1.0, math.radians(turn))
+    figures = hr.rejection(ideal_windows(), gains, PERIOD)
+    assert figures["hr3_db"] == pytest.approx(20 * math.log10(2 * math.sqrt(2) * 3 / math.radians(1.0)), abs=0.05)
+    assert figures["hr5_db"] == pytest.approx(20 * math.log10(2 * math.sqrt(2) * 5 / math.radians(1.0)), abs=0.05)
+    assert figures["hr3_db"] == pytest.approx(53.7, abs=0.1)
+    assert figures["hr3_i_db"] > 80
+
+
 def test_equal_pulses_of_another_width_still_cancel():
     figures = hr.rejection(ideal_windows(width=0.3 * PERIOD, offset=25.3e-9), weighted_gains(), PERIOD)
     assert min(figures.values()) > 80
