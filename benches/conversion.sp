@@ -9,30 +9,8 @@ wakiq conversion gain, power and if phase, whole circuit
 * -40 dbm available from 50 ohm, so 3.162 mv incident
 .param vinc=3.1623m
 
-* supplies
-vdd vdd 0 {vdd}
-vddlo vddlo 0 {vdd}
-
-* rf source, off-chip coupling, bondwire and pad
-vrf rfsrc 0 dc 0 sin(0 {2*vinc} {frf})
-rsrc rfsrc rfa 50
-cext rfa rfb 100p
-lbond rfb rfin 1n
-cpad rfin 0 0.2p
-
-* 2xlo clock, 50 ohm differential with real edges
-vclkp clkp_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
-vclkn clkn_src 0 pulse({vdd} 0 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
-rclkp clkp_src clk2x_p 50
-rclkn clkn_src clk2x_n 50
-
-xdut rfin clk2x_p clk2x_n ifi_p ifi_n ifq_p ifq_n vdd vddlo 0 wakiq_top
-
-* baseband loads
-cifi_p ifi_p 0 1p
-cifi_n ifi_n 0 1p
-cifq_p ifq_p 0 1p
-cifq_n ifq_n 0 1p
+.include "conversion_run.inc"
+xdut rfin clkp clkn ifi_p ifi_n ifq_p ifq_n vdd vddlo 0 wakiq_top
 
 * start at the balance of the vb_lo loop
 .param lolevel_passes=2
