@@ -9,7 +9,7 @@
 vhrlevel_tlo hrlevel_tlo 0 {hrlevel_tlo}
 vhrlevel_tpass hrlevel_tpass 0 {hrlevel_tpass}
 
-* first estimates: token in latch 0, so lo_0 and lo_315 start high
+* first estimates: token in latch 0, whose operating point drives lo_0 and lo_315 high
 .param vblo=0.62 swing={0.83*vdd}
 .param g_lo_0={vblo+0.75*swing} g_lo_315={vblo+0.75*swing}
 .param g_lo_45={vblo-0.25*swing} g_lo_90={vblo-0.25*swing} g_lo_135={vblo-0.25*swing}
@@ -51,12 +51,18 @@ let hrlevel_vb_new = hrlevel_vb + hrlevel_shift
 echo hrlevel pass: vb_lo $&hrlevel_vb V, amplifier input $&hrlevel_y V against $&hrlevel_x V
 alterparam vblo = $&hrlevel_vb_new
 
-* each gate restarts at its level at the end of the pass, moved with vb_lo, and a gate whose mean sits off
-* vb_lo starts that much further the other way
-foreach hrlevel_gate lo_0 lo_45 lo_90 lo_135 lo_180 lo_225 lo_270 lo_315
+* lo_0 and lo_315 restart at their tops and the others at their bottoms, each about the new vb_lo, and a
+* gate whose mean still sits off vb_lo starts that much further the other way, as in the four-phase decks
+foreach hrlevel_gate lo_0 lo_315
   meas tran hrlevel_mean avg v(xdut.$hrlevel_gate) from=$hrlevel_from to=$hrlevel_end
-  let hrlevel_last = v(xdut.$hrlevel_gate)[length(v(xdut.$hrlevel_gate)) - 1]
-  let hrlevel_new = hrlevel_vb_new + hrlevel_last - hrlevel_mean - (hrlevel_mean - hrlevel_vb)
+  meas tran hrlevel_edge max v(xdut.$hrlevel_gate) from=$hrlevel_from to=$hrlevel_end
+  let hrlevel_new = hrlevel_vb_new + hrlevel_edge - hrlevel_mean - (hrlevel_mean - hrlevel_vb)
+  alterparam g_$hrlevel_gate = $&hrlevel_new
+end
+foreach hrlevel_gate lo_45 lo_90 lo_135 lo_180 lo_225 lo_270
+  meas tran hrlevel_mean avg v(xdut.$hrlevel_gate) from=$hrlevel_from to=$hrlevel_end
+  meas tran hrlevel_edge min v(xdut.$hrlevel_gate) from=$hrlevel_from to=$hrlevel_end
+  let hrlevel_new = hrlevel_vb_new + hrlevel_edge - hrlevel_mean - (hrlevel_mean - hrlevel_vb)
   alterparam g_$hrlevel_gate = $&hrlevel_new
 end
 let hrlevel_outs = (v(ifi_p) + v(ifi_n) + v(ifq_p) + v(ifq_n)) / 4
