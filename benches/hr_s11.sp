@@ -18,7 +18,8 @@ cifq_n ifq_n 0 1p
 
 .control
 save v(vdd) v(rfin_run) v(d_cg_b_run) v(xrun.d_cs_b) v(ifi_p) v(lo_0) v(hold_b_ip) v(hold_b_in) v(vload_ip)
-save v(rfin) v(d_cg_a) v(d_cg_b) v(d_cg_c) v(d_cs_b) v(out_ip) v(mid_in) v(zt_out) v(zt_out2) v(rfa)
+save v(rfin) v(d_cg_a) v(d_cg_b) v(d_cg_c) v(d_cs_b) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(mid_in) v(zt_out) v(zt_out2) v(rfa)
+save v(y_a_i) v(y_a_q) v(y_b_i) v(y_b_q) v(y_c_i) v(y_c_q)
 let window_stop = 10e-9 + 18 / lo_hz
 set stop = $&window_stop
 tran 2p $stop 0 4p
@@ -48,4 +49,5 @@ set wr_singlescale
 set wr_vecnames
 wrdata s11.dat vport
 .endc
+.include "hr_slices.inc"
 .end
