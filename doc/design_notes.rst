@@ -646,3 +646,87 @@ Attempts on rows still missed
      - 3c
      - 3b together with 1a (scratch copy of the conversion deck, signoff sim on the work tree of commit 6d46d0a, extracted core)
      - -46.59 dBm at slow_cold, gain 13.54 dB; not kept, the row stays pending
+
+Harmonic-rejecting core
+-----------------------
+
+The notes below come from building the sliced transconductor, the slice quads and the variant's core (wakiq_hr_core) with ideal eight-phase LO pulses (0.27 to 1.33 V, 30 ps edges) and the bias from cgm_ref and biasnet. Figures come from `signoff sim` of hr_noise and hr_s11 on the schematic, one corner at a time, with the sizes of each trial written into the leaves on the work tree between commits 8ff64c4 and 8b0b6be.
+
+Noise figure over the limit with the four-phase sizes split
+   The first cut split the four-phase transconductor into 5 : 7 : 5 units (CG 7.5 um, CS NMOS 14 um, CS PMOS 3.75 um per unit, 3 pF and 1 pF couplings, gate feeds of 5 and 10 um) and read hr_nf_dsb of 6.92 dB at fast_hot and 6.23 dB at typical. Its parts of the noise factor at fast_hot were loads 1.46, source 1.01, sink 0.85, CG 0.36, 0.19 and 0.36 (slices A, B and C), CS 0.56, gate feeds 0.06 and switches 0.05. The outer slices' CG parts are the uncancelled residue, and the load part is large because the effective LO keeps only 0.83 of the fundamental. The sink's part enters like the source's and does not fall with more signal current, while the load and CG parts do. The CS share was therefore raised: the CS NMOS to 19 um and the CS PMOS to 9.5 um a unit (1.35 and 2.5 times the four-phase widths), the coupling capacitors to 4.1 and 2.5 pF so that each stays about ten times its gate, and the gate feeds lengthened to 10 and 20 um. The design then reads 6.20 dB at fast_hot and -8.06 dB of S11 at slow_cold.
+
+S11 at slow_cold falls with the CS width
+   The CS currents are mirrored from biasnet at a fixed density, so the CS gate capacitance grows with the CS gm, and the added gate capacitance shows at RFIN. With the CS at 21 and 12 um a unit the source saw 23.7 - j17 ohm at 2.5 GHz at slow_cold, about 1.07 pF on chip with the CG's 14 mS, and S11 read -7.63 dB there. Per dB of S11 spent, widening the CS bought about 0.2 dB of noise figure at fast_hot, and scaling the coupling capacitors with the gates about 0.45 dB, so the capacitors were raised first. The trials are in the table. Trial 9 is kept, with 0.30 dB of noise margin at fast_hot and 1.06 dB of S11 margin at slow_cold.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Trial
+        - Change (per unit unless stated)
+        - hr_nf_dsb fast_hot (dB)
+        - hr_nf_dsb typical (dB)
+        - hr_s11 slow_cold (dB)
+        - hr_s11 typical (dB)
+      * - 1
+        - four-phase sizes split
+        - 6.92
+        - 6.23
+        - -11.18
+        - -13.13
+      * - 2
+        - CS NMOS 18 um
+        - 6.63
+        - 5.84
+        - -10.09
+        - -11.80
+      * - 3
+        - CS NMOS 21 um
+        - 6.58
+        - 5.65
+        - -9.40
+        - -11.04
+      * - 4
+        - CS NMOS 17.5 um, PMOS 9.5 um
+        - 6.51
+        - 5.75
+        - -8.75
+        - -10.10
+      * - 5
+        - CS NMOS 21 um, PMOS 12 um
+        - 6.31
+        - 5.48
+        - -7.63
+        - -8.84
+      * - 6
+        - trial 4 with couplings 3.8 and 2.5 pF
+        - 6.37
+        - 5.62
+        - -8.45
+        - -9.66
+      * - 7
+        - trial 5 with couplings 4.5 and 3.2 pF
+        - 6.07
+        - 5.26
+        - -7.12
+        - -8.14
+      * - 8
+        - trial 6 with gate feeds 10 and 20 um
+        - 6.31
+        - 5.57
+        - -8.37
+        - -9.63
+      * - 9
+        - trial 8 with CS NMOS 19 um, NMOS coupling 4.1 pF
+        - 6.21
+        - 5.43
+        - -8.04
+        - -9.27
+      * - 10
+        - trial 9 with couplings 5.4 and 3.8 pF
+        - 6.12
+        - 5.36
+        - -7.88
+        - -9.04
+
+Longer CG devices gave no noise back
+   A CG of L = 0.2 um with 11.5 um units (the width scaled with the length) read 6.92 dB at fast_hot and 6.23 dB at typical, as the first cut did, and its CG parts rose to 0.38, 0.19 and 0.38 at fast_hot. The longer device has the lower threshold, so RFIN rose from 0.266 to 0.343 V at fast_hot and the CG drain-source voltage fell by the same amount. It was not kept. CG units of 6, 10 and 12.5 um on trial 5 moved the noise figure by less than 0.05 dB and S11 by less than 0.15 dB, so the CG keeps the four-phase density (7.5 um a unit against the replica's 4 um at L = 0.13 um). Longer CS devices were not tried, because their currents come from L = 0.13 um diodes in biasnet, which the variant shares unchanged, and a longer device would leave its current to the threshold difference at each corner.
