@@ -22,10 +22,10 @@ xload_qn vload_qn mid_qn out_qn load
 * the same estimated wire loads as wakiq_hr_core
 cw_rfin rfin 0 30f
 cw_d_cg_a d_cg_a 0 12f
-cw_d_cg_b d_cg_b 0 15f
+cw_d_cg_b d_cg_b 0 17f
 cw_d_cg_c d_cg_c 0 12f
 cw_d_cs_a d_cs_a 0 20f
-cw_d_cs_b d_cs_b 0 25f
+cw_d_cs_b d_cs_b 0 28f
 cw_d_cs_c d_cs_c 0 20f
 cw_mid_ip mid_ip 0 15f
 cw_mid_in mid_in 0 15f

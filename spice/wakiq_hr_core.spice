@@ -12,13 +12,14 @@ xload_in VDD MID_IN IFI_N load
 xload_qp VDD MID_QP IFQ_P load
 xload_qn VDD MID_QN IFQ_N load
 
-* estimated wire loads, rf and drains across three slices, outputs shared by three quads
+* estimated wire loads: rf across three slices, each slice drain in proportion to its units, outputs
+* shared by three quads
 cw_rfin RFIN VSS 30f
 cw_d_cg_a D_CG_A VSS 12f
-cw_d_cg_b D_CG_B VSS 15f
+cw_d_cg_b D_CG_B VSS 17f
 cw_d_cg_c D_CG_C VSS 12f
 cw_d_cs_a D_CS_A VSS 20f
-cw_d_cs_b D_CS_B VSS 25f
+cw_d_cs_b D_CS_B VSS 28f
 cw_d_cs_c D_CS_C VSS 20f
 cw_mid_ip MID_IP VSS 15f
 cw_mid_in MID_IN VSS 15f
