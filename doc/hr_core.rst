@@ -224,4 +224,4 @@ The parts of the noise factor are:
 
 dc_error_v is at most 9 mV in every run of both benches. Each of hr_noise, hr_s11 and hr_core_conversion takes 20 to 25 s of CPU a corner, about 1.1 CPU-minutes for the three at one corner.
 
-The conversion gain of the whole circuit (row hr_conversion_gain), the power with the LO generator (hr_power) and the harmonic rejection (hr3, hr5, hr_system) need the eight-phase LO generator and were not run on this core. The noise and S11 figures come from a running point with the ideal pulses at every corner, whose top of 1.33 V lies above what the coupled LO drive gives at the slow corners, so they are to be rerun once the generator replaces benches/hr_idealo.inc.
+The conversion gain of the whole circuit (row hr_conversion_gain), the power with the LO generator (hr_power) and the harmonic rejection (hr3, hr5, hr_system) need the eight-phase LO generator and were not run on this core. The noise and S11 figures come from a running point with the ideal pulses at every corner, whose top of 1.33 V lies above what the VB_LO loop leaves at the slow corners, where it holds the CG drain-source voltage near 0.286 of VDD less RFIN. Scratch copies of the two decks with the top lowered to that level (1.28 V at slow_hot, cg_vds 0.26 V, and 1.19 V at slow_cold, cg_vds 0.30 V) read hr_nf_dsb of 6.00 and 4.77 dB and hr_s11 of -9.29 and -8.01 dB, so the figures hardly depend on the pulse top. They are to be rerun once the generator replaces benches/hr_idealo.inc.
