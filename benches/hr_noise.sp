@@ -17,7 +17,8 @@ cifq_p ifq_p 0 1p
 cifq_n ifq_n 0 1p
 
 * effective lo at harmonic k: slices a and c sit 45 degrees either side of b, so the cosine sum weighs them
-* by +0.7071 at k = 1 and 7 and by -0.7071 at k = 3 and 5, and the sine sum by -+0.7071 at every k
+* by +0.7071 at k = 1 and 7 and by -0.7071 at k = 3 and 5. the sine sum weighs them by 0.7071 with opposite
+* signs at every k, and its overall sign does not change its noise.
 by_plus y_plus 0 v = v(y_b_i) + v(y_b_q) + 0.70711 * (v(y_a_i) + v(y_a_q) + v(y_c_i) + v(y_c_q))
 by_minus y_minus 0 v = v(y_b_i) + v(y_b_q) - 0.70711 * (v(y_a_i) + v(y_a_q) + v(y_c_i) + v(y_c_q))
 by_sine y_sine 0 v = 0.70711 * (v(y_c_i) + v(y_c_q) - v(y_a_i) - v(y_a_q))
