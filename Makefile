@@ -1,5 +1,5 @@
 CELLS := gm quad load ckbuf latch nand2 lobuf locpl cgm_ref biasnet lolevel
-HR_CELLS := hrfix hrwin hrdrive10 hrdrive7 hrcpl10 hrcpl7
+HR_CELLS := hrlatch0 hrstart hrwin hrdrive10 hrdrive7 hrcpl10 hrcpl7
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(HR_CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
@@ -21,7 +21,7 @@ build/netlist/wakiq_core.spice: build/netlist/gm.spice build/netlist/quad.spice 
 build/netlist/wakiq_logen.spice: build/netlist/ckbuf.spice build/netlist/latch.spice build/netlist/nand2.spice build/netlist/lobuf.spice build/netlist/locpl.spice spice/wakiq_logen.spice
 	cat $^ >$@
 
-build/netlist/wakiq_hr_logen.spice: build/netlist/ckbuf.spice build/netlist/latch.spice build/netlist/hrfix.spice build/netlist/hrwin.spice build/netlist/hrdrive10.spice build/netlist/hrdrive7.spice build/netlist/hrcpl10.spice build/netlist/hrcpl7.spice spice/wakiq_hr_logen.spice
+build/netlist/wakiq_hr_logen.spice: build/netlist/ckbuf.spice build/netlist/latch.spice build/netlist/hrlatch0.spice build/netlist/hrstart.spice build/netlist/hrwin.spice build/netlist/hrdrive10.spice build/netlist/hrdrive7.spice build/netlist/hrcpl10.spice build/netlist/hrcpl7.spice spice/wakiq_hr_logen.spice
 	cat $^ >$@
 
 layout: build/gds/wakiq_core.gds build/gds/wakiq_logen.gds

@@ -11,8 +11,8 @@
 .param periods=4
 
 * running gate levels for the start
-.param gate_high=1.3
-.param gate_low=0.4
+.param gate_high=1.34
+.param gate_low=0.36
 
 .csparam vdd={vdd}
 .csparam tlo={tlo}
@@ -26,15 +26,15 @@ vclkn clk_src_n 0 pulse({vdd} 0 0 {tedge} {tedge} {duty*tclk-tedge} {tclk})
 
 xgen clk_src_p clk_src_n vb_lo vddlo lo_0 lo_45 lo_90 lo_135 lo_180 lo_225 lo_270 lo_315 hrgates
 
-* token in latch 0, so lo_0 and lo_315 start high
-.ic v(xgen.xlogen.x0)={vdd} v(xgen.xlogen.xb0)=0
+* token in latches 6 and 7, so lo_225 and lo_270 start high
+.ic v(xgen.xlogen.x0)=0 v(xgen.xlogen.xb0)={vdd}
 .ic v(xgen.xlogen.x1)=0 v(xgen.xlogen.xb1)={vdd} v(xgen.xlogen.x2)=0 v(xgen.xlogen.xb2)={vdd}
 .ic v(xgen.xlogen.x3)=0 v(xgen.xlogen.xb3)={vdd} v(xgen.xlogen.x4)=0 v(xgen.xlogen.xb4)={vdd}
-.ic v(xgen.xlogen.x5)=0 v(xgen.xlogen.xb5)={vdd} v(xgen.xlogen.x6)=0 v(xgen.xlogen.xb6)={vdd}
-.ic v(xgen.xlogen.x7)=0 v(xgen.xlogen.xb7)={vdd}
-.ic v(lo_0)={gate_high} v(lo_315)={gate_high}
-.ic v(lo_45)={gate_low} v(lo_90)={gate_low} v(lo_135)={gate_low} v(lo_180)={gate_low} v(lo_225)={gate_low}
-.ic v(lo_270)={gate_low}
+.ic v(xgen.xlogen.x5)=0 v(xgen.xlogen.xb5)={vdd} v(xgen.xlogen.x6)={vdd} v(xgen.xlogen.xb6)=0
+.ic v(xgen.xlogen.x7)={vdd} v(xgen.xlogen.xb7)=0
+.ic v(lo_225)={gate_high} v(lo_270)={gate_high}
+.ic v(lo_0)={gate_low} v(lo_45)={gate_low} v(lo_90)={gate_low} v(lo_135)={gate_low} v(lo_180)={gate_low}
+.ic v(lo_315)={gate_low}
 
 .control
 let window_vector = settle + periods * tlo

@@ -6,7 +6,7 @@ xclock CLK4X_P CLK4X_N CK CKB VDDLO VSS ckbuf
 * one-hot ring of eight latches, a token step each clock half period
 * the latches take the pins directly and so switch one inverter ahead of the window gates, which keeps each
 * select steady through its window
-xlatch0 F FB CLK4X_P CLK4X_N X0 XB0 VDDLO VSS latch
+xlatch0 XB7 X7 CLK4X_P CLK4X_N B E X0 XB0 VDDLO VSS hrlatch0
 xlatch1 XB0 X0 CLK4X_N CLK4X_P X1 XB1 VDDLO VSS latch
 xlatch2 XB1 X1 CLK4X_P CLK4X_N X2 XB2 VDDLO VSS latch
 xlatch3 XB2 X2 CLK4X_N CLK4X_P X3 XB3 VDDLO VSS latch
@@ -16,17 +16,11 @@ xlatch6 XB5 X5 CLK4X_P CLK4X_N X6 XB6 VDDLO VSS latch
 xlatch7 XB6 X6 CLK4X_N CLK4X_P X7 XB7 VDDLO VSS latch
 
 * self-correcting start
-* latch 0 takes a token only when latches 1, 3 and 5 hold none, which clears extra tokens and fills an empty
-* ring within one lo period; the gates read the complementary outputs, so every x drives one window gate
-xfix XB1 XB3 XB5 F FB VDDLO VSS hrfix
-
-* equal loads on every latch
-* latch 7 feeds a dummy latch in place of latch 0, and the complementary outputs that the correction does not
-* read each drive one input of a dummy correction gate
-* the dummy latch sits on vss, so its loads draw no standing current, which saves 1.2 mW
-xload7 XB7 X7 CLK4X_P CLK4X_N LOAD_X LOAD_XB VSS VSS latch
-xloadfix0 XB0 XB2 XB4 LOAD_F0 LOAD_FB0 VDDLO VSS hrfix
-xloadfix1 XB6 XB7 VSS LOAD_F1 LOAD_FB1 VDDLO VSS hrfix
+* latch 0 drops an arriving token while latches 1 to 4 hold one (b), and takes a token when no latch holds
+* one (e); in regular division b falls a clock period before latch 0 opens and e stays low, so the ring
+* path keeps its own timing
+* the gates read the complementary outputs, one input each, so every x drives one window gate and one latch
+xstart XB1 XB2 XB3 XB4 XB0 XB5 XB6 XB7 B E VDDLO VSS hrstart
 
 * 12.5% windows
 * each select is high for one clock period and passes during its second half
