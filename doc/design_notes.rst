@@ -646,3 +646,42 @@ Attempts on rows still missed
      - 3c
      - 3b together with 1a (scratch copy of the conversion deck, signoff sim on the work tree of commit 6d46d0a, extracted core)
      - -46.59 dBm at slow_cold, gain 13.54 dB; not kept, the row stays pending
+
+Eight-phase LO generator
+------------------------
+
+The notes below come from `signoff sim` runs of the benches hr_logen, hr_divstart and hr_divtoggle of signoff/wakiq_hr.toml on the schematic, and from scratch copies of their run decks with more nodes saved, on the work tree of the branch while each cell was designed.
+
+Correction gate too slow to clear latch 0
+   The first ring fed latch 0 from a three-input NAND of the complementary outputs of latches 1, 3 and 5 and an inverter, the classic self-correcting ring. With a 3 um pull-up the NAND output rose in steps over about 250 ps at typical, so X0 fell slowly and was still near 0.6 V while the clock of window 0 rose again, and the deselected window gate dipped to about 1.05 V. A 6 um pull-up made X0 fall within one clock half period, but at slow_hot with the 5.3 GHz clock the ring then divided by five and then six. The gate had half a clock period to act after latch 5 cleared, and it read latch 1's complementary output while that latch was transparent, when it sits at its ratioed low of 0.25 to 0.45 V. The NAND output then rose 100 to 170 ps after XB1 fell, even with a 12 um pull-up, although the same gate alone switches in 54 ps at slow_hot. A ring with latch 0 fed from latch 7 like every other latch divided cleanly at slow_hot with a 5.3 GHz clock (X0 high for 192 ps). The ring path is therefore latch to latch everywhere, and the correction sits in latch 0 (cell hrlatch0) as two extra devices: MC pulls X0 low on the sense side while any of latches 1 to 4 holds a token (signal B), and MI pulls XB0 low on the hold side while no latch holds one (signal E). In regular division B falls a whole clock period before latch 0 opens and E stays low, so neither is in a timing path.
+
+Blocking device no stronger than the write device
+   With MC as wide as M2 (9 um), the ring at slow_hot with a 5.3 GHz clock kept a token two clock periods wide, every latch high for about 380 ps. An arriving token and the blocking device pulled both outputs of latch 0 low, and the hold pair did not decide. MC is now 18 um.
+
+Empty ring insertion fighting the ring input
+   With MI on the sense side (15 um), an empty ring at typical left both outputs of latch 0 between 0.2 and 0.9 V for 2 ns, because M1 pulls X0 low from the empty latch 7 in the same phase, and hr_divstart read the run length (6 ns) for the empty and the equal-low states. MI now sits on the hold tail, where nothing opposes it, and latch 1 takes the token in the same half period.
+
+Empty ring seen in regular division
+   With 1 um pull-ups in the two four-input NANDs that make B and C, E rose for about 440 ps every LO period at slow_hot, because a complementary output at its ratioed low did not lift C. The NAND pull-ups are now 3 um against 4 um stack devices, and the NOR that makes E has 1 um pull-ups and 4 um pull-downs.
+
+Odd phases early
+   The first cut read an odd-against-even offset of -0.455 degrees at typical (odd phases 1.1 ps early), and -0.51 degrees after the predriver was widened. The even join gate, predriver and driver had seven fingers against ten, so their share of end diffusion and sidewall was larger than 7/10. With ten fingers of 0.7 times the width in the even cells, the offset read -0.28 degrees. At slow_cold it still read -1.71 degrees, and the window gates showed that the windows driving the top devices of the odd join gates (even windows) opened 0.8 ps later. The join gates now have two half stacks in both orders, so every window sees the same load, and the offset reads -0.17 degrees at typical and -1.22 degrees at slow_cold (hr_logen, commit 8f976a6).
+
+Offset at the slow corners (open)
+   The offset reads -1.22 degrees at slow_cold and -1.35 degrees at slow_hot against the 0.5 degree budget, while typical reads -0.17 and fast_hot 0.05 degrees (hr_logen, commit 8f976a6). The windows of all eight phases open within 1 ps of their clock edges at slow_cold, and the even drivers' falling edges are about 2 ps slower than the odd ones (37.3 against 35.2 ps), so the remaining error is in the 7/10 scaling of the drivers at low overdrive. Both phase sets also show window widths up to 2.7 ps off near latch 0. The attempts below were not kept.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Result
+      * - 1
+        - Predriver and driver of the even cells at seven fingers of the odd cells' width (scratch copy of the slow_cold run deck)
+        - -1.03 degrees at slow_cold
+      * - 2
+        - Latches clocked from CK and CKB instead of the pins, which moved each select a whole latch delay after its window closes (at slow_cold the selects had fallen 9 to 13 ps after the closing edge)
+        - -1.84 degrees at slow_cold, -0.18 at typical, no clean division at slow_hot with the 5.3 GHz clock, 2.1 mW more at typical
+      * - 3
+        - Every stage of the even cells at seven fingers of the odd width, join half stacks at full width
+        - -0.89 degrees at slow_cold, -0.40 at typical, no clean division at slow_hot with the 5.3 GHz clock
