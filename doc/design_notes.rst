@@ -668,7 +668,7 @@ Odd phases early
    The first cut read an odd-against-even offset of -0.455 degrees at typical (odd phases 1.1 ps early), and -0.51 degrees after the predriver was widened. The even join gate, predriver and driver had seven fingers against ten, so their share of end diffusion and sidewall was larger than 7/10. With ten fingers of 0.7 times the width in the even cells, the offset read -0.28 degrees. At slow_cold it still read -1.71 degrees, and the window gates showed that the windows driving the top devices of the odd join gates (even windows) opened 0.8 ps later. The join gates now have two half stacks in both orders, so every window sees the same load, and the offset reads -0.17 degrees at typical and -1.22 degrees at slow_cold (hr_logen, commit 8f976a6).
 
 Offset at the slow corners (open)
-   The offset reads -1.22 degrees at slow_cold and -1.35 degrees at slow_hot against the 0.5 degree budget, while typical reads -0.17 and fast_hot 0.05 degrees (hr_logen, commit 8f976a6). The windows of all eight phases open within 1 ps of their clock edges at slow_cold, and the even drivers' falling edges are about 2 ps slower than the odd ones (37.3 against 35.2 ps), so the remaining error is in the 7/10 scaling of the drivers at low overdrive. Both phase sets also show window widths up to 2.7 ps off near latch 0. The attempts below were not kept.
+   The offset reads -1.22 degrees at slow_cold and -1.35 degrees at slow_hot against the 0.5 degree budget, while typical reads -0.17 and fast_hot 0.05 degrees (hr_logen, commit 8f976a6). Stage by stage at slow_cold, the even window gates open and close about 0.5 ps after the odd ones, and the even phase paths are slower in their pull-downs only: 1.4 ps in the predriver on the rising edge, 1.6 ps in the join gate and 1.9 ps in the driver on the falling edge, while the pull-ups match within 0.2 ps. The even NMOS devices have ten fingers of 0.7 times the odd width, so their narrower fingers are the first suspect, but attempt 4 below gave equal NMOS fingers and did not move the slow_cold figure. Both phase sets also show window widths up to 2.7 ps off near latch 0. The attempts below were not kept.
 
    .. list-table::
       :header-rows: 1
@@ -685,3 +685,6 @@ Offset at the slow corners (open)
       * - 3
         - Every stage of the even cells at seven fingers of the odd width, join half stacks at full width
         - -0.89 degrees at slow_cold, -0.40 at typical, no clean division at slow_hot with the 5.3 GHz clock
+      * - 4
+        - Every NMOS of the even cells at seven fingers of the odd width, PMOS unchanged, join half stacks at full width (scratch copies of the typical and slow_cold run decks)
+        - -1.23 degrees at slow_cold, spacing error 1.94 degrees; 0.02 degrees at typical
