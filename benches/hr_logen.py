@@ -40,7 +40,10 @@ def figures(folder):
     time, columns = read_table(folder, "hr_logen.dat", list(PHASES8))
     if time[-1] - time[0] < PERIODS * period:
         raise MeasureError(f"hr_logen.dat holds less than {PERIODS} lo periods")
+    return timing(time, columns, period)[0]
 
+
+def timing(time, columns, period):
     grid = np.arange(time[0], time[-1], STEP_S)
     columns = {name: np.interp(grid, time, values) for name, values in columns.items()}
     starts, widths = windows8(grid, columns, period)
@@ -62,11 +65,12 @@ def figures(folder):
     odd = np.mean([error[name] for name in PHASES8[1::2]])
     even = np.mean([error[name] for name in PHASES8[0::2]])
     results["odd_even_offset_deg"] = odd - even
+    results["odd_even_offset_size_deg"] = abs(odd - even)
     results["width_error_deg"] = max(abs(degrees(widths[name] - period / 4, period)) for name in PHASES8)
 
     results["lo_top_v"] = max(values.max() for values in columns.values())
     results["lo_bottom_v"] = min(values.min() for values in columns.values())
-    return results
+    return results, starts, widths
 
 
 if __name__ == "__main__":

@@ -9,18 +9,18 @@
 vhrlevel_tlo hrlevel_tlo 0 {hrlevel_tlo}
 vhrlevel_tpass hrlevel_tpass 0 {hrlevel_tpass}
 
-* first estimates: token in latch 0, whose operating point drives lo_0 and lo_315 high
+* first estimates: tokens in latches 6 and 7, whose operating point drives lo_225 and lo_270 high
 .param vblo=0.62 swing={0.83*vdd}
-.param g_lo_0={vblo+0.75*swing} g_lo_315={vblo+0.75*swing}
-.param g_lo_45={vblo-0.25*swing} g_lo_90={vblo-0.25*swing} g_lo_135={vblo-0.25*swing}
-.param g_lo_180={vblo-0.25*swing} g_lo_225={vblo-0.25*swing} g_lo_270={vblo-0.25*swing}
+.param g_lo_225={vblo+0.75*swing} g_lo_270={vblo+0.75*swing}
+.param g_lo_0={vblo-0.25*swing} g_lo_45={vblo-0.25*swing} g_lo_90={vblo-0.25*swing}
+.param g_lo_135={vblo-0.25*swing} g_lo_180={vblo-0.25*swing} g_lo_315={vblo-0.25*swing}
 .param level_y=0.5 level_x={0.22+0.2857*(vdd-0.22)}
 .param out_cm=0.9 mid_cm=1.0
-.ic v(xdut.xlogen.x0)={vdd} v(xdut.xlogen.xb0)=0
+.ic v(xdut.xlogen.x0)=0 v(xdut.xlogen.xb0)={vdd}
 .ic v(xdut.xlogen.x1)=0 v(xdut.xlogen.xb1)={vdd} v(xdut.xlogen.x2)=0 v(xdut.xlogen.xb2)={vdd}
 .ic v(xdut.xlogen.x3)=0 v(xdut.xlogen.xb3)={vdd} v(xdut.xlogen.x4)=0 v(xdut.xlogen.xb4)={vdd}
-.ic v(xdut.xlogen.x5)=0 v(xdut.xlogen.xb5)={vdd} v(xdut.xlogen.x6)=0 v(xdut.xlogen.xb6)={vdd}
-.ic v(xdut.xlogen.x7)=0 v(xdut.xlogen.xb7)={vdd}
+.ic v(xdut.xlogen.x5)=0 v(xdut.xlogen.xb5)={vdd} v(xdut.xlogen.x6)={vdd} v(xdut.xlogen.xb6)=0
+.ic v(xdut.xlogen.x7)={vdd} v(xdut.xlogen.xb7)=0
 .ic v(xdut.lo_0)={g_lo_0} v(xdut.lo_45)={g_lo_45} v(xdut.lo_90)={g_lo_90} v(xdut.lo_135)={g_lo_135}
 .ic v(xdut.lo_180)={g_lo_180} v(xdut.lo_225)={g_lo_225} v(xdut.lo_270)={g_lo_270} v(xdut.lo_315)={g_lo_315}
 .ic v(xdut.vb_lo)={vblo} v(xdut.xlevel.y)={level_y} v(xdut.xlevel.x)={level_x}
@@ -51,15 +51,15 @@ let hrlevel_vb_new = hrlevel_vb + hrlevel_shift
 echo hrlevel pass: vb_lo $&hrlevel_vb V, amplifier input $&hrlevel_y V against $&hrlevel_x V
 alterparam vblo = $&hrlevel_vb_new
 
-* lo_0 and lo_315 restart at their tops and the others at their bottoms, each about the new vb_lo, and a
+* lo_225 and lo_270 restart at their tops and the others at their bottoms, each about the new vb_lo, and a
 * gate whose mean still sits off vb_lo starts that much further the other way, as in the four-phase decks
-foreach hrlevel_gate lo_0 lo_315
+foreach hrlevel_gate lo_225 lo_270
   meas tran hrlevel_mean avg v(xdut.$hrlevel_gate) from=$hrlevel_from to=$hrlevel_end
   meas tran hrlevel_edge max v(xdut.$hrlevel_gate) from=$hrlevel_from to=$hrlevel_end
   let hrlevel_new = hrlevel_vb_new + hrlevel_edge - hrlevel_mean - (hrlevel_mean - hrlevel_vb)
   alterparam g_$hrlevel_gate = $&hrlevel_new
 end
-foreach hrlevel_gate lo_45 lo_90 lo_135 lo_180 lo_225 lo_270
+foreach hrlevel_gate lo_0 lo_45 lo_90 lo_135 lo_180 lo_315
   meas tran hrlevel_mean avg v(xdut.$hrlevel_gate) from=$hrlevel_from to=$hrlevel_end
   meas tran hrlevel_edge min v(xdut.$hrlevel_gate) from=$hrlevel_from to=$hrlevel_end
   let hrlevel_new = hrlevel_vb_new + hrlevel_edge - hrlevel_mean - (hrlevel_mean - hrlevel_vb)

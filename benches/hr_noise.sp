@@ -10,7 +10,7 @@ rsrc_run 0 rfa_run 50
 cext_run rfa_run rfb_run 100p
 lbond_run rfb_run rfin_run 1n
 cpad_run rfin_run 0 0.2p
-.include "hr_idealo.inc"
+.include "hr_running.inc"
 cifi_p ifi_p 0 1p
 cifi_n ifi_n 0 1p
 cifq_p ifq_p 0 1p
@@ -30,7 +30,7 @@ cln_p ln_p 0 1p
 cln_n ln_n 0 1p
 
 .control
-save v(vdd) v(rfin_run) v(d_cg_b_run) v(xrun.d_cs_b) v(ifi_p) v(lo_0) v(hold_b_ip) v(hold_b_in) v(vload_ip)
+save v(vdd) v(rfin_run) v(xdut.d_cg_b) v(xdut.xcore.d_cs_b) v(ifi_p) v(xdut.lo_0) v(hold_b_ip) v(hold_b_in) v(vload_ip)
 save v(rfin) v(d_cg_a) v(d_cg_b) v(d_cg_c) v(d_cs_b) v(out_ip) v(mid_in) v(zt_out) v(zt_out2)
 let window_stop = 10e-9 + 14 / lo_hz
 set stop = $&window_stop
@@ -38,11 +38,11 @@ tran 2p $stop 0 4p
 
 * running means over whole lo periods, from 10 ns
 meas tran rfin_running_v avg v(rfin_run) from=10n to=$stop
-meas tran dcg_running_v avg v(d_cg_b_run) from=10n to=$stop
-meas tran dcs_running_v avg v(xrun.d_cs_b) from=10n to=$stop
+meas tran dcg_running_v avg v(xdut.d_cg_b) from=10n to=$stop
+meas tran dcs_running_v avg v(xdut.xcore.d_cs_b) from=10n to=$stop
 meas tran out_running_v avg v(ifi_p) from=10n to=$stop
-meas tran lo_top_v max v(lo_0) from=10n to=$stop
-meas tran lo_bottom_v min v(lo_0) from=10n to=$stop
+meas tran lo_top_v max v(xdut.lo_0) from=10n to=$stop
+meas tran lo_bottom_v min v(xdut.lo_0) from=10n to=$stop
 set rfin_target = $&rfin_running_v
 set dcg_target = $&dcg_running_v
 set dcs_target = $&dcs_running_v

@@ -3,7 +3,7 @@
 * every slice is held in phase ip (then qp) with the others at the bottom, so that each load carries what
 * it carries at that phase's centre. each load's supply is lifted by half its drop, as in the imbalance
 * bench, and ac at f_lo + 20 mhz and at the third and fifth harmonics' rf prints each slice's i (q) output
-* per volt of incident wave as slice_x_i_re and slice_x_i_im (slice_x_q_re, slice_x_q_im), suffixed _k3
+* per volt of incident wave as gain_x_i_re and gain_x_i_im (gain_x_q_re, gain_x_q_im), suffixed _k3
 * and _k5 at the harmonics
 .control
 let lo_hz_vector = lo_hz
@@ -43,33 +43,33 @@ print slice_dcg_b_i_v slice_dcs_b_i_v slice_out_i_v
 let slice_hz = 1 * $slice_lo + 20e6
 set slice_f = $&slice_hz
 ac lin 1 $slice_f $slice_f
-let slice_a_i_re = real(v(y_a_i)) / 0.5
-let slice_a_i_im = imag(v(y_a_i)) / 0.5
-let slice_b_i_re = real(v(y_b_i)) / 0.5
-let slice_b_i_im = imag(v(y_b_i)) / 0.5
-let slice_c_i_re = real(v(y_c_i)) / 0.5
-let slice_c_i_im = imag(v(y_c_i)) / 0.5
-print slice_a_i_re slice_a_i_im slice_b_i_re slice_b_i_im slice_c_i_re slice_c_i_im
+let gain_a_i_re = real(v(y_a_i)) / 0.5
+let gain_a_i_im = imag(v(y_a_i)) / 0.5
+let gain_b_i_re = real(v(y_b_i)) / 0.5
+let gain_b_i_im = imag(v(y_b_i)) / 0.5
+let gain_c_i_re = real(v(y_c_i)) / 0.5
+let gain_c_i_im = imag(v(y_c_i)) / 0.5
+print gain_a_i_re gain_a_i_im gain_b_i_re gain_b_i_im gain_c_i_re gain_c_i_im
 let slice_hz = 3 * $slice_lo + 20e6
 set slice_f = $&slice_hz
 ac lin 1 $slice_f $slice_f
-let slice_a_i_re_k3 = real(v(y_a_i)) / 0.5
-let slice_a_i_im_k3 = imag(v(y_a_i)) / 0.5
-let slice_b_i_re_k3 = real(v(y_b_i)) / 0.5
-let slice_b_i_im_k3 = imag(v(y_b_i)) / 0.5
-let slice_c_i_re_k3 = real(v(y_c_i)) / 0.5
-let slice_c_i_im_k3 = imag(v(y_c_i)) / 0.5
-print slice_a_i_re_k3 slice_a_i_im_k3 slice_b_i_re_k3 slice_b_i_im_k3 slice_c_i_re_k3 slice_c_i_im_k3
+let gain_a_i_re_k3 = real(v(y_a_i)) / 0.5
+let gain_a_i_im_k3 = imag(v(y_a_i)) / 0.5
+let gain_b_i_re_k3 = real(v(y_b_i)) / 0.5
+let gain_b_i_im_k3 = imag(v(y_b_i)) / 0.5
+let gain_c_i_re_k3 = real(v(y_c_i)) / 0.5
+let gain_c_i_im_k3 = imag(v(y_c_i)) / 0.5
+print gain_a_i_re_k3 gain_a_i_im_k3 gain_b_i_re_k3 gain_b_i_im_k3 gain_c_i_re_k3 gain_c_i_im_k3
 let slice_hz = 5 * $slice_lo + 20e6
 set slice_f = $&slice_hz
 ac lin 1 $slice_f $slice_f
-let slice_a_i_re_k5 = real(v(y_a_i)) / 0.5
-let slice_a_i_im_k5 = imag(v(y_a_i)) / 0.5
-let slice_b_i_re_k5 = real(v(y_b_i)) / 0.5
-let slice_b_i_im_k5 = imag(v(y_b_i)) / 0.5
-let slice_c_i_re_k5 = real(v(y_c_i)) / 0.5
-let slice_c_i_im_k5 = imag(v(y_c_i)) / 0.5
-print slice_a_i_re_k5 slice_a_i_im_k5 slice_b_i_re_k5 slice_b_i_im_k5 slice_c_i_re_k5 slice_c_i_im_k5
+let gain_a_i_re_k5 = real(v(y_a_i)) / 0.5
+let gain_a_i_im_k5 = imag(v(y_a_i)) / 0.5
+let gain_b_i_re_k5 = real(v(y_b_i)) / 0.5
+let gain_b_i_im_k5 = imag(v(y_b_i)) / 0.5
+let gain_c_i_re_k5 = real(v(y_c_i)) / 0.5
+let gain_c_i_im_k5 = imag(v(y_c_i)) / 0.5
+print gain_a_i_re_k5 gain_a_i_im_k5 gain_b_i_re_k5 gain_b_i_im_k5 gain_c_i_re_k5 gain_c_i_im_k5
 
 * phase qp held
 alter vhold_a_qp dc = $top
@@ -105,33 +105,33 @@ print slice_dcg_b_q_v slice_dcs_b_q_v slice_out_q_v
 let slice_hz = 1 * $slice_lo + 20e6
 set slice_f = $&slice_hz
 ac lin 1 $slice_f $slice_f
-let slice_a_q_re = real(v(y_a_q)) / 0.5
-let slice_a_q_im = imag(v(y_a_q)) / 0.5
-let slice_b_q_re = real(v(y_b_q)) / 0.5
-let slice_b_q_im = imag(v(y_b_q)) / 0.5
-let slice_c_q_re = real(v(y_c_q)) / 0.5
-let slice_c_q_im = imag(v(y_c_q)) / 0.5
-print slice_a_q_re slice_a_q_im slice_b_q_re slice_b_q_im slice_c_q_re slice_c_q_im
+let gain_a_q_re = real(v(y_a_q)) / 0.5
+let gain_a_q_im = imag(v(y_a_q)) / 0.5
+let gain_b_q_re = real(v(y_b_q)) / 0.5
+let gain_b_q_im = imag(v(y_b_q)) / 0.5
+let gain_c_q_re = real(v(y_c_q)) / 0.5
+let gain_c_q_im = imag(v(y_c_q)) / 0.5
+print gain_a_q_re gain_a_q_im gain_b_q_re gain_b_q_im gain_c_q_re gain_c_q_im
 let slice_hz = 3 * $slice_lo + 20e6
 set slice_f = $&slice_hz
 ac lin 1 $slice_f $slice_f
-let slice_a_q_re_k3 = real(v(y_a_q)) / 0.5
-let slice_a_q_im_k3 = imag(v(y_a_q)) / 0.5
-let slice_b_q_re_k3 = real(v(y_b_q)) / 0.5
-let slice_b_q_im_k3 = imag(v(y_b_q)) / 0.5
-let slice_c_q_re_k3 = real(v(y_c_q)) / 0.5
-let slice_c_q_im_k3 = imag(v(y_c_q)) / 0.5
-print slice_a_q_re_k3 slice_a_q_im_k3 slice_b_q_re_k3 slice_b_q_im_k3 slice_c_q_re_k3 slice_c_q_im_k3
+let gain_a_q_re_k3 = real(v(y_a_q)) / 0.5
+let gain_a_q_im_k3 = imag(v(y_a_q)) / 0.5
+let gain_b_q_re_k3 = real(v(y_b_q)) / 0.5
+let gain_b_q_im_k3 = imag(v(y_b_q)) / 0.5
+let gain_c_q_re_k3 = real(v(y_c_q)) / 0.5
+let gain_c_q_im_k3 = imag(v(y_c_q)) / 0.5
+print gain_a_q_re_k3 gain_a_q_im_k3 gain_b_q_re_k3 gain_b_q_im_k3 gain_c_q_re_k3 gain_c_q_im_k3
 let slice_hz = 5 * $slice_lo + 20e6
 set slice_f = $&slice_hz
 ac lin 1 $slice_f $slice_f
-let slice_a_q_re_k5 = real(v(y_a_q)) / 0.5
-let slice_a_q_im_k5 = imag(v(y_a_q)) / 0.5
-let slice_b_q_re_k5 = real(v(y_b_q)) / 0.5
-let slice_b_q_im_k5 = imag(v(y_b_q)) / 0.5
-let slice_c_q_re_k5 = real(v(y_c_q)) / 0.5
-let slice_c_q_im_k5 = imag(v(y_c_q)) / 0.5
-print slice_a_q_re_k5 slice_a_q_im_k5 slice_b_q_re_k5 slice_b_q_im_k5 slice_c_q_re_k5 slice_c_q_im_k5
+let gain_a_q_re_k5 = real(v(y_a_q)) / 0.5
+let gain_a_q_im_k5 = imag(v(y_a_q)) / 0.5
+let gain_b_q_re_k5 = real(v(y_b_q)) / 0.5
+let gain_b_q_im_k5 = imag(v(y_b_q)) / 0.5
+let gain_c_q_re_k5 = real(v(y_c_q)) / 0.5
+let gain_c_q_im_k5 = imag(v(y_c_q)) / 0.5
+print gain_a_q_re_k5 gain_a_q_im_k5 gain_b_q_re_k5 gain_b_q_im_k5 gain_c_q_re_k5 gain_c_q_im_k5
 
 * levels of hr_hold.inc back, for any analysis after this one
 alter vhold_a_ip dc = $top

@@ -87,11 +87,11 @@ The same deck then runs benches/hr_slices.inc, the frozen-phase slice gains for 
 
    * - Figure
      - Meaning
-   * - slice_a_i_re, slice_a_i_im
+   * - gain_a_i_re, gain_a_i_im
      - real and imaginary part of the I output (IFI_P less IFI_N at IF, through the loads' IF transimpedances) per volt of incident RF wave at f_LO + 20 MHz, from slice A's probe currents with every slice held in phase IP
-   * - slice_b_i_re, ..., slice_c_i_im
+   * - gain_b_i_re, ..., gain_c_i_im
      - the same for slices B and C
-   * - slice_a_q_re, ..., slice_c_q_im
+   * - gain_a_q_re, ..., gain_c_q_im
      - the same for the Q output (IFQ_P less IFQ_N) with every slice held in phase QP
    * - suffix _k3, _k5
      - the same at 3 f_LO + 20 MHz and 5 f_LO + 20 MHz

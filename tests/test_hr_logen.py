@@ -51,6 +51,7 @@ def test_odd_delay_reads_as_offset_with_its_sign(run, delay, sign):
     write_run(run, {name: delay for name in PHASES8[1::2]})
     figures = hr_logen.figures(str(run.path))
     assert figures["odd_even_offset_deg"] == pytest.approx(sign * 0.864, abs=0.01)
+    assert figures["odd_even_offset_size_deg"] == pytest.approx(0.864, abs=0.01)
     assert figures["spacing_error_deg"] == pytest.approx(0.864, abs=0.01)
 
 
