@@ -100,18 +100,42 @@ The CPU-minutes of each bench are the sums of its runs' times from the file time
 
 ## Harmonic-rejecting variant
 
-The variant wakiq_hr (signoff/wakiq_hr.toml) is built as first-cut transistors. Its benches were given a CPU budget before they were written, from the four-phase benches' costs in the CI run of commit c40edd6 scaled by the variant's device count and run length:
+wakiq_hr is the eight-phase variant for LO frequencies from 0.3 to 1.2 GHz (the 315, 433, 868 and 915 MHz bands), where the unfiltered input takes signals at 3 f_LO and 5 f_LO. Its transconductor is split into slices A, B and C of 5, 7 and 5 identical units, each slice with its own switch quad into the four shared loads. Slice B switches with LO_0, LO_90, LO_180 and LO_270, and slices A and C with the same pattern 45 degrees earlier and later, so each output sees an effective LO whose third and fifth harmonics cancel to the residue of the 7 : 5 ratio (55.5 and 59.9 dB). The LO generator takes a 4xLO clock into a one-hot ring of eight latches, gates each select with its clock phase into a 45-degree window and joins two adjacent windows into each 25% phase, so both edges of every pulse come from the clock. The reference, the bias network and the VB_LO loop are those of the four-phase design, the loop sensing D_CG_B. This first cut is schematic only, simulated with estimated wire loads (doc/hr_core.rst, doc/hr_logen.rst, doc/hr.rst).
+
+```
+           bondwire  RFIN +----------------------- wakiq_hr_top ------------------------+
+ 50 ohm ---- 1 nH ---+----+--> gm_hr --D_CG_A/B/C--> hrquad5 (A) --+                     |
+                     |    |    5 : 7 : 5  D_CS_A/B/C  hrquad7 (B) --+--> load x4 ---------+--> IFI_P IFI_N
+                  0.2 pF  |    ^ bias                hrquad5 (C) --+                     |    IFQ_P IFQ_N
+                   pad    |  biasnet <- cgm_ref           ^ LO_0 ... LO_315              |
+                          |    | VB_LO (lolevel, senses D_CG_B)                          |
+                          |    +------------------> wakiq_hr_logen <---------------------+--- CLK4X_P CLK4X_N
+                          +---------------------------------------------------------------+    (4xLO, 50 ohm)
+```
+
+| Top port | Direction | Description |
+|---|---|---|
+| RFIN | input | RF input after bondwire and pad, AC-coupled off chip |
+| CLK4X_P, CLK4X_N | input | 4xLO clock (up to 4.8 GHz), complementary CMOS levels |
+| IFI_P, IFI_N, IFQ_P, IFQ_N | output | IF outputs, each driving 1 pF |
+| VDD, VDDLO, VSS | supply | core and bias, LO generator, ground |
+
+RESULTS_HR
+
+The seventh and ninth LO harmonics are not rejected (16.9 and 19.1 dB, as in a plain 25% mixer), so below about 0.36 GHz of LO the seventh harmonic lies inside the 2.5 GHz input band and a signal there is converted only 16.9 dB below the wanted one. The fundamental keeps 0.83 of what the same current gives through one quad, about 1.6 dB of gain. The odd phases take their edges from one clock edge and the even phases from the other, so the CLK4X duty cycle moves the odd phases against the even ones (0.87 degrees per percent of duty error at typical, bench hr_logen_skew) and with them hr3 and hr5.
+
+The variant's benches were given a CPU budget before they were written, from the four-phase benches' costs in the CI run of commit c40edd6 scaled by the variant's device count and run length:
 
 | Bench | Runs in CI | Budget (CPU-minutes) |
 |---|---|---|
 | hr_conversion | 4 corners, LO 1.2 GHz, one pass of the VB_LO loop and one IF period | 16 |
-| hr_lo | 4 corners, eight-phase timing and the slices' frozen gains in one deck | 6 |
+| hr_frozen | 4 corners, eight-phase timing, S11 and the slices' frozen gains in one deck | 6 |
 | hr_noise | 4 corners | 6 |
-| hr_s11 | 4 corners | 6 |
 | hr_divstart | 4 corners | 6 |
 | hr_divtoggle | slow_hot | 1 |
 | hr_startup | 4 corners | 1 |
 | hr_system | typical, three tones at LO 0.433 GHz | 8 |
+| hr_logen, hr_logen_skew | the LO generator alone, with a 50/50 and a 45/55 clock | 4 |
 
 ## Set-up
 
