@@ -777,4 +777,4 @@ Harmonic-rejecting whole circuit
 --------------------------------
 
 Gates restarted on the wrong side of their pulse
-   The first whole-circuit conversion at typical (hr_conversion, LO 1.2 GHz, window 10 to 60 ns) read 19.13 dB on I, 16.04 dB on Q and an IF phase of 80.5 degrees. A fit of each output with a 20 MHz sine, an offset and a decay showed I holding a falling offset of about 40 mV at 10 ns. With the window moved to 25 to 75 ns the run still read 15.82 and 15.75 dB and 93.3 degrees. A 12 ns rerun with the eight gates written out showed LO_0 and LO_315 sitting about 0.6 V below the other gates and recovering with a time constant near 10 ns. The one-pass start of the VB_LO loop had restarted those two gates from their level at the end of the pass, which falls on their edges, so their coupling capacitors started charged for the wrong state and slices A and B switched weakly on I for the first tens of nanoseconds. An operating point of the generator shows which drivers are high at the start (D5 and D6 with tokens in latches 6 and 7), and benches/hr_lolevel.inc now restarts those two gates at their tops and the other six at their bottoms, each moved by its mean's distance from VB_LO as in the four-phase decks. The IF outputs and mid nodes also start at their running common mode. The rerun reads 15.68 and 15.67 dB and 90.04 degrees with the window at 25 to 75 ns, and every gate's mean over each LO period stays within 30 mV of VB_LO from the first period on.
+   The first whole-circuit conversion at typical (hr_conversion, LO 1.2 GHz, window 10 to 60 ns) read 19.13 dB on I, 16.04 dB on Q and an IF phase of 80.5 degrees. A fit of each output with a 20 MHz sine, an offset and a decay showed I holding a falling offset of about 40 mV at 10 ns. With the window moved to 25 to 75 ns the run still read 15.82 and 15.75 dB and 93.3 degrees. A 12 ns rerun with the eight gates written out showed LO_0 and LO_315 sitting about 0.6 V below the other gates and recovering with a time constant near 10 ns. The one-pass start of the VB_LO loop had restarted those two gates from their level at the end of the pass, which falls on their edges, so their coupling capacitors started charged for the wrong state and slices A and B switched weakly on I for the first tens of nanoseconds. An operating point of the generator shows which drivers are high at the start (D5 and D6 with tokens in latches 6 and 7), and benches/hr_lolevel.inc now restarts those two gates at their tops and the other six at their bottoms, each moved by its mean's distance from VB_LO as in the four-phase decks. The IF outputs and mid nodes also start at their running common mode. The rerun reads 15.68 and 15.67 dB and 90.04 degrees with the window at 25 to 75 ns.
