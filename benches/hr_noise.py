@@ -1,8 +1,7 @@
 import math
-import os
 import sys
 
-from measure import MeasureError, dc_errors, main, number, read_log
+from measure import MeasureError, bench_kelvin, dc_errors, main, read_log
 
 HARMONICS = (1, 3, 5, 7)
 SUMS = ("cos", "sin")
@@ -11,11 +10,7 @@ REFERENCE_KELVIN = 290.0
 
 
 def figures(folder, temperature_c=None):
-    if temperature_c is None:
-        temperature_c = number(os.environ.get("SIGNOFF_TEMP", ""), "SIGNOFF_TEMP")
-    kelvin = temperature_c + 273.15
-    if kelvin <= 0:
-        raise MeasureError(f"temperature {temperature_c} C is below absolute zero")
+    kelvin = bench_kelvin(temperature_c)
 
     tags = [f"k{k}_{part}" for k in HARMONICS for part in SUMS]
     names = [f"noise_{kind}_{tag}" for tag in tags for kind in ("total", "source")]

@@ -38,6 +38,16 @@ def number(text, name):
     return value
 
 
+def bench_kelvin(temperature_c=None):
+    # the corner's temperature from signoff unless a test gives one
+    if temperature_c is None:
+        temperature_c = number(os.environ.get("SIGNOFF_TEMP", ""), "SIGNOFF_TEMP")
+    kelvin = temperature_c + 273.15
+    if kelvin <= 0:
+        raise MeasureError(f"temperature {temperature_c} C is below absolute zero")
+    return kelvin
+
+
 def read_log(folder, names, optional=()):
     path = os.path.join(folder, "run.log")
     try:

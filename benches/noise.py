@@ -1,8 +1,7 @@
 import math
-import os
 import sys
 
-from measure import MeasureError, dc_errors, main, number, read_log
+from measure import MeasureError, bench_kelvin, dc_errors, main, read_log
 
 HARMONICS = (1, 3, 5, 7)
 DEVICES = ("sink", "cg", "cs_nmos", "cs_pmos", "gate_feeds", "switches")
@@ -10,11 +9,7 @@ REFERENCE_KELVIN = 290.0
 
 
 def figures(folder, temperature_c=None):
-    if temperature_c is None:
-        temperature_c = number(os.environ.get("SIGNOFF_TEMP", ""), "SIGNOFF_TEMP")
-    kelvin = temperature_c + 273.15
-    if kelvin <= 0:
-        raise MeasureError(f"temperature {temperature_c} C is below absolute zero")
+    kelvin = bench_kelvin(temperature_c)
 
     names = [f"noise_{part}_k{k}" for k in HARMONICS for part in ("total", "source")]
     devices = [f"noise_device_{name}_k1" for name in DEVICES]
