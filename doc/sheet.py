@@ -23,24 +23,24 @@ class SheetError(Exception):
 
 Source = namedtuple("Source", "text part", defaults=(None,))
 
-WHOLE = "extracted core under the schematic LO generator and bias"
+WHOLE = "extracted core and LO generator under the schematic bias and VB_LO loop"
 
 # part is the pending item that a row waits on when it has no pending entry of its own
 SOURCES = {
     "conversion_gain_typical": Source(WHOLE),
     "conversion_gain": Source(WHOLE),
-    "nf_dsb": Source("schematic frozen core at the running point of the extracted core (estimate)"),
+    "nf_dsb": Source("schematic frozen core at the running point of the extracted core and LO generator (estimate)"),
     "s11": Source(WHOLE),
-    "iq_phase_error": Source("schematic LO generator into the extracted core"),
-    "gain_imbalance": Source("schematic"),
+    "iq_phase_error": Source(WHOLE),
+    "gain_imbalance": Source("extracted core frozen in one phase, pulse levels and widths from the extracted LO generator"),
     "power": Source(WHOLE),
     "startup": Source(WHOLE),
-    "model_agreement": Source("model against the extracted core's transistors", "model"),
+    "model_agreement": Source("model, its blocks from the extracted core, against the whole circuit", "model"),
     "iip3": Source("model", "model"),
     "iip2": Source("model", "model"),
-    "divider_start": Source("schematic LO generator"),
+    "divider_start": Source("extracted LO generator"),
     "gate_pulse_top": Source(WHOLE),
-    "noise_dc_error": Source("schematic frozen core against the running circuit with the extracted core"),
+    "noise_dc_error": Source("schematic frozen core against the running circuit with the extracted core and LO generator"),
     "s11_dc_error": Source(WHOLE),
     "cg_vds": Source(WHOLE),
     "lo_loop_phase_margin": Source("extracted core frozen in two phases, schematic bias and VB_LO loop"),
@@ -457,7 +457,7 @@ def draw_s11(path, band, row):
 def draw_pulses(path, pulses, run):
     period, time, columns = pulses
     fig = figure(f"LO pulses at the switch gates, LO {1e-9 / period:.2f} GHz, {LO_CORNER} sample 1, "
-                 f"schematic LO generator into the schematic switch quad, lophase bench, {run}")
+                 f"extracted LO generator into the extracted core, lophase bench, {run}")
     axes = fig.add_subplot()
     for name in PHASES:
         axes.plot(time * 1e12, columns[name], label=name.upper())
