@@ -23,7 +23,7 @@ Findings
      - medium
      - Measure the time until VB_LO is within 2% of its running value in the start bench and give it a limit. Releasing the hold to a level near the running VB_LO, instead of to ground, would shorten it.
    * - Odd-against-even offset and spacing miss at slow_cold
-     - hr_frozen slow_cold: odd_even_offset_deg -0.966 (limit 0.5), spacing_error_deg 1.18 (limit 1), hr3 39.9 dB and hr5 40.5 dB. hr_logen alone at slow_cold reads -1.22 and 1.50 deg. At slow_hot and 1.32 V hr_frozen reads -0.23 and 0.27 deg with hr3 49.9 dB, so the error grows as the supply falls and the devices slow down.
+     - hr_frozen slow_cold: odd_even_offset_deg -0.966 (limit 0.5), spacing_error_deg 1.18 (limit 1), hr3 39.9 dB and hr5 40.5 dB. slow_hot reads -1.09 and 1.40 deg with hr3 39.0 dB, and hr_logen alone at slow_cold -1.22 and 1.50 deg. At slow_hot and 1.32 V hr_frozen reads -0.23 and 0.27 deg with hr3 49.9 dB, so the error grows as the supply falls.
      - high
      - Close the open item in the design notes (Offset at the slow corners) before the mismatch budget is set. Its stage figures put the error in the even paths' NMOS pull-downs, which should therefore be matched at the slow corners rather than at typical.
    * - Mismatch takes most of the remaining margin
@@ -35,7 +35,7 @@ Findings
      - high
      - Find the cause before the hr3 and hr5 rows are trusted. Run hr_system with each harmonic tone alone and 10 dB lower, to separate a level effect from a linear one, and run it once at slow_cold. Note that the tone plan puts the third-order product of the wanted and fifth tones exactly on the third tone (f_LO + 20 MHz plus 5 f_LO + 40 MHz less 3 f_LO + 30 MHz).
    * - The variant has no headroom rows
-     - signoff/wakiq_hr.toml holds no gate_pulse_top, cg_vds or lo_start_top row and runs no bench at the supply ends, although design review item H1 asks for both headroom rows at 1.08 and 1.32 V at every corner. The figures read now pass: highest gate 1.438 V at slow_hot and 1.32 V and 1.364 V at typical and 1.32 V (hr_conversion), 1.228 V at slow_cold. cg_vds reads 0.303 V at slow_hot and 1.32 V, 0.324 V at typical and 1.32 V and 0.272 V at slow_cold.
+     - signoff/wakiq_hr.toml holds no gate_pulse_top, cg_vds or lo_start_top row and runs no bench at the supply ends, although design review item H1 asks for both headroom rows at 1.08 and 1.32 V at every corner. The figures read now pass, but cg_vds only just: 0.218 V at slow_hot and 1.08 V (hr_frozen running means), 8 mV over its 0.21 V limit, and the outer slices sit about 4 mV lower still. The highest gate reads 1.438 V at slow_hot and 1.32 V and 1.364 V at typical and 1.32 V (hr_conversion).
      - medium
      - Add the rows with at = {vdd = [1.08, 1.32]} on hr_frozen, which prints the gate tops and the running means of D_CG_B and RFIN for 1.8 CPU-minutes a run, against 3.1 for hr_conversion.
    * - D_CS falls below the crossover target at slow_cold
@@ -75,61 +75,61 @@ Headroom and timing figures
 
    * - Figure
      - slow_cold, 1.08 V
+     - slow_hot, 1.08 V
      - slow_hot, 1.32 V
      - typical, 1.32 V
-     - Run
    * - Highest gate (V)
      - 1.234
+     - 1.303
      - 1.438
      - 1.364
-     - hr_conversion
    * - Lowest gate (V)
      - 0.330
+     - 0.416
      - 0.370
      - 0.333
-     - hr_conversion
    * - VB_LO (V)
      - 0.565
+     -
      - 0.652
      - 0.600
-     - hr_conversion
    * - cg_vds (V)
      - 0.272
+     - 0.218
      - 0.303
      - 0.324
-     - hr_conversion
    * - Conversion gain (dB)
      - 14.93
+     -
      - 16.49
      - 16.00
-     - hr_conversion
    * - Power (mW)
      - 16.46
+     -
      - 33.28
      - 35.86
-     - hr_conversion
    * - odd_even_offset_deg
      - -0.966
+     - -1.086
      - -0.232
      -
-     - hr_frozen
    * - spacing_error_deg
      - 1.176
+     - 1.398
      - 0.273
      -
-     - hr_frozen
    * - hr3, hr5 (dB)
      - 39.9, 40.5
+     - 39.0, 39.4
      - 49.9, 50.9
      -
-     - hr_frozen
    * - S11 (dB)
      - -7.99
+     - -9.21
      - -9.46
      -
-     - hr_frozen
 
-The power row applies at typical and 1.2 V only, so the 1.32 V figures above 32 mW are a record and not a miss. The LO generator alone at slow_hot and 1.32 V (hr_logen, VB_LO fixed at 0.62 V) reads a top of 1.496 V, an offset of -0.34 deg and a spacing error of 0.49 deg.
+The first six rows come from hr_conversion, except at slow_hot and 1.08 V, where the gate levels and cg_vds are the running figures of hr_frozen (running means of D_CG_B less RFIN from 10 to 25 ns). The last four rows come from hr_frozen. The power row applies at typical and 1.2 V only, so the 1.32 V figures above 32 mW are a record and not a miss. The LO generator alone at slow_hot and 1.32 V (hr_logen, VB_LO fixed at 0.62 V) reads a top of 1.496 V, an offset of -0.34 deg and a spacing error of 0.49 deg.
 
 At the handover in the middle of each pulse the gate shows no dip. At slow_cold (hr_frozen) the top rises steadily through the pulse, from 1.169 V at 30% of its width to 1.223 V at 70%, and the gate reaches its highest point late in the pulse. The divider divides cleanly at slow_hot with a 5.3 GHz clock (hr_divtoggle), and hr_divstart at slow_cold reads 4.563 ns for the equal-low state, 3.73 ns from an empty ring and 2.69 ns from two tokens. The bias starts in 0.41 us at typical (hr_startup).
 
@@ -154,10 +154,10 @@ Each bench was timed at one corner as user CPU time of `signoff sim`, which incl
      - 13.5
      - 16
    * - hr_frozen
-     - slow_hot 1.32 V, slow_cold
-     - 115, 103
+     - slow_hot 1.32 V, slow_cold, slow_hot
+     - 115, 103, 96
      - 4
-     - 7.3
+     - 7.0
      - 12 (hr_lo and hr_s11)
    * - hr_noise
      - typical
@@ -201,4 +201,4 @@ The variant's rows come to about 39 CPU-minutes against its budget of 50, and wi
 Not run
 -------
 
-No extracted netlist exists for the variant, so every figure is from the schematic with estimated wire loads. fast_hot and the supply ends of typical and slow_hot at 1.08 V were not run for this review, nor were typical process at 85 C, a random mismatch run with the kit's draws, clock skew between the pins, and supply ripple on VDDLO.
+No extracted netlist exists for the variant, so every figure is from the schematic with estimated wire loads. fast_hot, typical at 1.08 V and slow_cold at 1.32 V were not run for this review, nor were typical process at 85 C, a random mismatch run with the kit's draws, clock skew between the pins, and supply ripple on VDDLO.
