@@ -31,11 +31,11 @@ Findings
      - high
      - Add a mismatch row for hr3 and hr5 at the slow corners, because the schematic rows judge systematic errors only. A 30-sample run of hr_frozen would cost about 54 CPU-minutes, so take the samples on a short LO-alone deck (about 0.4 CPU-minutes a sample) with the frozen slice gains.
    * - The frozen-phase estimate reads 9.4 dB above the three-tone check
-     - hr_system typical: rejection3_db 45.9 against hr3 55.3 dB at the same LO (agreement3_db 9.37), rejection5_db 53.4 against hr5 59.4 dB (6.0 dB). If the gap holds at 1.2 GHz, the slow_cold estimate of 39.9 dB stands for about 30.5 dB.
+     - hr_system typical: rejection3_db 45.9 against hr3 55.3 dB at the same LO (agreement3_db 9.37), rejection5_db 53.4 against hr5 59.4 dB (6.0 dB). hr_system slow_cold: 45.1 against 49.0 dB and 48.6 against 49.4 dB. Both corners therefore hold a residue that the estimate lacks, 43 to 49 dB under the wanted tone at HR3. Added in the worst phase to the slow_cold estimate at 1.2 GHz (39.9 dB), it gives about 35.4 dB.
      - high
-     - Find the cause before the hr3 and hr5 rows are trusted. Run hr_system with each harmonic tone alone and 10 dB lower, to separate a level effect from a linear one, and run it once at slow_cold. Note that the tone plan puts the third-order product of the wanted and fifth tones exactly on the third tone (f_LO + 20 MHz plus 5 f_LO + 40 MHz less 3 f_LO + 30 MHz).
+     - Find the cause before the hr3 and hr5 rows are trusted. Run hr_system with each harmonic tone alone and 10 dB lower, to separate a level effect from a linear one, and run hr_system at slow_cold in CI as well. Note that the tone plan puts the third-order product of the wanted and fifth tones exactly on the third tone (f_LO + 20 MHz plus 5 f_LO + 40 MHz less 3 f_LO + 30 MHz).
    * - The variant has no headroom rows
-     - signoff/wakiq_hr.toml holds no gate_pulse_top, cg_vds or lo_start_top row and runs no bench at the supply ends, although design review item H1 asks for both headroom rows at 1.08 and 1.32 V at every corner. The figures read now pass, but cg_vds only just: 0.218 V at slow_hot and 1.08 V (hr_frozen running means), 8 mV over its 0.21 V limit, and the outer slices sit about 4 mV lower still. The highest gate reads 1.438 V at slow_hot and 1.32 V and 1.364 V at typical and 1.32 V (hr_conversion).
+     - signoff/wakiq_hr.toml holds no gate_pulse_top, cg_vds or lo_start_top row and runs no bench at the supply ends, although design review item H1 asks for both headroom rows at 1.08 and 1.32 V at every corner. The figures read now pass, but cg_vds only just: 0.226 V at slow_hot and 1.08 V (hr_conversion), and 0.222 V for slice C, 12 mV over the 0.21 V limit. The highest gate reads 1.438 V at slow_hot and 1.32 V and 1.364 V at typical and 1.32 V (hr_conversion).
      - medium
      - Add the rows with at = {vdd = [1.08, 1.32]} on hr_frozen, which prints the gate tops and the running means of D_CG_B and RFIN for 1.8 CPU-minutes a run, against 3.1 for hr_conversion.
    * - D_CS falls below the crossover target at slow_cold
@@ -62,6 +62,10 @@ Findings
      - hr_frozen prints lo_top_v from its deck (LO_0 alone, from 10 ns) and from benches/hr_frozen.py (all eight phases over the last four LO periods). They agree today (1.4255 and 1.425457 V at slow_hot and 1.32 V), but a row on lo_top_v would read whichever signoff takes.
      - low
      - Rename the deck's measure.
+   * - hr_frozen takes its running point while VB_LO still settles
+     - The running means that set the frozen copy are taken from 10 to 25 ns, and VB_LO is still rising then (0.5602 V from 10 to 12.5 ns, 0.5614 V from 22.5 to 25 ns and 0.5645 V from 25 to 75 ns at slow_cold, scratch copy of hr_frozen and hr_conversion). D_CG_B less RFIN reads 0.218 V in hr_frozen against 0.226 V in hr_conversion at slow_hot and 1.08 V, and 0.297 against 0.303 V at slow_hot and 1.32 V.
+     - low
+     - Start the running window later, or restart VB_LO closer to its balance, before cg_vds is read from hr_frozen.
    * - Stale text
      - Harmonic-rejecting core still describes the benches hr_s11 and hr_core_conversion and an ideal-LO noise bench, all replaced in commit 3e4baa2. The budget table in the README names hr_lo and hr_s11. Eight-phase LO generator states that every start state divides within 3 ns, while its own table gives 4.56 ns at the slow corners (hr_divstart slow_cold reads 4.563 ns, equal-low state).
      - low
@@ -80,32 +84,32 @@ Headroom and timing figures
      - typical, 1.32 V
    * - Highest gate (V)
      - 1.234
-     - 1.303
+     - 1.319
      - 1.438
      - 1.364
    * - Lowest gate (V)
      - 0.330
-     - 0.416
+     - 0.434
      - 0.370
      - 0.333
    * - VB_LO (V)
      - 0.565
-     -
+     - 0.654
      - 0.652
      - 0.600
    * - cg_vds (V)
      - 0.272
-     - 0.218
+     - 0.226
      - 0.303
      - 0.324
    * - Conversion gain (dB)
      - 14.93
-     -
+     - 15.67
      - 16.49
      - 16.00
    * - Power (mW)
      - 16.46
-     -
+     - 19.73
      - 33.28
      - 35.86
    * - odd_even_offset_deg
@@ -129,7 +133,7 @@ Headroom and timing figures
      - -9.46
      -
 
-The first six rows come from hr_conversion, except at slow_hot and 1.08 V, where the gate levels and cg_vds are the running figures of hr_frozen (running means of D_CG_B less RFIN from 10 to 25 ns). The last four rows come from hr_frozen. The power row applies at typical and 1.2 V only, so the 1.32 V figures above 32 mW are a record and not a miss. The LO generator alone at slow_hot and 1.32 V (hr_logen, VB_LO fixed at 0.62 V) reads a top of 1.496 V, an offset of -0.34 deg and a spacing error of 0.49 deg.
+The first six rows come from hr_conversion and the last four from hr_frozen. The power row applies at typical and 1.2 V only, so the 1.32 V figures above 32 mW are a record and not a miss. The LO generator alone at slow_hot and 1.32 V (hr_logen, VB_LO fixed at 0.62 V) reads a top of 1.496 V, an offset of -0.34 deg and a spacing error of 0.49 deg.
 
 At the handover in the middle of each pulse the gate shows no dip. At slow_cold (hr_frozen) the top rises steadily through the pulse, from 1.169 V at 30% of its width to 1.223 V at 70%, and the gate reaches its highest point late in the pulse. The divider divides cleanly at slow_hot with a 5.3 GHz clock (hr_divtoggle), and hr_divstart at slow_cold reads 4.563 ns for the equal-low state, 3.73 ns from an empty ring and 2.69 ns from two tokens. The bias starts in 0.41 us at typical (hr_startup).
 
@@ -148,10 +152,10 @@ Each bench was timed at one corner as user CPU time of `signoff sim`, which incl
      - Estimate (CPU-minutes)
      - Budget (CPU-minutes)
    * - hr_conversion
-     - slow_hot 1.32 V, slow_cold, typical 1.32 V
-     - 190, 186, 230
+     - slow_hot 1.32 V, slow_cold, typical 1.32 V, slow_hot
+     - 190, 186, 230, 163
      - 4
-     - 13.5
+     - 12.8
      - 16
    * - hr_frozen
      - slow_hot 1.32 V, slow_cold, slow_hot
@@ -184,8 +188,8 @@ Each bench was timed at one corner as user CPU time of `signoff sim`, which incl
      - 0.7
      - 1
    * - hr_system
-     - typical
-     - 288
+     - typical, slow_cold
+     - 288, 257
      - 1
      - 4.8
      - 8
@@ -196,7 +200,7 @@ Each bench was timed at one corner as user CPU time of `signoff sim`, which incl
      - 0 (3.3 if run at every corner)
      -
 
-The variant's rows come to about 39 CPU-minutes against its budget of 50, and with the 100.9 CPU-minutes of the four-phase CI run the project stands near 140 of the 160 allowed. hr_noise is 0.4 CPU-minutes over its line. The headroom rows proposed above would add about 15 CPU-minutes on hr_frozen at both supply ends (25 on hr_conversion), which leaves no room for a 30-sample run of any whole-circuit bench.
+The variant's rows come to about 38 CPU-minutes against its budget of 50, and with the 100.9 CPU-minutes of the four-phase CI run the project stands near 140 of the 160 allowed. hr_noise is 0.4 CPU-minutes over its line. The headroom rows proposed above would add about 15 CPU-minutes on hr_frozen at both supply ends (25 on hr_conversion), which leaves no room for a 30-sample run of any whole-circuit bench.
 
 Not run
 -------
