@@ -779,7 +779,7 @@ Variant start and headroom
 The notes below come from scratch copies of run decks of signoff/wakiq_hr.toml at commit 3e4baa2 (schematic), with more nodes saved or the clock held. The full list of open points is in Harmonic-rejecting variant: review of the first cut.
 
 Gate stress after a held clock (open)
-   With the clock held for 1 ns and then started at slow_hot and 1.32 V, the stop detector in lolevel holds VB_LO at 12 mV, so every gate settles there, including the two whose drivers the held ring leaves high (LO_225 and LO_270). Their first falling edges take those gates to -0.98 and -0.89 V while the IF outputs sit at 1.32 V, which puts 2.28 V from gate to drain on the switches against the 1.65 V thin-oxide limit. The highest gate stays at 1.04 V. VB_LO is still at 47 mV 15 ns later. Forcing every driver low while the clock is stopped would start every gate from a low driver.
+   With the clock held for 1 ns and then started at slow_hot and 1.32 V, the stop detector in lolevel holds VB_LO at 12 mV, so every gate settles there, including the two whose drivers the held ring leaves high (LO_225 and LO_270). Their first falling edges take those gates to -0.98 and -0.89 V while the IF outputs sit at 1.32 V, which puts 2.28 V from gate to drain on the switches against the 1.65 V thin-oxide limit. The highest gate stays at 1.04 V. VB_LO is still at 47 mV 15 ns later. At slow_cold and 1.08 V the gate falls to -0.81 V, 1.89 V under the output, and the four-phase lostart deck at slow_hot and 1.32 V takes LO_IP to -0.93 V, 2.25 V under IFI_P. Forcing every driver low while the clock is stopped would start every gate from a low driver.
 
 D_CS at the crossover (open)
    At slow_cold the lowest D_CS_B reads 0.246 V in every LO period (D_CS_A and D_CS_C 0.254 V), under the 0.30 V crossover target, while its running mean is 0.352 V. The conversion bench of the variant prints no minimum of D_CS or D_CG yet.

@@ -15,9 +15,9 @@ Findings
      - Severity
      - Proposed fix
    * - The first LO edges after a held clock put about 2.3 V across the switches' gate oxide
-     - Whole circuit at slow_hot and 1.32 V, clock held for 1 ns and then started (scratch deck built like the four-phase lostart bench on wakiq_hr_top). While the clock is held, the stop detector in lolevel pulls VB_LO to 12 mV and every gate settles there. The held ring leaves the drivers of LO_225 and LO_270 high, and their first falling edges take those gates to -0.98 and -0.89 V while the IF outputs sit at 1.32 V. LO_225 less IFI_N reads -2.28 V and LO_270 less IFQ_N -2.13 V, against the 1.65 V thin-oxide limit that gate_pulse_top protects. The highest gate is only 1.04 V, so a row on the highest gate alone (as lo_start_top) passes.
+     - Whole circuit at slow_hot and 1.32 V, clock held for 1 ns and then started (scratch deck built like the four-phase lostart bench on wakiq_hr_top). While the clock is held, the stop detector in lolevel pulls VB_LO to 12 mV and every gate settles there. The held ring leaves the drivers of LO_225 and LO_270 high, and their first falling edges take those gates to -0.98 and -0.89 V while the IF outputs sit at 1.32 V. LO_225 less IFI_N reads -2.28 V and LO_270 less IFQ_N -2.13 V, against the 1.65 V thin-oxide limit that gate_pulse_top protects. At slow_cold and 1.08 V the same start gives -0.81 V at the gate and -1.89 V from gate to output. The highest gate is only 1.04 V, so a row on the highest gate alone (as lo_start_top) passes. The four-phase product shows the same: its lostart run at slow_hot and 1.32 V on the schematic reads lo_start_top 1.138 V, while a copy of that run deck with the lowest gates measured takes LO_IP to -0.93 V, 2.25 V under IFI_P.
      - high
-     - Force every driver low while the stop detector holds VB_LO, so that no gate starts from a high driver, and add a variant start bench at both supply ends that bounds the lowest gate-to-drain voltage of every switch as well as the highest gate. The four-phase lostart bench reads the highest gate only and should be checked for the same case.
+     - Force every driver low while the stop detector holds VB_LO, so that no gate starts from a high driver, and add a variant start bench at both supply ends that bounds the lowest gate-to-drain voltage of every switch as well as the highest gate. The four-phase lo_start_top row needs the same lower bound.
    * - VB_LO returns slowly after a held clock
      - Same run: VB_LO rises from 12 mV to only 47 mV by 15.9 ns, and at 14 to 16 ns the gates still swing between -0.45 and 0.81 V, so the mixer is far from its running point well after 15 ns. No bench bounds the restart time.
      - medium
