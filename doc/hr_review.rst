@@ -15,43 +15,43 @@ Findings
      - Severity
      - Proposed fix
    * - The first LO edges after a held clock put about 2.3 V across the switches' gate oxide
-     - Whole circuit at slow_hot and 1.32 V, clock held for 1 ns and then started (scratch deck built like the four-phase lostart bench on wakiq_hr_top). While the clock is held, the stop detector in lolevel pulls VB_LO to 12 mV and every gate settles there. The held ring leaves the drivers of LO_225 and LO_270 high, and their first falling edges take those gates to -0.98 and -0.89 V while the IF outputs sit at 1.32 V. LO_225 less IFI_N reads -2.28 V and LO_270 less IFQ_N -2.13 V, against the 1.65 V thin-oxide limit that gate_pulse_top protects. At slow_cold and 1.08 V the same start gives -0.81 V at the gate and -1.89 V from gate to output. The highest gate is only 1.04 V, so a row on the highest gate alone (as lo_start_top) passes. The four-phase product shows the same: its lostart run at slow_hot and 1.32 V on the schematic reads lo_start_top 1.138 V, while a copy of that run deck with the lowest gates measured takes LO_IP to -0.93 V, 2.25 V under IFI_P.
+     - Whole circuit at slow_hot and 1.32 V, clock held for 1 ns and then started (scratch deck built like the four-phase lostart bench on wakiq_hr_top). While the clock is held, the stop detector in lolevel pulls VB_LO to 12 mV and every gate settles there. The held ring leaves the drivers of LO_225 and LO_270 high, and their first falling edges take those gates to -0.98 and -0.89 V while the IF outputs sit at 1.32 V. LO_225 less IFI_N reads -2.28 V and LO_270 less IFQ_N -2.13 V, against the 1.65 V thin-oxide limit that gate_pulse_top protects. At slow_cold and 1.08 V the same start gives -0.81 V at the gate and -1.89 V from gate to output. The highest gate is only 1.04 V, so a row on the highest gate alone (as lo_start_top) passes. The four-phase product shows the same. Its lostart run at slow_hot and 1.32 V on the schematic reads lo_start_top 1.138 V, while a copy of that run deck with the lowest gates measured takes LO_IP to -0.93 V, 2.25 V under IFI_P.
      - high
      - Force every driver low while the stop detector holds VB_LO, so that no gate starts from a high driver, and add a variant start bench at both supply ends that bounds the lowest gate-to-drain voltage of every switch as well as the highest gate. The four-phase lo_start_top row needs the same lower bound.
    * - VB_LO returns slowly after a held clock
-     - Same run: VB_LO rises from 12 mV to only 47 mV by 15.9 ns, and at 14 to 16 ns the gates still swing between -0.45 and 0.81 V, so the mixer is far from its running point well after 15 ns. No bench bounds the restart time.
+     - In the same run VB_LO rises from 12 mV to only 47 mV by 15.9 ns, and at 14 to 16 ns the gates still swing between -0.45 and 0.81 V, so the mixer is far from its running point well after 15 ns. No bench bounds the restart time.
      - medium
      - Measure the time until VB_LO is within 2% of its running value in the start bench and give it a limit. Releasing the hold to a level near the running VB_LO, instead of to ground, would shorten it.
    * - Odd-against-even offset and spacing miss at slow_cold
-     - hr_frozen slow_cold: odd_even_offset_deg -0.966 (limit 0.5), spacing_error_deg 1.18 (limit 1), hr3 39.9 dB and hr5 40.5 dB. slow_hot reads -1.09 and 1.40 deg with hr3 39.0 dB, and hr_logen alone at slow_cold -1.22 and 1.50 deg. At slow_hot and 1.32 V hr_frozen reads -0.23 and 0.27 deg with hr3 49.9 dB, so the error grows as the supply falls.
+     - At slow_cold hr_frozen reads odd_even_offset_deg -0.966 (limit 0.5), spacing_error_deg 1.18 (limit 1), hr3 39.9 dB and hr5 40.5 dB. At slow_hot it reads -1.09 and 1.40 deg with hr3 39.0 dB, and hr_logen alone at slow_cold -1.22 and 1.50 deg. At slow_hot and 1.32 V hr_frozen reads -0.23 and 0.27 deg with hr3 49.9 dB, so the error grows as the supply falls.
      - high
      - Close the open item in the design notes (Offset at the slow corners) before the mismatch budget is set. Its stage figures put the error in the even paths' NMOS pull-downs, which should therefore be matched at the slow corners rather than at typical.
    * - Mismatch takes most of the remaining margin
-     - Estimate from the sensitivities in Harmonic rejection measurements (section Sensitivities), drawn 4000 times through benches/hr.py: independent edge errors of 1.5 ps sigma give a median HR3 of 43.5 dB, and 1% of samples under 36.8 dB. Added to the slow_cold offset of -0.97 deg, the median falls to 38.4 dB and 8.5% of samples fall below 35 dB. The 1.5 ps follows from the kit's 2 nm length draw, which gives 1.2 to 1.9 ps for a four-stage path at ss and -40 C. Scratch hr_logen runs at slow_cold with every device of the LO_45 driver 2 nm longer or shorter move its rising edge by about 1.7 ps and take HR3 from 37.97 dB to 40.09 and 36.21 dB (with the slow_cold slice gains). Gain mismatch is smaller: slice A's CS NMOS 2 nm longer (scratch hr_frozen, slow_cold) raises that slice's gain by 0.69% and 0.09 deg, which takes HR3 with ideal windows from 55.9 to 54.0 dB.
+     - Estimate from the sensitivities in Harmonic rejection measurements (section Sensitivities), drawn 4000 times through benches/hr.py. Independent edge errors of 1.5 ps sigma give a median HR3 of 43.5 dB, and 1% of samples under 36.8 dB. Added to the slow_cold offset of -0.97 deg, the median falls to 38.4 dB and 8.5% of samples fall below 35 dB. The kit's mismatch model gives 1.2 to 1.9 ps of delay sigma for a four-stage path of these sizes at ss and -40 C, so 1.5 ps an edge is taken. Scratch hr_logen runs at slow_cold with every device of the LO_45 driver 2 nm longer or shorter move its rising edge by about 1.7 ps and take HR3 from 37.97 dB to 40.09 and 36.21 dB (with the slow_cold slice gains). Gain mismatch is smaller. Slice A's CS NMOS 2 nm longer (scratch hr_frozen, slow_cold) raises that slice's gain by 0.69% and 0.09 deg, which takes HR3 with ideal windows from 55.9 to 54.0 dB.
      - high
      - Add a mismatch row for hr3 and hr5 at the slow corners, because the schematic rows judge systematic errors only. A 30-sample run of hr_frozen would cost about 54 CPU-minutes, so take the samples on a short LO-alone deck (about 0.4 CPU-minutes a sample) with the frozen slice gains.
-   * - The frozen-phase estimate reads 9.4 dB above the three-tone check
-     - hr_system typical: rejection3_db 45.9 against hr3 55.3 dB at the same LO (agreement3_db 9.37), rejection5_db 53.4 against hr5 59.4 dB (6.0 dB). hr_system slow_cold: 45.1 against 49.0 dB and 48.6 against 49.4 dB. Both corners therefore hold a residue that the estimate lacks, 43 to 49 dB under the wanted tone at HR3. Added in the worst phase to the slow_cold estimate at 1.2 GHz (39.9 dB), it gives about 35.4 dB.
+   * - The frozen-phase estimate reads 4 to 9 dB above the three-tone check
+     - At typical hr_system reads rejection3_db 45.9 against hr3 55.3 dB at the same LO (agreement3_db 9.37), rejection5_db 53.4 against hr5 59.4 dB (6.0 dB). At slow_cold it reads 45.1 against 49.0 dB and 48.6 against 49.4 dB. Both corners therefore hold a residue that the estimate lacks, 43 to 49 dB under the wanted tone at HR3. Added in the worst phase to the slow_cold estimate at 1.2 GHz (39.9 dB), it gives about 35.4 dB.
      - high
      - Find the cause before the hr3 and hr5 rows are trusted. Run hr_system with each harmonic tone alone and 10 dB lower, to separate a level effect from a linear one, and run hr_system at slow_cold in CI as well. Note that the tone plan puts the third-order product of the wanted and fifth tones exactly on the third tone (f_LO + 20 MHz plus 5 f_LO + 40 MHz less 3 f_LO + 30 MHz).
    * - The variant has no headroom rows
-     - signoff/wakiq_hr.toml holds no gate_pulse_top, cg_vds or lo_start_top row and runs no bench at the supply ends, although design review item H1 asks for both headroom rows at 1.08 and 1.32 V at every corner. The figures read now pass, but cg_vds only just: 0.226 V at slow_hot and 1.08 V (hr_conversion), and 0.222 V for slice C, 12 mV over the 0.21 V limit. The highest gate reads 1.438 V at slow_hot and 1.32 V and 1.364 V at typical and 1.32 V (hr_conversion).
+     - signoff/wakiq_hr.toml holds no gate_pulse_top, cg_vds or lo_start_top row and runs no bench at the supply ends, although design review item H1 asks for both headroom rows at 1.08 and 1.32 V at every corner. The figures read now pass, cg_vds only just, with 0.226 V at slow_hot and 1.08 V (hr_conversion), and 0.222 V for slice C, 12 mV over the 0.21 V limit. The highest gate reads 1.438 V at slow_hot and 1.32 V and 1.364 V at typical and 1.32 V (hr_conversion).
      - medium
-     - Add the rows with at = {vdd = [1.08, 1.32]} on hr_frozen, which prints the gate tops and the running means of D_CG_B and RFIN for 1.8 CPU-minutes a run, against 3.1 for hr_conversion.
+     - Add the rows with at = {vdd = [1.08, 1.32]} on hr_frozen once its running window is moved (see below). It prints the gate tops and the running means of D_CG_B and RFIN for 1.8 CPU-minutes a run, against 3.1 for hr_conversion.
    * - D_CS falls below the crossover target at slow_cold
-     - Scratch copy of hr_frozen at slow_cold with the drains saved: the lowest D_CS_B is 0.246 V in every LO period from 10 to 25 ns (D_CS_A and D_CS_C 0.254 V), against the 0.30 V crossover target in the architecture. The lowest D_CG_B is 0.349 V. The variant's conversion bench prints neither minimum, while the four-phase one does.
+     - In a scratch copy of hr_frozen at slow_cold with the drains saved, the lowest D_CS_B is 0.246 V in every LO period from 10 to 25 ns (D_CS_A and D_CS_C 0.254 V), against the 0.30 V crossover target in the architecture. The lowest D_CG_B is 0.349 V. The variant's conversion bench prints neither minimum, while the four-phase one does.
      - medium
      - Print dcs_min_v and dcg_min_v of every slice over whole LO periods, and settle in the design review whether 0.25 V is accepted, as the four-phase 0.29 V was.
    * - cg_vds reads slice B only
-     - hr_conversion slow_hot at 1.32 V: D_CG_A 0.5718 V, D_CG_B 0.5752 V, D_CG_C 0.5705 V, so the lowest slice sits 4.7 mV under the printed figure.
+     - hr_conversion at slow_hot and 1.32 V reads D_CG_A 0.5718 V, D_CG_B 0.5752 V, D_CG_C 0.5705 V, so the lowest slice sits 4.7 mV under the printed figure.
      - low
      - Print the lowest of the three slices.
    * - No CLK4X duty limit is stated
-     - hr_logen_skew typical: a 45/55 clock gives 4.17 deg of offset, about 0.87 deg per percent, so 0.6% of duty error alone spends the 0.5 deg offset budget. Design review item H4 asks for a CLK4X duty limit in the datasheet, and no document gives one.
+     - At typical hr_logen_skew with a 45/55 clock reads 4.17 deg of offset, about 0.87 deg per percent, so 0.6% of duty error alone spends the 0.5 deg offset budget. Design review item H4 asks for a CLK4X duty limit in the datasheet, and no document gives one.
      - medium
      - State the CLK4X duty and pin-skew limits with their cost in offset and HR3, and give hr_logen_skew a row or remove it.
    * - hr_divtoggle reads no pulse width
-     - A ring that keeps a token two clock periods wide, the failure met during design (design notes, Blocking device no stronger than the write device), still pulses once an LO period with 45-degree steps and would read 5.3 GHz. The present ring is clean: at slow_hot the drivers are high for 21.9 to 23.2% of the LO period.
+     - A ring that keeps a token two clock periods wide, the failure met during design (design notes, Blocking device no stronger than the write device), still pulses once an LO period with 45-degree steps and would read 5.3 GHz. The present ring is clean, and at slow_hot the drivers are high for 21.9 to 23.2% of the LO period.
      - low
      - Require every driver's high time to lie near 25% of the period, for example between 20 and 30%.
    * - The estimate uses the f_LO gains at every harmonic
