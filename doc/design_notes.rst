@@ -778,3 +778,14 @@ Harmonic-rejecting whole circuit
 
 Gates restarted on the wrong side of their pulse
    The first whole-circuit conversion at typical (hr_conversion, LO 1.2 GHz, window 10 to 60 ns) read 19.13 dB on I, 16.04 dB on Q and an IF phase of 80.5 degrees. A fit of each output with a 20 MHz sine, an offset and a decay showed I holding a falling offset of about 40 mV at 10 ns. With the window moved to 25 to 75 ns the run still read 15.82 and 15.75 dB and 93.3 degrees. A 12 ns rerun with the eight gates written out showed LO_0 and LO_315 sitting about 0.6 V below the other gates and recovering with a time constant near 10 ns. The one-pass start of the VB_LO loop had restarted those two gates from their level at the end of the pass, which falls on their edges, so their coupling capacitors started charged for the wrong state and slices A and B switched weakly on I for the first tens of nanoseconds. An operating point of the generator shows which drivers are high at the start (D5 and D6 with tokens in latches 6 and 7), and benches/hr_lolevel.inc now restarts those two gates at their tops and the other six at their bottoms, each moved by its mean's distance from VB_LO as in the four-phase decks. The IF outputs and mid nodes also start at their running common mode. The rerun reads 15.68 and 15.67 dB and 90.04 degrees with the window at 25 to 75 ns.
+
+Variant start and headroom
+--------------------------
+
+The notes below come from scratch copies of run decks of signoff/wakiq_hr.toml at commit 3e4baa2 (schematic), with more nodes saved or the clock held. The full list of open points is in the design review (Review of the harmonic-rejecting variant's first cut).
+
+Gate stress after a held clock (open)
+   With the clock held for 1 ns and then started at slow_hot and 1.32 V, the stop detector in lolevel holds VB_LO at 12 mV, so every gate settles there, including the two whose drivers the held ring leaves high (LO_225 and LO_270). Their first falling edges take those gates to -0.98 and -0.89 V while the IF outputs sit at 1.32 V, which puts 2.28 V from gate to drain on the switches against the 1.65 V thin-oxide limit. The highest gate stays at 1.04 V. VB_LO is still at 47 mV 15 ns later. At slow_cold and 1.08 V the gate falls to -0.81 V, 1.89 V under the output, and the four-phase lostart deck at slow_hot and 1.32 V takes LO_IP to -0.93 V, 2.25 V under IFI_P. Forcing every driver low while the clock is stopped would start every gate from a low driver.
+
+D_CS at the crossover (open)
+   At slow_cold the lowest D_CS_B reads 0.246 V in every LO period (D_CS_A and D_CS_C 0.254 V), under the 0.30 V crossover target, while its running mean is 0.352 V. The conversion bench of the variant prints no minimum of D_CS or D_CG yet.
