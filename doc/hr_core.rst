@@ -67,7 +67,7 @@ The shared parts are the sink (96 um, L = 0.26 um, 1:28 of the biasnet finger, 1
 Noise estimate
 --------------
 
-The bench hr_noise (benches/hr_noise.sp and hr_noise.py) extends the four-phase estimate to the effective LO. The running core is driven by ideal eight-phase pulses at LO 0.9 GHz (benches/hr_idealo.inc) and its means over 14 LO periods after 10 ns set the operating point of a frozen copy built from the leaves (benches/hr_frozen.inc). The frozen copy holds the IP and QP phases of every slice at one level and the other phases at the pulse bottom, and benches/hr_hold.inc finds that level and the load supplies so that RFIN, D_CG_B, D_CS_B and OUT_IP match the running means. A 0 V probe sits between every switch output and its load, and each slice's output is its CG probe currents times the load's IF transimpedance at the output less its CS probe currents times the transimpedance at the MID node.
+The bench hr_noise (benches/hr_noise.sp and hr_noise.py) extends the four-phase estimate to the effective LO. The whole circuit (wakiq_hr_top with its eight-phase generator) runs at LO 0.9 GHz from a 3.6 GHz clock (benches/hr_running.inc, started at the VB_LO loop's balance by benches/hr_lolevel.inc), and its means over 14 LO periods after 10 ns set the operating point of a frozen copy built from the leaves (benches/hr_frozen.inc). The frozen copy holds the IP and QP phases of every slice at one level and the other phases at the pulse bottom, and benches/hr_hold.inc finds that level and the load supplies so that RFIN, D_CG_B, D_CS_B and OUT_IP match the running means. A 0 V probe sits between every switch output and its load, and each slice's output is its CG probe currents times the load's IF transimpedance at the output less its CS probe currents times the transimpedance at the MID node.
 
 Slice A sits 45 degrees before slice B and slice C 45 degrees after, so at harmonic k the effective LO weighs slice B by 1 and slices A and C by cos(45k) in its cosine sum and by -sin(45k) and sin(45k) in its sine sum. .noise at k f_LO (k = 1, 3, 5, 7) gives the noise of both sums, and N_k is their total. The estimate is
 
@@ -78,7 +78,7 @@ with N_src the source's noise in the first harmonic's sums referred to 290 K, an
 S11 and the slice gains
 -----------------------
 
-The bench hr_s11 (benches/hr_s11.sp and hr_s11.py) runs the core at LO 1.2 GHz in the same way, holds the frozen copy at the running operating point and sweeps the AC from 0.3 to 2.5 GHz at the 50-ohm source, and prints s11_max_db, s11_worst_ghz and dc_error_v.
+The bench hr_frozen (benches/hr_frozen.sp over benches/hr_frozen_run.inc, measured by benches/hr_frozen.py) runs the whole circuit at LO 1.2 GHz in the same way and writes the eight gates for their timing (spacing, odd-against-even offset, windows). It then holds the frozen copy at the running operating point, sweeps the AC from 0.3 to 2.5 GHz at the 50-ohm source, and prints s11_max_db, s11_worst_ghz and dc_error_v beside the timing and hr3 and hr5. The bench hr_system runs the same include at LO 0.433 GHz with three RF tones.
 
 The same deck then runs benches/hr_slices.inc, the frozen-phase slice gains for the harmonic rejection estimate. It holds every slice in phase IP with the other phases at the pulse bottom, lifts each load's supply by half its drop as the imbalance bench does, and runs AC at f_LO + 20 MHz, 3 f_LO + 20 MHz and 5 f_LO + 20 MHz. It then does the same with phase QP. Any deck that includes hr_frozen.inc and has run hr_hold.inc can include it.
 
@@ -100,15 +100,15 @@ The same deck then runs benches/hr_slices.inc, the frozen-phase slice gains for 
 
 At typical slice B's gain is 1.4009 times slice A's at f_LO, with a phase 0.11 degrees ahead, and 1.4029 and 0.28 degrees at 3 f_LO, 1.4058 and 0.39 degrees at 5 f_LO. Slices A and C read the same, because the schematic has no mismatch. Over the four corners the ratio lies between 1.4009 and 1.4012 at f_LO and the phase between 0.09 and 0.14 degrees.
 
-Core conversion
----------------
+Conversion
+----------
 
-The bench hr_core_conversion (benches/hr_core_conversion.sp, measured by benches/conversion.py) runs the core with its bias and the ideal eight-phase pulses at LO 1.2 GHz, RF 1.22 GHz at -40 dBm, and reads the IF over one 20 MHz period after 10 ns. Its power is that of VDD alone (core and bias), because the ideal LO draws nothing, and it prints iddlo_avg_a as 0. It stands in for the whole circuit until the eight-phase LO generator joins the core, and the pulse levels of hr_idealo.inc (0.27 to 1.33 V at every corner) are then replaced by the generator's.
+The bench hr_conversion (benches/hr_conversion.sp, measured by benches/conversion.py) runs the whole circuit at LO 1.2 GHz from a 4.8 GHz clock, RF 1.22 GHz at -40 dBm, and reads the IF over one 20 MHz period from 25 ns. Before the generator existed, a core-only deck with ideal eight-phase pulses (0.27 to 1.33 V at every corner) stood in for it, and the results below come from that deck.
 
 Results
 -------
 
-Every figure below comes from `signoff sim signoff/wakiq_hr.toml BENCH --corner CORNER` on the schematic of commit 3e4318a, with the ideal eight-phase LO.
+Every figure below comes from `signoff sim signoff/wakiq_hr.toml BENCH --corner CORNER` on the schematic of commit 3e4318a, with the ideal eight-phase LO that stood in for the generator at that commit. The whole circuit's figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -224,4 +224,4 @@ The parts of the noise factor are:
 
 dc_error_v is at most 9 mV in every run of both benches. Each of hr_noise, hr_s11 and hr_core_conversion takes 20 to 25 s of CPU a corner, about 1.1 CPU-minutes for the three at one corner.
 
-The conversion gain of the whole circuit (row hr_conversion_gain), the power with the LO generator (hr_power) and the harmonic rejection (hr3, hr5, hr_system) need the eight-phase LO generator and were not run on this core. The noise and S11 figures come from a running point with the ideal pulses at every corner, whose top of 1.33 V lies above what the VB_LO loop leaves at the slow corners, where it holds the CG drain-source voltage near 0.286 of VDD less RFIN. Scratch copies of the two decks with the top lowered to that level (1.28 V at slow_hot, cg_vds 0.26 V, and 1.19 V at slow_cold, cg_vds 0.30 V) read hr_nf_dsb of 6.00 and 4.77 dB and hr_s11 of -9.29 and -8.01 dB, so the figures hardly depend on the pulse top. They are to be rerun once the generator replaces benches/hr_idealo.inc.
+The conversion gain of the whole circuit (row hr_conversion_gain), the power with the LO generator (hr_power) and the harmonic rejection (hr3, hr5, hr_system) need the eight-phase LO generator and were not run on this core. The noise and S11 figures come from a running point with the ideal pulses at every corner, whose top of 1.33 V lies above what the VB_LO loop leaves at the slow corners, where it holds the CG drain-source voltage near 0.286 of VDD less RFIN. Scratch copies of the two decks with the top lowered to that level (1.28 V at slow_hot, cg_vds 0.26 V, and 1.19 V at slow_cold, cg_vds 0.30 V) read hr_nf_dsb of 6.00 and 4.77 dB and hr_s11 of -9.29 and -8.01 dB, so the figures hardly depend on the pulse top. The whole-circuit runs that replaced them are in the README.

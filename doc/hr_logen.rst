@@ -129,4 +129,4 @@ Schematic, `signoff sim` on one corner at a time, commit 8f976a6.
 
 With CLK4X at 45/55 duty (hr_logen_skew, typical) the offset reads 4.17 degrees and the spacing error 4.21 degrees, so each percent of clock duty error costs about 0.87 degrees of offset, or 0.43 degrees of HR3 and HR5 phase. The handover in the middle of each pulse leaves no dip: through the middle 40% of every pulse the gate stays within 10 mV of its top at typical and within 36 mV at slow_cold, the largest of the four corners. The pulse tops are those of VB_LO at 0.62 V and move with it once the VB_LO loop sets the level in the top. The offset misses its budget at the slow corners (design notes, offset at the slow corners).
 
-Every start state leaves the ring dividing within 3 ns at every corner. The slowest is the equal-low state at the slow corners, 4.56 ns to the third regular pulse of the last phase, which leaves 0.44 ns to the 5 ns limit.
+Every start state leaves the ring dividing within 5 ns at every corner. The slowest is the equal-low state at the slow corners, 4.56 ns to the third regular pulse of the last phase, which leaves 0.44 ns to the 5 ns limit.
