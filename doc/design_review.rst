@@ -250,8 +250,8 @@ The signed-off design was reviewed by rerunning CI on a clean clone, by reading 
    * - W9
      - model_agreement reads 0.47 to 0.85 dB, with 0.15 dB of margin at slow_hot, mostly because the block simulations run the schematic leaves while the transistor reference runs the extracted core.
      - medium
-     - Open. The block simulations still run the schematic leaves.
-     - model_agreement at every corner. Listed in signoff/pending.
+     - Fixed. The block deck and the imbalance bench hold a frozen copy of the extracted core (benches/frozen_core.py), with a probe beside each switch and each load on its own supply. model_agreement went from 0.54, 0.78, 0.76 and 0.60 dB (CI run of commit c40edd6) to 0.35, 0.52, 0.55 and 0.44 dB at typical, slow_cold, slow_hot and fast_hot (CI run of commit 662cca2).
+     - model_agreement at every corner.
    * - W10
      - IIP2 (78.7 dBm at typical) comes from a model whose only even-order path is the systematic window-width difference.
      - medium

@@ -140,42 +140,42 @@ The figure falls by 20 dB for every tenfold increase of the difference, as the m
 Agreement with the transistors
 ------------------------------
 
-The table comes from the model bench of the CI run of d55e528 (`signoff run signoff/wakiq.toml` on a clean clone), at each corner. The datasheet gives the same figures from the same run.
+The table comes from the model bench of the CI run of commit 662cca2 (`signoff run signoff/wakiq.toml` on a clean clone), at each corner, with the block simulations on the extracted core and the whole circuit on the extracted core and LO generator. The datasheet gives the same figures from the same run.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Model gain (dB)
-     - Extracted-core gain (dB)
+     - Whole-circuit gain (dB)
      - Difference (dB)
      - IIP3 (dBm)
      - IIP2 (dBm)
    * - typical
-     - 15.92
-     - 15.44
-     - 0.47
-     - 3.71
-     - 78.7
+     - 15.64
+     - 15.30
+     - 0.35
+     - 3.87
+     - 58.1
    * - slow_cold
-     - 15.21
-     - 14.61
-     - 0.60
-     - 0.33
-     - 76.1
+     - 14.68
+     - 14.17
+     - 0.52
+     - 0.51
+     - 51.0
    * - slow_hot
-     - 16.14
-     - 15.29
-     - 0.85
-     - 5.05
-     - 77.9
+     - 15.85
+     - 15.30
+     - 0.55
+     - 5.27
+     - 56.2
    * - fast_hot
-     - 15.89
-     - 15.36
-     - 0.53
-     - 7.56
-     - 82.1
+     - 15.76
+     - 15.32
+     - 0.44
+     - 7.69
+     - 68.9
 
-The model reads 0.47 to 0.85 dB above the extracted core at every corner. Most of that is the layout. On the work tree of commit 3eed42b, before the last change of the bias network, the model read 0.47 to 0.70 dB above it, and the conversion bench on the schematic core (`signoff sim ... conversion --corner typical --schematic`, same work tree) reads 15.74 dB at typical, 0.30 dB above the extracted core and 0.17 dB under the model, because the frozen core and the gm cell of the block simulations are the schematic leaves with estimated wire loads, while the extraction puts about 41 fF on D_CG against the 20 fF estimate, 14 fF of it to the four IF outputs. The windows come from the running circuit with the extracted core, so the LO buses' load is in them. The bias network change that followed lowered the extracted-core gain at slow_hot from 15.38 to 15.29 dB and raised the model's from 16.09 to 16.14 dB, so the difference there grew from 0.70 to 0.85 dB; the schematic conversion at slow_hot was not rerun, so that growth is not split between the layout and the model.
+The block simulations take the extracted core since commit 87fdedd. A frozen copy of its merged extraction (benches/frozen_core.py, built by `make pex`) moves each switch's baseband terminal, and the wiring from a switched drain to a baseband net, onto the switch side of a 0 V probe, and gives each load its own supply pin, so that the deck reads the switch currents and sets the output levels as it did with the leaves. The model then read 0.35, 0.52, 0.55 and 0.44 dB above the whole circuit at typical, slow_cold, slow_hot and fast_hot in the CI run of commit 662cca2, against 0.54, 0.78, 0.76 and 0.60 dB in the CI run of commit c40edd6 with the schematic leaves, whose frozen core and gm cell carried estimated wire loads (20 fF on D_CG against about 41 fF extracted, 14 fF of it to the four IF outputs). The remaining difference is the model's own: its one-pole paths and its fixed loads. The noise estimate that sets the model's noise density still runs the schematic leaves (benches/frozen_leaves.inc), because its shares name the leaf devices.
 
 The model's IIP3 covers the transconductors only. The switches' on-resistance, the IF swing against the switch headroom and the input match's change with level are not in the model, so a transistor two-tone run would be expected to read lower, most of all at slow_cold, where the headroom is least.
