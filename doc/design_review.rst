@@ -315,6 +315,40 @@ The fix (LO drive over the supply range) was reviewed before it was built by one
 
 The same pass found the target's algebra right. With an ideal amplifier and the 32 um switches every corner and supply end settles within 3 mV of the target (0.240 to 0.326 V), with pulse tops of 1.245 to 1.475 V, and the switch's share of the pulse top falls by 0.10 to 0.14 V. It reran the signed-off conversion and noise benches at ss, 1.08 V, 85 C and -40 C and reproduced the CI figures within 0.06 dB and 4 mV. It estimated about 85 degrees of phase margin by hand, a divider loading of 0.5% of the CG current, an RFIN divider noise of 0.34 pA/sqrt(Hz) against the source's 18 pA/sqrt(Hz), and a target spread of 2.6 mV sigma from the dividers (60 samples) and about 3.7 mV from the pair and mirror. Not checked in that pass: S11 on the redrawn core, layout, 30 mismatch samples, the 1.8 GHz LO, the loop-gain bench and the CI time of the new benches.
 
+Harmonic-rejecting variant: the plan's findings
+-----------------------------------------------
+
+The variant's plan was reviewed before it was built (findings H1 to H5 of the review of the LO drive fix and the harmonic-rejecting variant). The table names the run or row that shows each one handled in the first cut, with figures from the CI run of commit 662cca2 (schematic, estimated wire loads).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Finding
+     - Plan's fix
+     - What was built
+     - Shown by
+   * - H1
+     - VB_LO from a slow loop that holds the running CG drain-source voltage
+     - wakiq_hr_top reuses lolevel, sensing D_CG_B. The three slices carry the same current density, so their drains sit within 5 mV of each other.
+     - hr_conversion prints cg_vds_v (0.226 to 0.312 V) and the highest even and odd gates (1.23 to 1.36 V) at every corner. The variant has no row at both supply ends yet (signoff/pending, wakiq_hr_headroom).
+   * - H2
+     - noise closed at every corner with a larger CS share, longer devices or the load noise, and a probe per slice
+     - CS NMOS 1.35 and CS PMOS 2.5 times the four-phase width, larger coupling capacitors and longer gate feeds (doc/hr_core.rst). Longer CG devices gave no noise back. The noise bench takes one probe per slice and each harmonic from the cosine and sine sums, and prints the parts.
+     - hr_nf_dsb at every corner, 4.79 to 6.20 dB against 6.5 dB, with nf_part_cg_a to nf_part_cg_c and the other parts in each run.
+   * - H3
+     - one latch output per select, a one-hot ring with a self-correcting start
+     - eight latches in a ring, each X driving one window gate and the next latch, XB the next latch and one start-gate input; two devices in latch 0 drop an extra token and fill an empty ring (doc/hr_logen.rst).
+     - hr_divider_toggle (5.3 GHz at slow_hot) and hr_divider_start (at most 4.56 ns from six start states).
+   * - H4
+     - even-against-odd offset on its own budget, even drivers and couplers at 7/10, a duty-skewed clock run
+     - hrdrive7 and hrcpl7 at 7/10 of hrdrive10 and hrcpl10; hr_frozen prints the offset; hr_logen_skew runs a 45/55 clock.
+     - hr_phase_offset: 0.07 deg at typical, missed at the slow corners (0.97 and 1.09 deg, on signoff/pending). hr_logen_skew: about 0.87 deg per percent of duty error, in the variant's datasheet.
+   * - H5
+     - a CPU budget per bench before it is built, .ic starts, the timing and frozen gains in one deck
+     - the budget table in the README was committed before the benches; benches/hr_lolevel.inc starts every LO deck at the loop's running levels after one 12.5 ns pass; hr_frozen runs the timing, S11 and the slices' gains in one deck.
+     - the README's CPU table: 42.4 CPU-minutes for the variant and 142.1 for the whole CI run of commit 662cca2.
+
 Review of the harmonic-rejecting variant's first cut
 ----------------------------------------------------
 

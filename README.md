@@ -50,21 +50,21 @@ The LO generator is drawn by layout/wakiq_logen.py in the same way, 151 by 115 u
 
 ## Results
 
-Every figure below was made by `bash .ci/run` on a clean clone of commit c40edd6 with an empty HOME, whose `signoff run` wrote them to build/signoff/NAME/spec/values.csv for wakiq, wakiq_core and wakiq_logen. "Extracted core and LO generator" means the drawn core and the drawn LO generator, each extracted with its fingers merged, under the schematic reference, bias network and VB_LO loop. "Model" means the real-number model (doc/model.rst) with parameters from block simulations of the schematic leaves at the same corner. The supply-end rows give the figure at 1.08 V and at 1.32 V for each corner. The earlier column gives the CI run of commit d55e528 (extracted core, schematic LO generator, VB_LO from a replica in the bias network, 16 um CG switches) for comparison.
+Every figure below was made by `bash .ci/run` on a clean clone of commit 662cca2 with an empty HOME, whose `signoff run` wrote them to build/signoff/NAME/spec/values.csv for wakiq, wakiq_core and wakiq_logen. "Extracted core and LO generator" means the drawn core and the drawn LO generator, each extracted with its fingers merged, under the schematic reference, bias network and VB_LO loop. "Model" means the real-number model (doc/model.rst) with parameters from block simulations of a frozen copy of the extracted core at the same corner. The supply-end rows give the figure at 1.08 V and at 1.32 V for each corner. The earlier column gives the CI run of commit d55e528 (extracted core, schematic LO generator, VB_LO from a replica in the bias network, 16 um CG switches) for comparison.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Worst margin | Earlier (d55e528) | Source |
 |---|---|---|---|---|---|---|---|---|
 | conversion_gain_typical (dB) | at least 12 | 15.30 | | | | 3.30 | 15.44 | extracted core and LO generator |
 | conversion_gain (dB) | at least 12 | 15.30 | 14.17 | 15.30 | 15.32 | 2.17 | 14.61 worst | extracted core and LO generator |
-| nf_dsb (dB, estimate) | at most 6.5 | 4.97 | 4.47 | 5.41 | 5.58 | 0.92 | 5.55 worst | schematic frozen core, operating point from the running circuit with the extracted core and LO generator |
+| nf_dsb (dB, estimate) | at most 6.5 | 4.96 | 4.47 | 5.41 | 5.58 | 0.92 | 5.55 worst | schematic frozen core, operating point from the running circuit with the extracted core and LO generator |
 | s11 (dB) | at most -7 | -11.99 | -10.22 | -11.86 | -11.48 | 3.22 | -10.13 worst | extracted core and LO generator |
 | iq_phase_error (deg, 30 samples) | at most 3 | | 0.30 to 2.61 | | | 0.39 | 0.21 to 1.59 (schematic LO generator) | extracted LO generator and core |
-| gain_imbalance (dB, 30 samples) | at most 0.5 | | 0.001 to 0.290 | | | 0.210 | 0.001 to 0.214 | schematic frozen core, pulse levels and widths from the extracted LO generator |
+| gain_imbalance (dB, 30 samples) | at most 0.5 | | 0.000 to 0.291 | | | 0.209 | 0.001 to 0.214 | extracted core frozen in one phase, pulse levels and widths from the extracted LO generator |
 | power (mW) | at most 32 at typical | 22.93 | 13.65 | 16.83 | 35.51 | 9.07 | 22.62 | extracted core and LO generator |
 | startup (us) | at most 2 | 0.41 | 0 | 0 | 0.84 | 1.16 | 0.72 / 0 / 0 / 1.53 | extracted core and LO generator |
-| model_agreement (dB) | at most 1 | 0.54 | 0.78 | 0.76 | 0.60 | 0.22 | 0.85 worst | model against the extracted core and LO generator |
-| iip3 (dBm, stretch) | at least -8 | 3.80 | 0.41 | 5.20 | 7.66 | 11.80 at typical | 3.71 at typical | model |
-| iip2 (dBm, stretch) | at least 20 | 58.25 | 51.19 | 56.35 | 69.07 | 38.25 at typical | 78.68 at typical | model |
+| model_agreement (dB) | at most 1 | 0.35 | 0.52 | 0.55 | 0.44 | 0.45 | 0.85 worst | model from the extracted core, against the extracted core and LO generator |
+| iip3 (dBm, stretch) | at least -8 | 3.87 | 0.51 | 5.27 | 7.69 | 11.87 at typical | 3.71 at typical | model |
+| iip2 (dBm, stretch) | at least 20 | 58.08 | 50.97 | 56.17 | 68.91 | 38.08 at typical | 78.68 at typical | model |
 | divider_start (ns, own row) | at most 5 | 1.27 | 1.83 | 1.62 | 1.45 | 3.17 | 1.40 worst | extracted LO generator |
 | gate_pulse_top (V, own row, 1.08 / 1.32 V) | at most 1.55 | 1.270 / 1.381 | 1.240 / 1.349 | 1.353 / 1.468 | 1.314 / 1.404 | 0.082 | 1.535 worst, 1.08 V only | extracted core and LO generator |
 | cg_vds (V, own row, 1.08 / 1.32 V) | at least 0.21 | 0.250 / 0.314 | 0.259 / 0.329 | 0.232 / 0.302 | 0.244 / 0.317 | 0.022 | 0.273 worst, 1.08 V only | extracted core and LO generator |
@@ -78,29 +78,29 @@ Every figure below was made by `bash .ci/run` on a clean clone of commit c40edd6
 
 The power row binds at typical only, and the stretch rows iip3 and iip2 are judged at typical only and gate nothing; their figures at the other corners come from the same model bench and are printed for information. The fast_hot power (35.5 mW, of which VDDLO takes 20.3 mW) is above the typical limit because the reference raises the currents there. The I/Q phase at IF reads 90.10, 89.90, 89.90 and 90.01 degrees at the four corners.
 
-The pulse top and the CG headroom now hold at both ends of the supply range. VB_LO is set by a loop (cell lolevel) that holds the running CG drain-source voltage at 0.286 of VDD less RFIN, and the CG switches were widened from 16 to 32 um, which lowers the share of the pulse top that the switch takes by about 0.14 V (doc/lo_drive.rst, LO drive over the supply range). While the clock is held the loop holds VB_LO near ground, so the first pulses after the clock starts stay near 1.0 V (lo_start_top). Against commit d55e528 three margins shrank. iq_phase_error lost 1.0 degree and gain_imbalance 0.08 dB when the LO generator moved from its schematic with estimated wire loads to its extraction, and divider_start grew from 1.40 to 1.83 ns at slow_cold for the same reason. conversion_gain at slow_cold fell from 14.61 to 14.17 dB, because the lower VB_LO also lowers D_CS by 0.12 to 0.15 V. The model's IIP2 at typical fell from 78.7 to 58.3 dBm with the windows of the extracted LO generator, and with the windows of the 30 mismatch samples at slow_cold it reads 40.3 to 88.6 dBm (datasheet, IIP2 with mismatch).
+The pulse top and the CG headroom now hold at both ends of the supply range. VB_LO is set by a loop (cell lolevel) that holds the running CG drain-source voltage at 0.286 of VDD less RFIN, and the CG switches were widened from 16 to 32 um, which lowers the share of the pulse top that the switch takes by about 0.14 V (doc/lo_drive.rst, LO drive over the supply range). While the clock is held the loop holds VB_LO near ground, so the first pulses after the clock starts stay near 1.0 V (lo_start_top). Against commit d55e528 three margins shrank. iq_phase_error lost 1.0 degree and gain_imbalance 0.08 dB when the LO generator moved from its schematic with estimated wire loads to its extraction, and divider_start grew from 1.40 to 1.83 ns at slow_cold for the same reason. conversion_gain at slow_cold fell from 14.61 to 14.17 dB, because the lower VB_LO also lowers D_CS by 0.12 to 0.15 V. The model's IIP2 at typical fell from 78.7 to 58.1 dBm with the windows of the extracted LO generator, and with the windows of the 30 mismatch samples at slow_cold it reads 40.3 to 88.6 dBm (datasheet, IIP2 with mismatch).
 
-`signoff run signoff/wakiq.toml` ends in SIGNOFF OPEN: every row is met at every corner except the own row rf_port_emission, which stands in signoff/pending with its three recorded attempts (design notes, RF port emission), and the two planted faults are caught. `signoff run signoff/wakiq_core.toml` ends in SIGNOFF PASS (DRC, LVS, extraction, core_s11 at every corner, and the planted layout fault caught), and `signoff run signoff/wakiq_logen.toml` ends in SIGNOFF PASS (DRC, LVS, extraction and logen_phase_error at every corner). signoff/pending also lists the work that is not done: the model's block simulations still run the schematic leaves. The crossings (doc/crossings.rst) and the band sweep (doc/band.rst) hold gate_pulse_top and cg_vds at both supply ends. That whole `.ci/run` took 19 min 21 s of wall time and 100.9 CPU-minutes (100.3 user, 0.6 system) on eight cores, so it fits CI's 120 minutes on two cores.
+`signoff run signoff/wakiq.toml` ends in SIGNOFF OPEN: every row is met at every corner except the own row rf_port_emission, which stands in signoff/pending with its three recorded attempts (design notes, RF port emission), and the two planted faults are caught. `signoff run signoff/wakiq_core.toml` ends in SIGNOFF PASS (DRC, LVS, extraction, core_s11 at every corner, and the planted layout fault caught), and `signoff run signoff/wakiq_logen.toml` ends in SIGNOFF PASS (DRC, LVS, extraction and logen_phase_error at every corner). The model's block simulations run a frozen copy of the extracted core, which brought model_agreement from 0.54 to 0.78 dB (CI run of commit c40edd6, schematic leaves) down to 0.35 to 0.55 dB. `signoff run signoff/wakiq_hr.toml` ends in SIGNOFF OPEN (harmonic-rejecting variant, below). signoff/pending also lists the work that is not done: the variant's 30-sample rows, headroom rows and layout, and the gate stress after a held clock, which no row bounds yet (design review, first cut of the harmonic-rejecting variant). The crossings (doc/crossings.rst) and the band sweep (doc/band.rst) hold gate_pulse_top and cg_vds at both supply ends. That whole `.ci/run`, the variant included, took 23 min 55 s of wall time and 142.1 CPU-minutes (141.4 user, 0.7 system) on eight cores, so it fits CI's 120 minutes on two cores.
 
 | Bench | Runs in CI | CPU-minutes |
 |---|---|---|
-| lophase | 30 samples at slow_cold | 30.5 |
-| model | 4 corners, with its own transistor conversion and noise | 21.4 |
-| conversion | 4 corners | 12.9 |
-| headroom | 4 corners at 1.08 and 1.32 V | 11.0 |
-| imbalance | 30 samples at slow_cold | 8.9 |
-| divstart | 4 corners | 6.9 |
-| s11 | 4 corners | 6.8 |
-| noise | 4 corners | 6.4 |
-| lostart | 4 corners at 1.08 and 1.32 V | 2.3 |
-| startup | 4 corners | 0.5 |
-| loopgain | 4 corners | 0.1 |
+| lophase | 30 samples at slow_cold | 23.7 |
+| model | 4 corners, with its own transistor conversion and noise | 18.1 |
+| conversion | 4 corners | 10.4 |
+| headroom | 4 corners at 1.08 and 1.32 V | 8.8 |
+| imbalance | 30 samples at slow_cold | 7.2 |
+| s11 | 4 corners | 7.1 |
+| divstart | 4 corners | 5.0 |
+| noise | 4 corners | 4.5 |
+| lostart | 4 corners at 1.08 and 1.32 V | 2.2 |
+| startup | 4 corners | 0.3 |
+| loopgain | 4 corners | 0.0 |
 
-The CPU-minutes of each bench are the sums of its runs' times from the file times of their run folders in that CI run, so they include a run's wait for its files and read a little high (107.8 in all against 100.9 for the whole of .ci/run with the layout, the extractions, the tests and the planted faults).
+The CPU-minutes of each bench are the sums of its runs' times from the file times of their run folders in that CI run (87.4 for these benches and 42.4 for the variant's, against 142.1 for the whole of .ci/run with the layout, the extractions, the tests and the planted faults). Single-bench simulations of another work tree ran beside the first 14 minutes of that CI on the same machine, so its wall times read a little high.
 
 ## Harmonic-rejecting variant
 
-wakiq_hr is the eight-phase variant for LO frequencies from 0.3 to 1.2 GHz (the 315, 433, 868 and 915 MHz bands), where the unfiltered input takes signals at 3 f_LO and 5 f_LO. Its transconductor is split into slices A, B and C of 5, 7 and 5 identical units, each slice with its own switch quad into the four shared loads. Slice B switches with LO_0, LO_90, LO_180 and LO_270, and slices A and C with the same pattern 45 degrees earlier and later, so each output sees an effective LO whose third and fifth harmonics cancel to the residue of the 7 : 5 ratio (55.5 and 59.9 dB). The LO generator takes a 4xLO clock into a one-hot ring of eight latches, gates each select with its clock phase into a 45-degree window and joins two adjacent windows into each 25% phase, so both edges of every pulse come from the clock. The reference, the bias network and the VB_LO loop are those of the four-phase design, the loop sensing D_CG_B. This first cut is schematic only, simulated with estimated wire loads (doc/hr_core.rst, doc/hr_logen.rst, doc/hr.rst).
+wakiq_hr is the eight-phase variant for LO frequencies from 0.3 to 1.2 GHz (the 315, 433, 868 and 915 MHz bands), where the unfiltered input takes signals at 3 f_LO and 5 f_LO. Its transconductor is split into slices A, B and C of 5, 7 and 5 identical units, each slice with its own switch quad into the four shared loads. Slice B switches with LO_0, LO_90, LO_180 and LO_270, and slices A and C with the same pattern 45 degrees earlier and later, so each output sees an effective LO whose third and fifth harmonics cancel to the residue of the 7 : 5 ratio (55.5 and 59.9 dB). The LO generator takes a 4xLO clock into a one-hot ring of eight latches, gates each select with its clock phase into a 45-degree window and joins two adjacent windows into each 25% phase, so both edges of every pulse come from the clock. The reference, the bias network and the VB_LO loop are those of the four-phase design, the loop sensing D_CG_B. This first cut is schematic only, simulated with estimated wire loads (doc/hr_core.rst, doc/hr_logen.rst, doc/hr.rst), and its datasheet is doc/datasheet_hr.rst.
 
 ```
            bondwire  RFIN +----------------------- wakiq_hr_top ------------------------+
@@ -120,22 +120,39 @@ wakiq_hr is the eight-phase variant for LO frequencies from 0.3 to 1.2 GHz (the 
 | IFI_P, IFI_N, IFQ_P, IFQ_N | output | IF outputs, each driving 1 pF |
 | VDD, VDDLO, VSS | supply | core and bias, LO generator, ground |
 
-RESULTS_HR
+Every figure below comes from `bash .ci/run` on a clean clone of commit 662cca2 (`signoff run signoff/wakiq_hr.toml`, build/signoff/wakiq_hr/spec/values.csv), on the schematic of every cell with estimated wire loads. Nothing of the variant is drawn yet.
+
+| Row | Limit | typical | slow_cold | slow_hot | fast_hot | Status |
+|---|---|---|---|---|---|---|
+| hr_conversion_gain (dB) | at least 12 | 15.67 | 14.93 | 15.67 | 15.58 | met |
+| hr_power (mW) | at most 32 at typical | 27.98 | 16.46 | 19.73 | 44.97 | met at typical |
+| hr3 (dB) | at least 35 | 54.04 | 39.94 | 38.99 | 53.44 | met |
+| hr5 (dB) | at least 35 | 55.81 | 40.46 | 39.37 | 55.30 | met |
+| hr_phase_spacing (deg) | at most 1 | 0.12 | 1.18 | 1.40 | 0.18 | missed at the slow corners, pending |
+| hr_phase_offset (deg) | at most 0.5 | 0.07 | 0.97 | 1.09 | 0.16 | missed at the slow corners, pending |
+| hr_system (dB) | at least 35 at typical | 45.95 | | | | met |
+| hr_nf_dsb (dB, estimate) | at most 6.5 | 5.45 | 4.79 | 6.02 | 6.20 | met |
+| hr_s11 (dB) | at most -7 | -9.23 | -7.99 | -9.21 | -9.29 | met |
+| hr_startup (us) | at most 2 | 0.41 | 0 | 0 | 0.84 | met |
+| hr_divider_start (ns) | at most 5 | 3.32 | 4.56 | 4.56 | 3.06 | met |
+| hr_divider_toggle (GHz) | at least 5.3 at slow_hot | | | 5.3 | | met |
+
+`signoff run signoff/wakiq_hr.toml` ends in SIGNOFF OPEN, with hr_phase_spacing and hr_phase_offset on signoff/pending. The even phases' pull-downs are 1.4 to 1.9 ps slower than the odd ones at the slow corners, and four attempts to match them are in the design notes (Eight-phase LO generator). hr3 and hr5 still read 39.0 to 40.5 dB there. The three-tone run at LO 0.433 GHz reads 45.95 dB for the third harmonic and 53.39 dB for the fifth, against 55.32 and 59.36 dB from the timing and frozen gains of the same run (differences of 9.37 and 5.97 dB). A scratch copy of the deck with the tones 10 dB lower (work tree of commit 3e4baa2, typical) read 46.91 and 52.63 dB, so the difference is not the transconductor's nonlinearity, and the estimate leaves out some linear path whose cause was not found (design review, first cut of the harmonic-rejecting variant). The I/Q phase at IF reads 90.04, 90.23, 90.07 and 90.01 degrees, cg_vds of slice B 0.285, 0.272, 0.226 and 0.312 V, and the highest gate 1.30, 1.23, 1.32 and 1.36 V at the four corners. The fast_hot power (45.0 mW) is over the typical limit for the same reason as the four-phase product's. The variant's 30-sample rows, its headroom rows at both supply ends and its layout are not built yet and stand on signoff/pending.
 
 The seventh and ninth LO harmonics are not rejected (16.9 and 19.1 dB, as in a plain 25% mixer), so below about 0.36 GHz of LO the seventh harmonic lies inside the 2.5 GHz input band and a signal there is converted only 16.9 dB below the wanted one. The fundamental keeps 0.83 of what the same current gives through one quad, about 1.6 dB of gain. The odd phases take their edges from one clock edge and the even phases from the other, so the CLK4X duty cycle moves the odd phases against the even ones (0.87 degrees per percent of duty error at typical, bench hr_logen_skew) and with them hr3 and hr5.
 
-The variant's benches were given a CPU budget before they were written, from the four-phase benches' costs in the CI run of commit c40edd6 scaled by the variant's device count and run length:
+The variant's benches were given a CPU budget before they were written, from the four-phase benches' costs in the CI run of commit c40edd6 scaled by the variant's device count and run length. The last column gives what each took in the CI run of commit 662cca2, summed as for the four-phase benches:
 
-| Bench | Runs in CI | Budget (CPU-minutes) |
-|---|---|---|
-| hr_conversion | 4 corners, LO 1.2 GHz, one pass of the VB_LO loop and one IF period | 16 |
-| hr_frozen | 4 corners, eight-phase timing, S11 and the slices' frozen gains in one deck | 6 |
-| hr_noise | 4 corners | 6 |
-| hr_divstart | 4 corners | 6 |
-| hr_divtoggle | slow_hot | 1 |
-| hr_startup | 4 corners | 1 |
-| hr_system | typical, three tones at LO 0.433 GHz | 8 |
-| hr_logen, hr_logen_skew | the LO generator alone, with a 50/50 and a 45/55 clock | 4 |
+| Bench | Runs in CI | Budget (CPU-minutes) | CI run of 662cca2 (CPU-minutes) |
+|---|---|---|---|
+| hr_conversion | 4 corners, LO 1.2 GHz, one pass of the VB_LO loop and one IF period | 16 | 14.8 |
+| hr_frozen | 4 corners, eight-phase timing, S11 and the slices' frozen gains in one deck | 6 | 8.2 |
+| hr_noise | 4 corners | 6 | 7.2 |
+| hr_divstart | 4 corners | 6 | 6.3 |
+| hr_divtoggle | slow_hot | 1 | 0.2 |
+| hr_startup | 4 corners | 1 | 0.8 |
+| hr_system | typical, three tones at LO 0.433 GHz | 8 | 5.0 |
+| hr_logen, hr_logen_skew | the LO generator alone, with a 50/50 and a 45/55 clock | 4 | not run (no row reads them) |
 
 ## Set-up
 
