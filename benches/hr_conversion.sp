@@ -46,12 +46,14 @@ meas tran lo_odd_top_v max v(xdut.lo_45) from=25n to=75n
 meas tran lo_bottom_v min v(xdut.lo_0) from=25n to=75n
 meas tran vb_lo_v avg v(xdut.vb_lo) from=25n to=75n
 
-* drain-source voltage of each slice's cg device
+* drain-source voltage of the slices' cg devices, the lowest of the three
 meas tran rfin_mean_v avg v(rfin) from=25n to=75n
 meas tran dcg_a_mean_v avg v(xdut.d_cg_a) from=25n to=75n
 meas tran dcg_b_mean_v avg v(xdut.d_cg_b) from=25n to=75n
 meas tran dcg_c_mean_v avg v(xdut.d_cg_c) from=25n to=75n
-let cg_vds_v = dcg_b_mean_v - rfin_mean_v
+let dcg_low_v = (dcg_a_mean_v + dcg_c_mean_v - abs(dcg_a_mean_v - dcg_c_mean_v)) / 2
+let dcg_low_v = (dcg_low_v + dcg_b_mean_v - abs(dcg_low_v - dcg_b_mean_v)) / 2
+let cg_vds_v = dcg_low_v - rfin_mean_v
 print cg_vds_v
 .endc
 .end

@@ -5,18 +5,13 @@ import hr
 import hr_logen
 import hr_s11
 from lowindows import PHASES8
-from measure import MeasureError, main, read_log, read_table
+from measure import MeasureError, main
 
 TIMING_PERIODS = 4
 
 
 def figures(folder):
-    period = read_log(folder, ["lo_period_ps"])["lo_period_ps"] * 1e-12
-    if period <= 0:
-        raise MeasureError("lo_period_ps must be positive")
-    time, columns = read_table(folder, "hr_lo.dat", list(PHASES8))
-    if time[-1] - time[0] < TIMING_PERIODS * period:
-        raise MeasureError(f"hr_lo.dat holds less than {TIMING_PERIODS} lo periods")
+    period, time, columns = hr_logen.read_gates(folder, "hr_lo.dat", TIMING_PERIODS)
 
     # the last lo periods of the running circuit
     last = time >= time[-1] - TIMING_PERIODS * period

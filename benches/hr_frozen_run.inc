@@ -30,8 +30,8 @@ meas tran rfin_running_v avg v(rfin_run) from=10n to=$stop
 meas tran dcg_running_v avg v(xdut.d_cg_b) from=10n to=$stop
 meas tran dcs_running_v avg v(xdut.xcore.d_cs_b) from=10n to=$stop
 meas tran out_running_v avg v(ifi_p) from=10n to=$stop
-meas tran lo_top_v max v(xdut.lo_0) from=10n to=$stop
-meas tran lo_bottom_v min v(xdut.lo_0) from=10n to=$stop
+meas tran hold_from_top_v max v(xdut.lo_0) from=10n to=$stop
+meas tran hold_from_bottom_v min v(xdut.lo_0) from=10n to=$stop
 
 * if outputs of the running circuit
 let vi = v(ifi_p) - v(ifi_n)
@@ -60,8 +60,8 @@ set rfin_target = $&rfin_running_v
 set dcg_target = $&dcg_running_v
 set dcs_target = $&dcs_running_v
 set out_target = $&out_running_v
-set top = $&lo_top_v
-set bottom = $&lo_bottom_v
+set top = $&hold_from_top_v
+set bottom = $&hold_from_bottom_v
 let vdd_v = v(vdd)[0]
 set load = $&vdd_v
 .endc

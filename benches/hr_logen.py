@@ -33,13 +33,18 @@ def edge_times(time, values, period):
     return rise, fall
 
 
-def figures(folder):
+def read_gates(folder, filename, periods):
     period = read_log(folder, ["lo_period_ps"])["lo_period_ps"] * 1e-12
     if period <= 0:
         raise MeasureError("lo_period_ps must be positive")
-    time, columns = read_table(folder, "hr_logen.dat", list(PHASES8))
-    if time[-1] - time[0] < PERIODS * period:
-        raise MeasureError(f"hr_logen.dat holds less than {PERIODS} lo periods")
+    time, columns = read_table(folder, filename, list(PHASES8))
+    if time[-1] - time[0] < periods * period:
+        raise MeasureError(f"{filename} holds less than {periods} lo periods")
+    return period, time, columns
+
+
+def figures(folder):
+    period, time, columns = read_gates(folder, "hr_logen.dat", PERIODS)
     return timing(time, columns, period)[0]
 
 
