@@ -131,7 +131,7 @@ Every figure comes from the CI run of commit 662cca2 (`signoff run signoff/wakiq
      - slow_hot
      - met
 
-The three-tone run reads 45.95 dB for the third harmonic and 53.39 dB for the fifth at typical, against 55.32 and 59.36 dB estimated from the timing and frozen gains of the same run, so the estimate reads 9.4 and 6.0 dB high at LO 0.433 GHz. The cause is not yet known (design review, first cut of the harmonic-rejecting variant).
+The three-tone run reads 45.95 dB for the third harmonic and 53.39 dB for the fifth at typical, against 55.32 and 59.36 dB estimated from the timing and frozen gains of the same run, so the estimate reads 9.4 and 6.0 dB high at LO 0.433 GHz. The third-harmonic residue reads the same with the fifth tone removed and 10 dB lower tones, so it is a linear path that the frozen-phase estimate leaves out. Its cause is not yet isolated.
 
 Use notes
 ---------

@@ -137,7 +137,7 @@ Every figure below comes from `bash .ci/run` on a clean clone of commit 662cca2 
 | hr_divider_start (ns) | at most 5 | 3.32 | 4.56 | 4.56 | 3.06 | met |
 | hr_divider_toggle (GHz) | at least 5.3 at slow_hot | | | 5.3 | | met |
 
-`signoff run signoff/wakiq_hr.toml` ends in SIGNOFF OPEN, with hr_phase_spacing and hr_phase_offset on signoff/pending. The even phases' pull-downs are 1.4 to 1.9 ps slower than the odd ones at the slow corners, and four attempts to match them are in the design notes (Eight-phase LO generator). hr3 and hr5 still read 39.0 to 40.5 dB there. The three-tone run at LO 0.433 GHz reads 45.95 dB for the third harmonic and 53.39 dB for the fifth, against 55.32 and 59.36 dB from the timing and frozen gains of the same run (differences of 9.37 and 5.97 dB). A scratch copy of the deck with the tones 10 dB lower (work tree of commit 3e4baa2, typical) read 46.91 and 52.63 dB, so the difference is not the transconductor's nonlinearity, and the estimate leaves out some linear path whose cause was not found (design review, first cut of the harmonic-rejecting variant). The I/Q phase at IF reads 90.04, 90.23, 90.07 and 90.01 degrees, cg_vds of slice B 0.285, 0.272, 0.226 and 0.312 V, and the highest gate 1.30, 1.23, 1.32 and 1.36 V at the four corners. The fast_hot power (45.0 mW) is over the typical limit for the same reason as the four-phase product's. The variant's 30-sample rows, its headroom rows at both supply ends and its layout are not built yet and stand on signoff/pending.
+`signoff run signoff/wakiq_hr.toml` ends in SIGNOFF OPEN, with hr_phase_spacing and hr_phase_offset on signoff/pending. The even phases' pull-downs are 1.4 to 1.9 ps slower than the odd ones at the slow corners, and four attempts to match them are in the design notes (Eight-phase LO generator). hr3 and hr5 still read 39.0 to 40.5 dB there. The three-tone run at LO 0.433 GHz reads 45.95 dB for the third harmonic and 53.39 dB for the fifth, against 55.32 and 59.36 dB from the timing and frozen gains of the same run (differences of 9.37 and 5.97 dB). Scratch copies of the deck at typical read 46.91 and 52.63 dB with the tones 10 dB lower (work tree of commit 3e4baa2) and 45.91 dB for the third with the fifth tone removed (commit 662cca2), so the residue is a linear path of the third tone alone, which the frozen-phase estimate leaves out. One such path, not yet isolated, is the commutation ripple at 4 f_LO on the slices' drains: it modulates each slice's current, mixes 3 f_LO down to f_LO, and the slices' ripples (at -180, 0 and 180 degrees of 4 f_LO, weights 5, 7 and 5) do not cancel. The I/Q phase at IF reads 90.04, 90.23, 90.07 and 90.01 degrees, cg_vds of slice B 0.285, 0.272, 0.226 and 0.312 V, and the highest gate 1.30, 1.23, 1.32 and 1.36 V at the four corners. The fast_hot power (45.0 mW) is over the typical limit for the same reason as the four-phase product's. The variant's 30-sample rows, its headroom rows at both supply ends and its layout are not built yet and stand on signoff/pending.
 
 The seventh and ninth LO harmonics are not rejected (16.9 and 19.1 dB, as in a plain 25% mixer), so below about 0.36 GHz of LO the seventh harmonic lies inside the 2.5 GHz input band and a signal there is converted only 16.9 dB below the wanted one. The fundamental keeps 0.83 of what the same current gives through one quad, about 1.6 dB of gain. The odd phases take their edges from one clock edge and the even phases from the other, so the CLK4X duty cycle moves the odd phases against the even ones (0.87 degrees per percent of duty error at typical, bench hr_logen_skew) and with them hr3 and hr5.
 
