@@ -96,3 +96,7 @@ The table holds every row of signoff/wakiq.limits.toml and signoff/wakiq.toml wi
 ## Model
 
 model/wakiq.sv is the real-number model of the core and model/tb_wakiq.sv its testbench, one run a call: `build/model/tb_wakiq +params=FILE +f1_hz= +v1= +f2_hz= +v2= +phase2_deg= +if_hz= +settle_s= +segments= +noise=` prints the IF phasors (peak volts) of IF_I and IF_Q and their noise densities at the first four IF harmonics. `make model` builds it with `verilator --binary --timing`. The bench model (benches/model.py, a command in signoff/wakiq.toml) runs the block decks at a corner, writes model_params.txt in its run folder, runs the model and the transistor conversion, and prints the figures; doc/model.rst gives the equations, the parameters and where each comes from. A parameter file left by a run can be fed to the testbench by hand to try a change of one parameter.
+
+## Harmonic-rejecting variant
+
+The variant has its own configuration, signoff/wakiq_hr.toml, with the four corners of the product and its own rows. Its leaves (gm_hr, hrquad5, hrquad7, hrlatch0, hrstart, hrwin, hrdrive7, hrdrive10, hrcpl7, hrcpl10) are in the Makefile's HR_CELLS, and spice/wakiq_hr_core.spice, wakiq_hr_logen.spice and wakiq_hr_top.spice are the levels above them; the reference, biasnet and lolevel are shared with the four-phase design. `signoff sim signoff/wakiq_hr.toml BENCH --corner typical` runs one of its benches. Every deck that runs wakiq_hr_top with the LO on includes benches/hr_lolevel.inc after its circuit, which runs one pass of about 12.5 ns and restarts VB_LO, the eight gates, the loop amplifier's inputs, the IF outputs and the mid nodes from their running levels; the frozen-phase decks take the running circuit from benches/hr_running.inc. hr_frozen and hr_system share benches/hr_frozen_run.inc (the running circuit, its gates and IF outputs written out, then the frozen core of benches/hr_frozen.inc held by hr_hold.inc for S11 and the slices' gains in hr_slices.inc), and their post step benches/hr_frozen.py turns the gates into windows (benches/lowindows.py) and the windows and gains into hr3 and hr5 (benches/hr.py). hr_logen and hr_logen_skew run the generator alone into the switches' gates; no row reads them, so CI does not run them, and they are run by hand for the datasheet.
