@@ -331,7 +331,7 @@ The variant's plan was reviewed before it was built (findings H1 to H5 of the re
    * - H1
      - VB_LO from a slow loop that holds the running CG drain-source voltage
      - wakiq_hr_top reuses lolevel, sensing D_CG_B. The three slices carry the same current density, so their drains sit within 5 mV of each other.
-     - hr_conversion prints cg_vds_v (0.226 to 0.312 V) and the highest even and odd gates (1.23 to 1.36 V) at every corner. The variant has no row at both supply ends yet (signoff/pending, wakiq_hr_headroom).
+     - hr_conversion prints cg_vds_v of the lowest slice (0.222 to 0.306 V in the CI run of commit 3490b94) and the highest even and odd gates (1.23 to 1.36 V) at every corner. The variant has no row at both supply ends yet (signoff/pending, wakiq_hr_headroom).
    * - H2
      - noise closed at every corner with a larger CS share, longer devices or the load noise, and a probe per slice
      - CS NMOS 1.35 and CS PMOS 2.5 times the four-phase width, larger coupling capacitors and longer gate feeds (doc/hr_core.rst). Longer CG devices gave no noise back. The noise bench takes one probe per slice and each harmonic from the cosine and sine sums, and prints the parts.

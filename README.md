@@ -50,7 +50,7 @@ The LO generator is drawn by layout/wakiq_logen.py in the same way, 151 by 115 u
 
 ## Results
 
-Every figure below was made by `bash .ci/run` on a clean clone of commit 662cca2 with an empty HOME, whose `signoff run` wrote them to build/signoff/NAME/spec/values.csv for wakiq, wakiq_core and wakiq_logen. "Extracted core and LO generator" means the drawn core and the drawn LO generator, each extracted with its fingers merged, under the schematic reference, bias network and VB_LO loop. "Model" means the real-number model (doc/model.rst) with parameters from block simulations of a frozen copy of the extracted core at the same corner. The supply-end rows give the figure at 1.08 V and at 1.32 V for each corner. The earlier column gives the CI run of commit d55e528 (extracted core, schematic LO generator, VB_LO from a replica in the bias network, 16 um CG switches) for comparison.
+Every figure below was made by `bash .ci/run` on a clean clone of commit 3490b94 with an empty HOME, whose `signoff run` wrote them to build/signoff/NAME/spec/values.csv for wakiq, wakiq_core and wakiq_logen. "Extracted core and LO generator" means the drawn core and the drawn LO generator, each extracted with its fingers merged, under the schematic reference, bias network and VB_LO loop. "Model" means the real-number model (doc/model.rst) with parameters from block simulations of a frozen copy of the extracted core at the same corner. The supply-end rows give the figure at 1.08 V and at 1.32 V for each corner. The earlier column gives the CI run of commit d55e528 (extracted core, schematic LO generator, VB_LO from a replica in the bias network, 16 um CG switches) for comparison.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Worst margin | Earlier (d55e528) | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -80,23 +80,23 @@ The power row binds at typical only, and the stretch rows iip3 and iip2 are judg
 
 The pulse top and the CG headroom now hold at both ends of the supply range. VB_LO is set by a loop (cell lolevel) that holds the running CG drain-source voltage at 0.286 of VDD less RFIN, and the CG switches were widened from 16 to 32 um, which lowers the share of the pulse top that the switch takes by about 0.14 V (doc/lo_drive.rst, LO drive over the supply range). While the clock is held the loop holds VB_LO near ground, so the first pulses after the clock starts stay near 1.0 V (lo_start_top). Against commit d55e528 three margins shrank. iq_phase_error lost 1.0 degree and gain_imbalance 0.08 dB when the LO generator moved from its schematic with estimated wire loads to its extraction, and divider_start grew from 1.40 to 1.83 ns at slow_cold for the same reason. conversion_gain at slow_cold fell from 14.61 to 14.17 dB, because the lower VB_LO also lowers D_CS by 0.12 to 0.15 V. The model's IIP2 at typical fell from 78.7 to 58.1 dBm with the windows of the extracted LO generator, and with the windows of the 30 mismatch samples at slow_cold it reads 40.3 to 88.6 dBm (datasheet, IIP2 with mismatch).
 
-`signoff run signoff/wakiq.toml` ends in SIGNOFF OPEN: every row is met at every corner except the own row rf_port_emission, which stands in signoff/pending with its three recorded attempts (design notes, RF port emission), and the two planted faults are caught. `signoff run signoff/wakiq_core.toml` ends in SIGNOFF PASS (DRC, LVS, extraction, core_s11 at every corner, and the planted layout fault caught), and `signoff run signoff/wakiq_logen.toml` ends in SIGNOFF PASS (DRC, LVS, extraction and logen_phase_error at every corner). The model's block simulations run a frozen copy of the extracted core, which brought model_agreement from 0.54 to 0.78 dB (CI run of commit c40edd6, schematic leaves) down to 0.35 to 0.55 dB. `signoff run signoff/wakiq_hr.toml` ends in SIGNOFF OPEN (harmonic-rejecting variant, below). signoff/pending also lists the work that is not done: the variant's 30-sample rows, headroom rows and layout, and the gate stress after a held clock, which no row bounds yet (design review, first cut of the harmonic-rejecting variant). The crossings (doc/crossings.rst) and the band sweep (doc/band.rst) hold gate_pulse_top and cg_vds at both supply ends. That whole `.ci/run`, the variant included, took 23 min 55 s of wall time and 142.1 CPU-minutes (141.4 user, 0.7 system) on eight cores, so it fits CI's 120 minutes on two cores.
+`signoff run signoff/wakiq.toml` ends in SIGNOFF OPEN: every row is met at every corner except the own row rf_port_emission, which stands in signoff/pending with its three recorded attempts (design notes, RF port emission), and the two planted faults are caught. `signoff run signoff/wakiq_core.toml` ends in SIGNOFF PASS (DRC, LVS, extraction, core_s11 at every corner, and the planted layout fault caught), and `signoff run signoff/wakiq_logen.toml` ends in SIGNOFF PASS (DRC, LVS, extraction and logen_phase_error at every corner). The model's block simulations run a frozen copy of the extracted core, which brought model_agreement from 0.54 to 0.78 dB (CI run of commit c40edd6, schematic leaves) down to 0.35 to 0.55 dB. `signoff run signoff/wakiq_hr.toml` ends in SIGNOFF OPEN (harmonic-rejecting variant, below). signoff/pending also lists the work that is not done: the variant's 30-sample rows, headroom rows and layout, and the gate stress after a held clock, which no row bounds yet (design review, first cut of the harmonic-rejecting variant). The crossings (doc/crossings.rst) and the band sweep (doc/band.rst) hold gate_pulse_top and cg_vds at both supply ends. That whole `.ci/run`, the variant included, took 23 min 16 s of wall time and 142.5 CPU-minutes (141.7 user, 0.7 system) on eight cores, so it fits CI's 120 minutes on two cores. The same run of commit 662cca2, whose only differences are the variant's cg_vds and the names of two of its measures, read every row alike in 23 min 55 s and 142.1 CPU-minutes.
 
 | Bench | Runs in CI | CPU-minutes |
 |---|---|---|
-| lophase | 30 samples at slow_cold | 23.7 |
-| model | 4 corners, with its own transistor conversion and noise | 18.1 |
-| conversion | 4 corners | 10.4 |
-| headroom | 4 corners at 1.08 and 1.32 V | 8.8 |
-| imbalance | 30 samples at slow_cold | 7.2 |
-| s11 | 4 corners | 7.1 |
-| divstart | 4 corners | 5.0 |
-| noise | 4 corners | 4.5 |
-| lostart | 4 corners at 1.08 and 1.32 V | 2.2 |
+| lophase | 30 samples at slow_cold | 21.8 |
+| model | 4 corners, with its own transistor conversion and noise | 18.8 |
+| conversion | 4 corners | 8.7 |
+| headroom | 4 corners at 1.08 and 1.32 V | 9.3 |
+| imbalance | 30 samples at slow_cold | 6.9 |
+| s11 | 4 corners | 5.2 |
+| divstart | 4 corners | 5.4 |
+| noise | 4 corners | 4.2 |
+| lostart | 4 corners at 1.08 and 1.32 V | 2.4 |
 | startup | 4 corners | 0.3 |
 | loopgain | 4 corners | 0.0 |
 
-The CPU-minutes of each bench are the sums of its runs' times from the file times of their run folders in that CI run (87.4 for these benches and 42.4 for the variant's, against 142.1 for the whole of .ci/run with the layout, the extractions, the tests and the planted faults). Single-bench simulations of another work tree ran beside the first 14 minutes of that CI on the same machine, so its wall times read a little high.
+The CPU-minutes of each bench are the sums of its runs' times from the file times of their run folders in that CI run (82.9 for these benches and 39.8 for the variant's, against 142.5 for the whole of .ci/run with the layout, the extractions, the tests and the planted faults).
 
 ## Harmonic-rejecting variant
 
@@ -120,7 +120,7 @@ wakiq_hr is the eight-phase variant for LO frequencies from 0.3 to 1.2 GHz (the 
 | IFI_P, IFI_N, IFQ_P, IFQ_N | output | IF outputs, each driving 1 pF |
 | VDD, VDDLO, VSS | supply | core and bias, LO generator, ground |
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit 662cca2 (`signoff run signoff/wakiq_hr.toml`, build/signoff/wakiq_hr/spec/values.csv), on the schematic of every cell with estimated wire loads. Nothing of the variant is drawn yet.
+Every figure below comes from `bash .ci/run` on a clean clone of commit 3490b94 (`signoff run signoff/wakiq_hr.toml`, build/signoff/wakiq_hr/spec/values.csv), on the schematic of every cell with estimated wire loads. Nothing of the variant is drawn yet.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
@@ -137,21 +137,21 @@ Every figure below comes from `bash .ci/run` on a clean clone of commit 662cca2 
 | hr_divider_start (ns) | at most 5 | 3.32 | 4.56 | 4.56 | 3.06 | met |
 | hr_divider_toggle (GHz) | at least 5.3 at slow_hot | | | 5.3 | | met |
 
-`signoff run signoff/wakiq_hr.toml` ends in SIGNOFF OPEN, with hr_phase_spacing and hr_phase_offset on signoff/pending. The even phases' pull-downs are 1.4 to 1.9 ps slower than the odd ones at the slow corners, and four attempts to match them are in the design notes (Eight-phase LO generator). hr3 and hr5 still read 39.0 to 40.5 dB there. The three-tone run at LO 0.433 GHz reads 45.95 dB for the third harmonic and 53.39 dB for the fifth, against 55.32 and 59.36 dB from the timing and frozen gains of the same run (differences of 9.37 and 5.97 dB). Scratch copies of the deck at typical read 46.91 and 52.63 dB with the tones 10 dB lower (work tree of commit 3e4baa2) and 45.91 dB for the third with the fifth tone removed (commit 662cca2), so the residue is a linear path of the third tone alone, which the frozen-phase estimate leaves out. One such path, not yet isolated, is the commutation ripple at 4 f_LO on the slices' drains: it modulates each slice's current, mixes 3 f_LO down to f_LO, and the slices' ripples (at -180, 0 and 180 degrees of 4 f_LO, weights 5, 7 and 5) do not cancel. The I/Q phase at IF reads 90.04, 90.23, 90.07 and 90.01 degrees, cg_vds of slice B 0.285, 0.272, 0.226 and 0.312 V, and the highest gate 1.30, 1.23, 1.32 and 1.36 V at the four corners. The fast_hot power (45.0 mW) is over the typical limit for the same reason as the four-phase product's. The variant's 30-sample rows, its headroom rows at both supply ends and its layout are not built yet and stand on signoff/pending.
+`signoff run signoff/wakiq_hr.toml` ends in SIGNOFF OPEN, with hr_phase_spacing and hr_phase_offset on signoff/pending. The even phases' pull-downs are 1.4 to 1.9 ps slower than the odd ones at the slow corners, and four attempts to match them are in the design notes (Eight-phase LO generator). hr3 and hr5 still read 39.0 to 40.5 dB there. The three-tone run at LO 0.433 GHz reads 45.95 dB for the third harmonic and 53.39 dB for the fifth, against 55.32 and 59.36 dB from the timing and frozen gains of the same run (differences of 9.37 and 5.97 dB). Scratch copies of the deck at typical read 46.91 and 52.63 dB with the tones 10 dB lower (work tree of commit 3e4baa2) and 45.91 dB for the third with the fifth tone removed (commit 662cca2), so the residue is a linear path of the third tone alone, which the frozen-phase estimate leaves out. One such path, not yet isolated, is the commutation ripple at 4 f_LO on the slices' drains: it modulates each slice's current, mixes 3 f_LO down to f_LO, and the slices' ripples (at -180, 0 and 180 degrees of 4 f_LO, weights 5, 7 and 5) do not cancel. The I/Q phase at IF reads 90.04, 90.23, 90.07 and 90.01 degrees, cg_vds of the lowest slice 0.282, 0.270, 0.222 and 0.306 V, and the highest gate 1.30, 1.23, 1.32 and 1.36 V at the four corners. The fast_hot power (45.0 mW) is over the typical limit for the same reason as the four-phase product's. The variant's 30-sample rows, its headroom rows at both supply ends and its layout are not built yet and stand on signoff/pending.
 
 The seventh and ninth LO harmonics are not rejected (16.9 and 19.1 dB, as in a plain 25% mixer), so below about 0.36 GHz of LO the seventh harmonic lies inside the 2.5 GHz input band and a signal there is converted only 16.9 dB below the wanted one. The fundamental keeps 0.83 of what the same current gives through one quad, about 1.6 dB of gain. The odd phases take their edges from one clock edge and the even phases from the other, so the CLK4X duty cycle moves the odd phases against the even ones (0.87 degrees per percent of duty error at typical, bench hr_logen_skew) and with them hr3 and hr5.
 
-The variant's benches were given a CPU budget before they were written, from the four-phase benches' costs in the CI run of commit c40edd6 scaled by the variant's device count and run length. The last column gives what each took in the CI run of commit 662cca2, summed as for the four-phase benches:
+The variant's benches were given a CPU budget before they were written, from the four-phase benches' costs in the CI run of commit c40edd6 scaled by the variant's device count and run length. The last column gives what each took in the CI run of commit 3490b94, summed as for the four-phase benches:
 
-| Bench | Runs in CI | Budget (CPU-minutes) | CI run of 662cca2 (CPU-minutes) |
+| Bench | Runs in CI | Budget (CPU-minutes) | CI run of 3490b94 (CPU-minutes) |
 |---|---|---|---|
-| hr_conversion | 4 corners, LO 1.2 GHz, one pass of the VB_LO loop and one IF period | 16 | 14.8 |
-| hr_frozen | 4 corners, eight-phase timing, S11 and the slices' frozen gains in one deck | 6 | 8.2 |
-| hr_noise | 4 corners | 6 | 7.2 |
-| hr_divstart | 4 corners | 6 | 6.3 |
+| hr_conversion | 4 corners, LO 1.2 GHz, one pass of the VB_LO loop and one IF period | 16 | 13.3 |
+| hr_frozen | 4 corners, eight-phase timing, S11 and the slices' frozen gains in one deck | 6 | 7.3 |
+| hr_noise | 4 corners | 6 | 6.9 |
+| hr_divstart | 4 corners | 6 | 6.4 |
 | hr_divtoggle | slow_hot | 1 | 0.2 |
-| hr_startup | 4 corners | 1 | 0.8 |
-| hr_system | typical, three tones at LO 0.433 GHz | 8 | 5.0 |
+| hr_startup | 4 corners | 1 | 0.6 |
+| hr_system | typical, three tones at LO 0.433 GHz | 8 | 5.1 |
 | hr_logen, hr_logen_skew | the LO generator alone, with a 50/50 and a 45/55 clock | 4 | not run (no row reads them) |
 
 ## Set-up
