@@ -10,15 +10,13 @@ def circular_mean(instants, period):
     return np.angle(np.mean(np.exp(2j * math.pi * np.asarray(instants) / period)))
 
 
-def windows8(time, columns, period):
-    # each phase opens at the handover from the phase 90 degrees before it, which drives the same quad pin
-    # pair of another slice, and closes at the handover to the phase 90 degrees after it
+def handover_windows(time, columns, period, step):
+    # each phase opens at the handover from the phase step places before it and closes at the handover to
+    # the phase step places after it, each handover averaged on the circle of the lo period
     names = list(columns)
-    if len(names) != 8:
-        raise MeasureError("eight lo phases are needed, in the order lo_0 lo_45 ... lo_315")
     handover = []
     for index, name in enumerate(names):
-        following = names[(index + 2) % 8]
+        following = names[(index + step) % len(names)]
         swing = min(np.ptp(columns[name]), np.ptp(columns[following]))
         if swing < 0.05:
             raise MeasureError(f"{name} or {following} does not swing")
@@ -29,10 +27,19 @@ def windows8(time, columns, period):
 
     starts, widths = {}, {}
     for index, name in enumerate(names):
-        opens = handover[(index - 2) % 8]
+        opens = handover[(index - step) % len(names)]
         closes = handover[index]
         starts[name] = (opens / (2 * math.pi)) % 1.0 * period
         widths[name] = ((closes - opens) / (2 * math.pi)) % 1.0 * period
+    return starts, widths
+
+
+def windows8(time, columns, period):
+    # the phase 90 degrees before and after each one drives the same quad pin pair of another slice
+    names = list(columns)
+    if len(names) != 8:
+        raise MeasureError("eight lo phases are needed, in the order lo_0 lo_45 ... lo_315")
+    starts, widths = handover_windows(time, columns, period, 2)
 
     for first in (0, 1):
         total = sum(widths[name] for name in names[first::2])

@@ -5,7 +5,8 @@ import re
 import subprocess
 import sys
 
-from measure import MeasureError, crossings, read_log, read_rows, read_table
+from lowindows import handover_windows
+from measure import MeasureError, read_log, read_rows, read_table
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -72,28 +73,9 @@ def difference(model_db, transistor_db):
 
 # lo windows: each opens where its gate overtakes the previous phase's and closes where the next overtakes it
 def windows(time, columns, period):
-    names = list(columns)
-    if len(names) != 4:
+    if len(columns) != 4:
         raise MeasureError("four lo phases are needed, in the order ip qp in qn")
-    handover = []
-    for index, name in enumerate(names):
-        following = names[(index + 1) % 4]
-        swing = min(np.ptp(columns[name]), np.ptp(columns[following]))
-        if swing < 0.05:
-            raise MeasureError(f"{name} or {following} does not swing")
-        instants, _ = crossings(time, columns[following] - columns[name], 0.0, 0.25 * swing)
-        if instants.size < 2:
-            raise MeasureError(f"fewer than two handovers from {name} to {following}")
-        handover.append(instants)
-
-    # phase of each handover in the lo period, averaged on the circle
-    angle = [np.angle(np.mean(np.exp(2j * math.pi * instants / period))) for instants in handover]
-    starts, widths = {}, {}
-    for index, name in enumerate(names):
-        opens = angle[(index - 1) % 4]
-        closes = angle[index]
-        starts[name] = (opens / (2 * math.pi)) % 1.0 * period
-        widths[name] = ((closes - opens) / (2 * math.pi)) % 1.0 * period
+    starts, widths = handover_windows(time, columns, period, 1)
     total = sum(widths.values())
     if abs(total - period) > 1e-3 * period:
         raise MeasureError(f"the windows add up to {total / period:.4f} lo periods")
