@@ -136,4 +136,4 @@ The three-tone run reads 45.95 dB for the third harmonic and 53.39 dB for the fi
 Use notes
 ---------
 
-The seventh and ninth LO harmonics are not rejected. They convert 16.9 and 19.1 dB below the wanted signal, as in a plain 25% mixer, and below about 0.36 GHz of LO the seventh harmonic lies inside the 2.5 GHz input band, so a filter ahead of the input must take signals at 7 f_LO there. The fundamental keeps 0.83 of what the same current gives through one quad, about 1.6 dB of gain. The mismatch of the slices and of the eight LO paths is not yet characterised. After a held clock the first edges take two switch gates below ground (design review, first cut of the harmonic-rejecting variant), so the clock should not be stopped and restarted until that is fixed.
+The seventh and ninth LO harmonics are not rejected. They convert 16.9 and 19.1 dB below the wanted signal, as in a plain 25% mixer, and below about 0.36 GHz of LO the seventh harmonic lies inside the 2.5 GHz input band, so a filter ahead of the input must take signals at 7 f_LO there. The fundamental keeps 0.83 of what the same current gives through one quad, about 1.6 dB of gain. The mismatch of the slices and of the eight LO paths is not yet characterised. After a held clock the first edges take two switch gates below ground (design review, first cut of the harmonic-rejecting variant), so every start of the clock after the supplies are up, at power-up or after a stop, carries this stress until that is fixed.

@@ -427,6 +427,8 @@ After the review
 
 Three of the low findings were repaired before the CI run that the README reports on: hr_conversion prints cg_vds from the lowest of the three slices (0.222 V at slow_hot, slice C, in a single-bench run of commit cc30534), the frozen deck's hold levels carry names of their own so that only the post step prints lo_top_v, and the variant's documents describe the whole-circuit benches. For the three-tone finding, scratch copies of hr_system at typical read 46.91 and 52.63 dB with every tone 10 dB lower (work tree of commit 3e4baa2) and 45.91 dB for the third with the fifth tone removed (work tree of commit 662cca2), against 45.95 and 53.39 dB in CI. The third-harmonic residue is therefore a linear path of that tone alone and not the product of the wanted and fifth tones. A path that the frozen-phase estimate leaves out is the commutation ripple at 4 f_LO on the slices' drains, which modulates each slice's current and mixes 3 f_LO down to f_LO, and whose sum over the slices (at -180, 0 and 180 degrees of 4 f_LO, weights 5, 7 and 5) does not cancel. It was not isolated. The other findings stand open: the gate stress after a held clock (on signoff/pending for both products), the headroom rows (pending), the phase offset at the slow corners (pending), the mismatch rows (pending), D_CS at slow_cold, the CLK4X duty limit (stated in the variant's datasheet from hr_logen_skew, without a row), the toggle bench's pulse width and the use of the gains at 3 and 5 f_LO in the estimate.
 
+A start of the clock after the supplies are up is a start after a held clock, so the gate stress above meets every such start, at power-up or after a stop; both datasheets' use notes say so.
+
 Headroom and timing figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

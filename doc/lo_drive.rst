@@ -75,7 +75,7 @@ The loop-gain bench (loopgain) breaks the loop at the amplifier output with the 
 Start-up and hazards
 --------------------
 
-The tail current slews VB_LO by about 1 V/us, so the loop follows the 10 us supply ramp. With the clock held, every coupled gate sits at VB_LO and all four switches share the current, so the loop would drive VB_LO up towards RFIN + V_T + VGS. When the LO then started, three of the four drivers, which rest low, would step their gates up by the whole swing from that level, about 2 V at ss, 1.32 V, 85 C (review of this fix, D4). VB_LO is therefore held near ground while the LO is stopped. Four small NMOS (0.5 by 0.5 um), each with its gate on one switch gate and its source on the opposite phase's, pull a node STOP down whenever a phase stands above its opposite, which with the overlapping phases is always, and a 1.25 uA pull-up from PBIAS lets STOP rise when the clock stops. With the clock held every gate sits at VB_LO, so the detectors are off whatever VB_LO is. Two inverters then turn on an NMOS that holds VB_LO near ground. The first inverter's strong PMOS sets its threshold well above the running STOP level, the bottom of the pulses at 0.3 to 0.45 V. When the clock starts, the first pulses reach VB_LO plus the swing, about 1.05 V, the detectors pull STOP down within a pulse, and the loop takes VB_LO up to its running level in about 0.6 us, during which the pulses are low and the gain is reduced. The lostart bench holds the clock for 1 ns from the held operating point and reads the highest gate over the next 15 ns (own row lo_start_top, at most 1.55 V, at both supply ends). The start-up bench, with the clock held, reads 0.41 us at typical and 0.84 us at fast_hot.
+The tail current slews VB_LO by about 1 V/us, so the loop follows the 10 us supply ramp. With the clock held, every coupled gate sits at VB_LO and all four switches share the current, so the loop would drive VB_LO up towards RFIN + V_T + VGS. When the LO then started, three of the four drivers, which rest low, would step their gates up by the whole swing from that level, about 2 V at ss, 1.32 V, 85 C (review of this fix, D4). VB_LO is therefore held near ground while the LO is stopped. Four small NMOS (0.5 by 0.5 um), each with its gate on one switch gate and its source on the opposite phase's, pull a node STOP down whenever a phase stands above its opposite, which with the overlapping phases is always, and a 1.25 uA pull-up from PBIAS lets STOP rise when the clock stops. With the clock held every gate sits at VB_LO, so the detectors are off whatever VB_LO is. Two inverters then turn on an NMOS that holds VB_LO near ground. The first inverter's strong PMOS sets its threshold well above the running STOP level, the bottom of the pulses at 0.3 to 0.45 V. When the clock starts, the first pulses reach VB_LO plus the swing, about 1.05 V, the detectors pull STOP down within a pulse, and the loop takes VB_LO up to its running level in about 0.6 us, during which the pulses are low and the gain is reduced. The lostart bench holds the clock for 1 ns from the held operating point and reads the highest gate over the next 15 ns (own row lo_start_top, at most 1.55 V, at both supply ends). That row bounds only the highest gate. A start after the supplies are up is a start after a held clock, and the first falling edge of a driver that the held divider left high takes its switch gate below ground (datasheet, Use notes), so every start of the clock after the supplies are up, at power-up or after a stop, carries this stress until a fix is built. The start-up bench, with the clock held, reads 0.41 us at typical and 0.84 us at fast_hot.
 
 The divider to RFIN draws about 7 uA from VDD, 0.5% of the CG current. The amplifier draws 5 uA and the stop pull-up 1.25 uA.
 

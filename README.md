@@ -78,7 +78,7 @@ Every figure below was made by `bash .ci/run` on a clean clone of commit 3490b94
 
 The power row binds at typical only, and the stretch rows iip3 and iip2 are judged at typical only and gate nothing; their figures at the other corners come from the same model bench and are printed for information. The fast_hot power (35.5 mW, of which VDDLO takes 20.3 mW) is above the typical limit because the reference raises the currents there. The I/Q phase at IF reads 90.10, 89.90, 89.90 and 90.01 degrees at the four corners.
 
-The pulse top and the CG headroom now hold at both ends of the supply range. VB_LO is set by a loop (cell lolevel) that holds the running CG drain-source voltage at 0.286 of VDD less RFIN, and the CG switches were widened from 16 to 32 um, which lowers the share of the pulse top that the switch takes by about 0.14 V (doc/lo_drive.rst, LO drive over the supply range). While the clock is held the loop holds VB_LO near ground, so the first pulses after the clock starts stay near 1.0 V (lo_start_top). Against commit d55e528 three margins shrank. iq_phase_error lost 1.0 degree and gain_imbalance 0.08 dB when the LO generator moved from its schematic with estimated wire loads to its extraction, and divider_start grew from 1.40 to 1.83 ns at slow_cold for the same reason. conversion_gain at slow_cold fell from 14.61 to 14.17 dB, because the lower VB_LO also lowers D_CS by 0.12 to 0.15 V. The model's IIP2 at typical fell from 78.7 to 58.1 dBm with the windows of the extracted LO generator, and with the windows of the 30 mismatch samples at slow_cold it reads 40.3 to 88.6 dBm (datasheet, IIP2 with mismatch).
+The pulse top and the CG headroom now hold at both ends of the supply range. VB_LO is set by a loop (cell lolevel) that holds the running CG drain-source voltage at 0.286 of VDD less RFIN, and the CG switches were widened from 16 to 32 um, which lowers the share of the pulse top that the switch takes by about 0.14 V (doc/lo_drive.rst, LO drive over the supply range). While the clock is held the loop holds VB_LO near ground, so the first pulses after the clock starts stay near 1.0 V (lo_start_top). That row bounds only the highest gate: a start after the supplies are up is a start after a held clock, whose first falling edges take switch gates below ground (datasheet, Use notes), so every start of the clock after the supplies are up, at power-up or after a stop, carries this stress until a fix is built. Against commit d55e528 three margins shrank. iq_phase_error lost 1.0 degree and gain_imbalance 0.08 dB when the LO generator moved from its schematic with estimated wire loads to its extraction, and divider_start grew from 1.40 to 1.83 ns at slow_cold for the same reason. conversion_gain at slow_cold fell from 14.61 to 14.17 dB, because the lower VB_LO also lowers D_CS by 0.12 to 0.15 V. The model's IIP2 at typical fell from 78.7 to 58.1 dBm with the windows of the extracted LO generator, and with the windows of the 30 mismatch samples at slow_cold it reads 40.3 to 88.6 dBm (datasheet, IIP2 with mismatch).
 
 `signoff run signoff/wakiq.toml` ends in SIGNOFF OPEN: every row is met at every corner except the own row rf_port_emission, which stands in signoff/pending with its three recorded attempts (design notes, RF port emission), and the two planted faults are caught. `signoff run signoff/wakiq_core.toml` ends in SIGNOFF PASS (DRC, LVS, extraction, core_s11 at every corner, and the planted layout fault caught), and `signoff run signoff/wakiq_logen.toml` ends in SIGNOFF PASS (DRC, LVS, extraction and logen_phase_error at every corner). The model's block simulations run a frozen copy of the extracted core, which brought model_agreement from 0.54 to 0.78 dB (CI run of commit c40edd6, schematic leaves) down to 0.35 to 0.55 dB. `signoff run signoff/wakiq_hr.toml` ends in SIGNOFF OPEN (harmonic-rejecting variant, below). signoff/pending also lists the work that is not done: the variant's 30-sample rows, headroom rows and layout, and the gate stress after a held clock, which no row bounds yet (design review, first cut of the harmonic-rejecting variant). The crossings (doc/crossings.rst) and the band sweep (doc/band.rst) hold gate_pulse_top and cg_vds at both supply ends. That whole `.ci/run`, the variant included, took 23 min 16 s of wall time and 142.5 CPU-minutes (141.7 user, 0.7 system) on eight cores, so it fits CI's 120 minutes on two cores. The same run of commit 662cca2, whose only differences are the variant's cg_vds and the names of two of its measures, read every row alike in 23 min 55 s and 142.1 CPU-minutes.
 
